@@ -1,0 +1,1 @@
+"""sutmirrorlib: current-mode analog computing cells drawn with klayout.db."""

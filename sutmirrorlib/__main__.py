@@ -1,0 +1,5 @@
+import sys
+
+from sutmirrorlib.cli import main
+
+sys.exit(main())

@@ -1,0 +1,144 @@
+"""A mirror cell drawn whole from its description: one row of segments with dummies,
+a guard ring, buses for the drain nets, and labelled ports.
+
+Row, from left to right: dummy | segment | segment | ... | dummy. A segment of a
+group whose chain is [b, t] (rail side first) is the chain mirrored about its
+terminal strip:  rail | b | n1 | t | term | t | n1 | b | rail, so each device gets
+two fingers a segment and neighbouring segments share the rail strip. Dummies sit
+between two rail strips with their gate tied to the rail below the row.
+
+Routing: rail strips reach the ring in local interconnect; every other strip rises
+in first metal to a second-metal bus of its net above the gate bar; strips on the
+gate bar's net also contact the bar where they cross it (the diode connection).
+"""
+import klayout.db as kdb
+
+from sutmirrorlib.mos import Drawer, draw_row, um, snap
+from sutmirrorlib.primitives.ring import draw_ring
+
+
+def row_plan(desc):
+    """Strip nets and gates (device, L, gate net, contact) of the cell's row."""
+    rail = desc.rail
+    strips = [rail]
+    gates = []
+    first = desc.groups[desc.pattern[0]].chain[0]
+    last = desc.groups[desc.pattern[-1]].chain[0]
+    for _ in range(desc.dummies):
+        gates.append(("DUMMY", desc.devices[first].l, rail, "pad"))
+        strips.append(rail)
+    for letter in desc.pattern:
+        chain = desc.groups[letter].chain
+        devs = [desc.devices[n] for n in chain]
+        for dv in devs:                       # up: rail -> terminal
+            gates.append((dv.name, dv.l, dv.g, "bar"))
+            strips.append(dv.d)
+        for dv in reversed(devs):             # down: terminal -> rail
+            gates.append((dv.name, dv.l, dv.g, "bar"))
+            strips.append(dv.s)
+    for _ in range(desc.dummies):
+        gates.append(("DUMMY", desc.devices[last].l, rail, "pad"))
+        strips.append(rail)
+    return strips, gates
+
+
+def build(desc):
+    kit = desc.kit
+    layout = kdb.Layout()
+    layout.dbu = kit.DBU
+    cell = layout.create_cell(desc.cell)
+    d = Drawer(kit, layout, cell)
+    kind = desc.kind
+    w = next(iter(desc.devices.values())).w
+    strips, gates = row_plan(desc)
+    bar_nets = {g[2] for g in gates if g[3] == "bar"}
+    if len(bar_nets) != 1:
+        raise ValueError(f"{desc.cell}: the row's active gates must share one net, found {bar_nets}")
+    bar_net = bar_nets.pop()
+    row = draw_row(d, kind, w, 0, 0, strips, gates)
+
+    c = d.rule("cont_local_size")
+    cs = d.rule("cont_local_space")
+    m1e = d.rule("m1_encl_ct")
+    m1ee = d.rule("m1_encl_ct_end")
+    v = d.rule("via1_size")
+    m1v = d.rule("m1_encl_via1")
+    m1ve = d.rule("m1_encl_via1_end")
+    m2v = d.rule("m2_encl_via1")
+    m2ve = d.rule("m2_encl_via1_end")
+    line_w = max(v + 2 * m1v, c + 2 * m1e)
+
+    # buses above the bar, one per non-rail strip net, in order of appearance
+    bus_nets = []
+    for s in row.strips:
+        if s.net != desc.rail and s.net not in bus_nets:
+            bus_nets.append(s.net)
+    bus_h = v + 2 * m2v
+    bus_pitch = bus_h + d.rule("m2_space") + 200
+    bus_y0 = row.top + 300
+    bus_y = {n: bus_y0 + i * bus_pitch for i, n in enumerate(bus_nets)}
+
+    # ring around everything
+    gap_x = 600
+    ix1, ix2 = row.x1 - gap_x, row.x2 + gap_x
+    iy1 = row.bottom - 450
+    iy2 = (bus_y0 + (len(bus_nets) - 1) * bus_pitch + bus_h + 400) if bus_nets else row.top + 600
+    ringkind = "ptap" if kind == "nmos" else "ntap"
+    ring = draw_ring(d, ringkind, ix1, iy1, ix2, iy2)
+
+    for s in row.strips:
+        cx = (s.x1 + s.x2) // 2
+        if s.net == desc.rail:
+            # local interconnect straight down into the ring
+            d.box("local", s.x1, iy1, s.x2, s.local.top)
+            continue
+        # mcons on the strip's local interconnect, first metal up to the bus
+        ly1, ly2 = s.local.bottom, s.local.top
+        n = max(1, (ly2 - ly1 + cs) // (c + cs))
+        used = n * c + (n - 1) * cs
+        y = snap(ly1 + (ly2 - ly1 - used) // 2)
+        for i in range(n):
+            d.box("cont_local", s.x1, y + i * (c + cs), s.x2, y + i * (c + cs) + c)
+        by = bus_y[s.net]
+        vy1 = by + m2v
+        d.box("m1", cx - line_w // 2, y - m1ee, cx + line_w // 2, vy1 + v + m1ve)
+        d.box("via1", cx - v // 2, vy1, cx + v // 2, vy1 + v)
+        if s.net == bar_net and row.bar_local is not None:
+            d.box("cont_local", s.x1, row.bar_cont_y[0], s.x2, row.bar_cont_y[1])
+    # dummies: their pads tie into the rail strips on either side
+    for i, g in enumerate(row.gates):
+        if g.contact != "pad":
+            continue
+        left, right = row.strips[i], row.strips[i + 1]
+        px1, py1, px2, py2 = g.pad_cont
+        le = d.rule("local_encl_cont_end")
+        d.box("local", left.x1, py1 - le, right.x2, py2 + le)
+    # buses across the ring, to the cell's edges
+    for n, by in bus_y.items():
+        xs = [(s.x1 + s.x2) // 2 for s in row.strips if s.net == n]
+        d.box("m2", ring.outer[0], by, ring.outer[2], by + bus_h)
+    # feed-through rail of the other supply, above the ring
+    ox1, oy1, ox2, oy2 = ring.outer
+    extra = {}
+    top_edge = oy2
+    if kit.RINGS[ringkind]["well"]:
+        top_edge = oy2 + d.rule("nwell_encl_ntap")
+    for j, p in enumerate(desc.feedthrough):
+        ry1 = top_edge + 400 + j * 900
+        extra[p] = d.box("m1", ox1, ry1, ox2, ry1 + 500)
+    # labels: ports on metal in the top cell
+    for p in desc.ports:
+        if p == desc.rail:
+            x, y, lay = (ox1 + ox2) // 2, oy1 + ring.width // 2, "met1"
+            d.box("met1.pin", ox1, oy1, ox2, oy1 + ring.width)
+        elif p in extra:
+            b = extra[p]
+            x, y, lay = b.center().x, b.center().y, "met1"
+            d.box("met1.pin", b.left, b.bottom, b.right, b.top)
+        elif p in bus_y:
+            x, y, lay = (ox1 + ox2) // 2, bus_y[p] + bus_h // 2, "met2"
+            d.box("met2.pin", ox1, bus_y[p], ox2, bus_y[p] + bus_h)
+        else:
+            raise ValueError(f"{desc.cell}: port {p} has no shape to label")
+        d.label(f"{lay}.label", p, x, y)
+    return layout, cell, row, ring

@@ -1,0 +1,14 @@
+"""Kit tables. One module a kit; get() returns it by the name the description uses."""
+import importlib
+
+KITS = ("sky130",)
+
+
+class KitError(ValueError):
+    pass
+
+
+def get(name):
+    if name not in KITS:
+        raise KitError(f"unknown kit {name!r}: this library knows {', '.join(KITS)}")
+    return importlib.import_module(f"sutmirrorlib.kits.{name}")

@@ -1,0 +1,223 @@
+"""Unit MOS drawing with klayout.db from a kit table.
+
+A row is one diffusion of finger width W crossed by gates. Between and beside the
+gates lie contacted diffusion strips (source and drain). Each strip carries a
+column of contacts, local interconnect where the kit has it, and first-metal
+landing; each gate is contacted either in the bar above the row (the row's active
+gates, all on one net) or in its own pad below the row (dummies, tied to the rail).
+
+All sizes come from the kit's RULES; nothing here names a kit.
+"""
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+
+def um(x):
+    """um -> database units (1 nm), on the 5 nm grid."""
+    return int(round(x * 1000.0))
+
+
+def snap(v, grid_dbu=5):
+    return int(round(v / grid_dbu)) * grid_dbu
+
+
+class Drawer:
+    """Thin helper over a klayout cell: boxes on named kit layers, in dbu."""
+
+    def __init__(self, kit, layout, cell):
+        self.kit = kit
+        self.layout = layout
+        self.cell = cell
+        self._idx = {}
+
+    def layer(self, name):
+        if name not in self._idx:
+            ln, dt = self.kit.LAYERS[name]
+            self._idx[name] = self.layout.layer(ln, dt)
+        return self._idx[name]
+
+    def role(self, role):
+        return self.kit.ROLES.get(role)
+
+    def box(self, role_or_layer, x1, y1, x2, y2):
+        name = self.kit.ROLES.get(role_or_layer, role_or_layer)
+        if name is None:
+            return None
+        b = kdb.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.layer(name)).insert(b)
+        return b
+
+    def label(self, layer_name, text, x, y):
+        self.cell.shapes(self.layer(layer_name)).insert(kdb.Text(text, kdb.Trans(x, y)))
+
+    def rule(self, name):
+        return um(self.kit.RULES[name][0])
+
+
+@dataclass
+class Strip:
+    net: str
+    x1: int
+    x2: int
+    cont_y: list            # (y1, y2) of each contact
+    local: kdb.Box = None   # local-interconnect (or first-metal) shape on the strip
+
+
+@dataclass
+class Gate:
+    device: str
+    net: str
+    x1: int
+    x2: int
+    contact: str            # "bar" or "pad"
+
+
+@dataclass
+class Row:
+    kind: str
+    w: int
+    y1: int
+    y2: int
+    x1: int
+    x2: int
+    strips: list = field(default_factory=list)
+    gates: list = field(default_factory=list)
+    bar: kdb.Box = None         # poly bar of the active gates
+    bar_local: kdb.Box = None   # its local interconnect
+    bar_cont_y: tuple = None
+    bottom: int = 0             # lowest drawn y of the row (pads included)
+    top: int = 0                # highest drawn y of the row (bar included)
+
+
+def contact_column(d, y1, y2, end_encl):
+    """Contacts in a column inside [y1, y2], each end_encl from the ends, centred."""
+    c = d.rule("cont_size")
+    s = d.rule("cont_space")
+    span = y2 - y1 - 2 * end_encl
+    n = max(1, (span + s) // (c + s))
+    used = n * c + (n - 1) * s
+    start = snap(y1 + (y2 - y1 - used) // 2)
+    return [(start + i * (c + s), start + i * (c + s) + c) for i in range(n)]
+
+
+def draw_row(d, kind, w, x0, y0, strips, gates):
+    """Draw one row: strips[i] | gates[i] | strips[i+1] ...
+
+    strips: list of net names, len(gates) + 1.
+    gates: list of (device, L_um, gate_net, contact) with contact "bar" (active, in the
+    bar above) or "pad" (dummy, own pad below).
+    Returns a Row with every terminal shape.
+    """
+    assert len(strips) == len(gates) + 1
+    k = d.kit
+    W = um(w)
+    c = d.rule("cont_size")
+    cg = d.rule("cont_space_gate")
+    end_enc = max(d.rule("diff_encl_cont_end"), d.rule("diff_encl_cont"))
+    inner = c + 2 * cg
+    outer = max(cg + c + end_enc, d.rule("diff_ext_gate"))
+    outer = snap(outer + 4)  # keep on grid, round up
+    row = Row(kind=kind, w=W, y1=y0, y2=y0 + W, x1=x0, x2=0)
+    x = x0
+    conts = contact_column(d, y0, y0 + W, end_enc)
+    for i, net in enumerate(strips):
+        width = outer if i in (0, len(strips) - 1) else inner
+        if i == 0:
+            cx1 = x + width - cg - c
+        else:
+            cx1 = x + cg
+        row.strips.append(Strip(net=net, x1=cx1, x2=cx1 + c, cont_y=conts))
+        x += width
+        if i < len(gates):
+            dev, L, gnet, how = gates[i]
+            Ld = um(L)
+            row.gates.append(Gate(device=dev, net=gnet, x1=x, x2=x + Ld, contact=how))
+            x += Ld
+    row.x2 = x
+    dev = k.DEVICES[kind]
+    d.box("active", x0, y0, x, y0 + W)
+    imp = d.rule("imp_encl_diff")
+    d.box(dev["imp"], x0 - imp, y0 - imp, x + imp, y0 + W + imp)
+
+    # contacts, local interconnect and first-metal landing on every strip
+    le = d.rule("local_encl_cont_end")
+    for s in row.strips:
+        for (cy1, cy2) in s.cont_y:
+            d.box("cont", s.x1, cy1, s.x2, cy2)
+        ly1 = s.cont_y[0][0] - le
+        ly2 = s.cont_y[-1][1] + le
+        s.local = d.box("local", s.x1, ly1, s.x2, ly2)
+
+    endcap = d.rule("poly_endcap")
+    pe = d.rule("poly_encl_cont")
+    pee = d.rule("poly_encl_cont_end")
+    # poly contact to diffusion: licon.14, or to the p implant's edge around p diffusion
+    pcd = max(d.rule("polycont_space_diff"),
+              d.rule("polycont_space_psdm") + d.rule("imp_encl_diff"))
+    npc = d.rule("npc_encl_polycont")
+    # active gates: poly up to a bar above the row
+    act = [g for g in row.gates if g.contact == "bar"]
+    bar_y1 = y0 + W + snap(max(endcap, pcd - pee) + 70)
+    bar_c1 = bar_y1 + pee
+    bar_c2 = bar_c1 + c
+    bar_y2 = bar_c2 + pee
+    row.top = y0 + W + endcap
+    if act:
+        bx1 = min(g.x1 for g in act)
+        bx2 = max(g.x2 for g in act)
+        for g in act:
+            d.box("gate", g.x1, y0 - endcap, g.x2, bar_y1)
+        row.bar = d.box("gate", bx1, bar_y1, bx2, bar_y2)
+        row.bar_cont_y = (bar_c1, bar_c2)
+        for g in act:
+            cx = snap((g.x1 + g.x2) // 2 - c // 2)
+            if g.x2 - g.x1 < c + 2 * pe:
+                cx = g.x1  # narrow gate: the bar carries the contact
+            d.box("cont", cx, bar_c1, cx + c, bar_c2)
+        row.bar_local = d.box("local", bx1, bar_c1, bx2, bar_c2)
+        d.box("poly_cont_mark", bx1 - npc, bar_c1 - npc, bx2 + npc, bar_c2 + npc)
+        row.top = bar_y2
+    # dummies: poly down to a pad below the row, contacted there
+    row.bottom = y0 - endcap
+    pad_c2 = y0 - pcd
+    pad_c1 = pad_c2 - c
+    for g in row.gates:
+        if g.contact == "bar":
+            continue
+        gx1, gx2 = g.x1, g.x2
+        cx1 = snap((gx1 + gx2) // 2 - c // 2)
+        px1 = min(gx1, cx1 - pe)
+        px2 = max(gx2, cx1 + c + pe)
+        d.box("gate", gx1, pad_c1 - pee, gx2, y0 + W + endcap)
+        d.box("gate", px1, pad_c1 - pee, px2, pad_c2 + pee)
+        d.box("cont", cx1, pad_c1, cx1 + c, pad_c2)
+        d.box("poly_cont_mark", cx1 - npc, pad_c1 - npc, cx1 + c + npc, pad_c2 + npc)
+        g.pad_cont = (cx1, pad_c1, cx1 + c, pad_c2)
+        row.bottom = min(row.bottom, pad_c1 - pee, pad_c1 - npc)
+    return row
+
+
+def mos_strips(n_fingers, d_net="D", s_net="S"):
+    """Strip nets of one device of n fingers: S D S D ..."""
+    return [s_net if i % 2 == 0 else d_net for i in range(n_fingers + 1)]
+
+
+def draw_mos(kit, kind, w, l, fingers, layout=None, name=None):
+    """One device of `fingers` fingers of width w and length l (um), gate in the bar.
+
+    Returns (layout, cell, row): the row holds the terminal shapes (strips by net,
+    gates, the gate bar and its local interconnect).
+    """
+    layout = layout or kdb.Layout()
+    layout.dbu = kit.DBU
+    cell = layout.create_cell(name or f"{kind}_w{w}_l{l}_f{fingers}".replace(".", "p"))
+    d = Drawer(kit, layout, cell)
+    strips = mos_strips(fingers)
+    gates = [("M1", l, "G", "bar") for _ in range(fingers)]
+    row = draw_row(d, kind, w, 0, 0, strips, gates)
+    well = kit.DEVICES[kind]["well"]
+    if well:
+        e = d.rule("nwell_encl_pdiff")
+        d.box(well, row.x1 - e, row.y1 - e, row.x2 + e, max(row.top, row.y2) + e)
+    return layout, cell, row

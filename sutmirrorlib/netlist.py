@@ -1,0 +1,25 @@
+"""The ngspice netlist of a description: one .subckt, the kit's device names and sizes.
+
+Written from the description alone, apart from the layout. Every device carries
+w (finger width, um), l (um) and m (fingers in parallel); the kit's model cards
+scale lengths in um. Only m multiplies, as the layout-versus-schematic match
+expects.
+"""
+
+
+def fmt(v):
+    s = f"{v:.4f}".rstrip("0").rstrip(".")
+    return s or "0"
+
+
+def subckt(desc):
+    kit = desc.kit
+    lines = [f"* {desc.cell} on {kit.PDK}: {desc.about}".rstrip(": "),
+             "* written by sutmirrorlib.netlist from the cell's description; do not edit",
+             f".subckt {desc.cell} {' '.join(desc.ports)}"]
+    for dev in desc.devices.values():
+        kd = kit.DEVICES[dev.kind]
+        lines.append(f"{kd['prefix']}{dev.name} {dev.d} {dev.g} {dev.s} {dev.b} {kd['model']} "
+                     f"w={fmt(dev.w)} l={fmt(dev.l)} m={dev.m}")
+    lines.append(f".ends {desc.cell}")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,80 @@
+"""Description validation: each bad input fails with one clear message, and the
+build leaves no output file behind."""
+from pathlib import Path
+
+import pytest
+
+from conftest import CASES
+from sutmirrorlib import cli, describe
+
+GOOD = (describe.CELL_DIR / "unit_nmirror.toml").read_text()
+
+
+def test_library_cells_load():
+    for name in describe.cell_names():
+        d = describe.load_cell(name, "sky130")
+        assert d.cell == name
+        for g in d.groups.values():
+            assert g.segments >= 2
+
+
+def test_nokit():
+    with pytest.raises(describe.DescriptionError, match="unknown kit 'nokit'"):
+        describe.parse(GOOD, "nokit")
+
+
+def test_size_under_minimum():
+    bad = GOOD.replace("bottom = { w = 2.0, l = 4.0 }", "bottom = { w = 2.0, l = 0.1 }")
+    assert bad != GOOD
+    with pytest.raises(describe.DescriptionError, match="under the kit's minimum"):
+        describe.parse(bad, "sky130")
+
+
+def test_width_just_under_minimum_fails_and_at_minimum_passes():
+    import re
+    text = re.sub(r"(bottom|top) = \{ w = [0-9.]+", r"\1 = { w = 0.415", GOOD)
+    with pytest.raises(describe.DescriptionError, match="under the kit's minimum"):
+        describe.parse(text, "sky130")
+    text = re.sub(r"(bottom|top) = \{ w = [0-9.]+", r"\1 = { w = 0.42", GOOD)
+    describe.parse(text, "sky130")
+
+
+def test_dangling_net():
+    bad = (CASES / "descriptions" / "dangling_net.toml").read_text()
+    with pytest.raises(describe.DescriptionError, match="net 'xq' is dangling"):
+        describe.parse(bad, "sky130")
+
+
+def test_garbled_file():
+    bad = (CASES / "descriptions" / "garbled.toml").read_text()
+    with pytest.raises(describe.DescriptionError, match="garbled description"):
+        describe.parse(bad, "sky130")
+
+
+def test_missing_key():
+    bad = GOOD.replace('rail = "VSS"\n', "")
+    with pytest.raises(describe.DescriptionError, match="missing key 'rail'"):
+        describe.parse(bad, "sky130")
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(describe.DescriptionError, match="cannot read description"):
+        describe.load(tmp_path / "none.toml", "sky130")
+
+
+def test_one_segment_fails():
+    bad = GOOD.replace('pattern = "ABBA"', 'pattern = "AB"')
+    with pytest.raises(describe.DescriptionError, match="at least two"):
+        describe.parse(bad, "sky130")
+
+
+@pytest.mark.parametrize("case,kit", [("dangling_net.toml", "sky130"), ("garbled.toml", "sky130"),
+                                      (None, "nokit")])
+def test_build_leaves_nothing(tmp_path, case, kit, capsys):
+    src = CASES / "descriptions" / case if case else describe.CELL_DIR / "unit_nmirror.toml"
+    out = tmp_path / "out"
+    rc = cli.main(["build", "--kit", kit, "--out", str(out), "--description", str(src)])
+    assert rc == 2
+    err = capsys.readouterr().err
+    assert err.startswith("error: ") and err.count("\n") == 1
+    assert not out.exists() or not any(out.rglob("*"))

@@ -1,0 +1,68 @@
+"""Gate area and segment count read back from the drawn GDS with klayout.db, against
+the description: every gate is poly over diffusion, one finger each."""
+from collections import Counter
+
+import klayout.db as kdb
+import pytest
+
+from sutmirrorlib import describe
+from sutmirrorlib.blocks import mirror
+
+
+def gates_of(layout, cell, kit):
+    poly = kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS["poly"])))
+    diff = kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS["diff"])))
+    return (poly & diff).merged()
+
+
+@pytest.mark.parametrize("name", describe.cell_names())
+def test_gates_match_description(name, tmp_path):
+    desc = describe.load_cell(name, "sky130")
+    layout, cell, _, _ = mirror.build(desc)
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    back = kdb.Layout()
+    back.read(str(path))
+    top = back.top_cell()
+    assert top.name == name
+    gates = gates_of(back, top, desc.kit)
+    dbu = back.dbu
+    found = Counter()
+    area = 0.0
+    for p in gates.each():
+        b = p.bbox()
+        assert p.is_box(), "a gate is a rectangle"
+        w, l = round(b.height() * dbu, 3), round(b.width() * dbu, 3)
+        found[(w, l)] += 1
+        area += w * l
+    want = Counter()
+    for dev in desc.devices.values():
+        want[(dev.w, dev.l)] += dev.m
+    first = desc.devices[desc.groups[desc.pattern[0]].chain[0]]
+    want[(first.w, first.l)] += 2 * desc.dummies
+    assert found == want
+    want_area = sum(w * l * n for (w, l), n in want.items())
+    assert area == pytest.approx(want_area, rel=1e-9)
+
+
+def test_segments_per_device():
+    """Each device's fingers are split over at least two segments (the pattern), and
+    dummies close both row ends."""
+    for name in describe.cell_names():
+        desc = describe.load_cell(name, "sky130")
+        strips, gates = mirror.row_plan(desc)
+        assert [g[0] for g in gates[:desc.dummies]] == ["DUMMY"] * desc.dummies
+        assert [g[0] for g in gates[-desc.dummies:]] == ["DUMMY"] * desc.dummies
+        seen = {dn: 0 for dn in desc.devices}
+        pos = desc.dummies
+        for letter in desc.pattern:
+            chain = desc.groups[letter].chain
+            seg = gates[pos:pos + 2 * len(chain)]
+            assert [g[0] for g in seg] == chain + chain[::-1]
+            for dn in chain:
+                seen[dn] += 1
+            pos += 2 * len(chain)
+        assert pos == len(gates) - desc.dummies
+        for dn, n in seen.items():
+            assert n >= 2, f"{name}.{dn} sits in {n} segment(s)"
+            assert desc.devices[dn].m == 2 * n
