@@ -13,7 +13,7 @@ Xload nload nload_out VDD VSS unit_nmirror
 Vpark nload_out VSS {vdd/2}
 .control
 set num_threads=1
-tran 5n 31.005u 0 5n
+tran 20n 31.005u 0 20n
 let io = i(vmo)
 meas tran i0 find io at=0.9u
 meas tran i1 find io at=31.005u

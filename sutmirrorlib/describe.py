@@ -9,8 +9,10 @@ Matching groups: a group is a chain of devices in series from the cell's rail
 (VSS for NMOS, VDD for PMOS) up to the group's terminal; a one-device chain is a
 plain transistor, a two-device chain a self-cascode. The placement pattern names
 the groups' segments in order (ABBA: two segments each); each segment is the chain
-drawn twice, mirrored about its terminal strip, so every device has two fingers a
-segment.
+drawn twice, mirrored about its terminal strip, so every device has 2 nf fingers a
+segment, nf being its fingers a half-segment ([size.KIT] key nf, default 1). Every
+device but the last of a chain has an odd nf, so that the half-segment climbs from
+the rail to the chain's top device.
 """
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -36,7 +38,8 @@ class Device:
     size: str
     w: float = 0.0      # finger width, um
     l: float = 0.0      # gate length, um
-    m: int = 0          # fingers in parallel (2 per segment)
+    nf: int = 1         # fingers in each half of a segment
+    m: int = 0          # fingers in parallel: 2 nf a segment
 
     def terminals(self):
         return {"d": self.d, "g": self.g, "s": self.s, "b": self.b}
@@ -126,8 +129,11 @@ def parse(text, kit_name, source="<text>"):
         try:
             dev.w = float(sz["w"])
             dev.l = float(sz["l"])
+            dev.nf = int(sz.get("nf", 1))
         except (KeyError, TypeError, ValueError):
             raise DescriptionError(f"{dw}: size {dev.size!r} needs numbers w and l") from None
+        if dev.nf < 1:
+            raise DescriptionError(f"{dw}: nf={dev.nf}; at least one finger a half-segment")
         if dev.w < kit.MIN_W - 1e-9 or dev.l < kit.MIN_L - 1e-9:
             raise DescriptionError(
                 f"{dw}: w={dev.w} l={dev.l} um is under the kit's minimum "
@@ -158,12 +164,14 @@ def parse(text, kit_name, source="<text>"):
         g = Group(name=_need(gr, "name", gw, str), chain=list(_need(gr, "chain", gw, list)))
         prev = rail
         ws = set()
-        for dn in g.chain:
+        for j, dn in enumerate(g.chain):
             if dn not in desc.devices:
                 raise DescriptionError(f"{gw}: chain names unknown device {dn!r}")
             dev = desc.devices[dn]
             if dev.s != prev:
                 raise DescriptionError(f"{gw}: {dn} source {dev.s!r} does not follow {prev!r}")
+            if j < len(g.chain) - 1 and dev.nf % 2 == 0:
+                raise DescriptionError(f"{gw}: {dn} has nf={dev.nf}; a device below the chain's top needs odd nf")
             prev = dev.d
             ws.add(dev.w)
         g.terminal = prev
@@ -186,7 +194,7 @@ def parse(text, kit_name, source="<text>"):
         if g.segments < 2:
             raise DescriptionError(f"{where}: group {g.name} has {g.segments} segment(s); at least two")
         for dn in g.chain:
-            desc.devices[dn].m = 2 * g.segments
+            desc.devices[dn].m = 2 * desc.devices[dn].nf * g.segments
     return desc
 
 

@@ -57,12 +57,14 @@ def test_segments_per_device():
         pos = desc.dummies
         for letter in desc.pattern:
             chain = desc.groups[letter].chain
-            seg = gates[pos:pos + 2 * len(chain)]
-            assert [g[0] for g in seg] == chain + chain[::-1]
+            half = [dn for dn in chain for _ in range(desc.devices[dn].nf)]
+            seg = gates[pos:pos + 2 * len(half)]
+            assert [g[0] for g in seg] == half + half[::-1]
+            assert strips[pos] == desc.rail and strips[pos + len(seg)] == desc.rail
             for dn in chain:
                 seen[dn] += 1
-            pos += 2 * len(chain)
+            pos += len(seg)
         assert pos == len(gates) - desc.dummies
         for dn, n in seen.items():
             assert n >= 2, f"{name}.{dn} sits in {n} segment(s)"
-            assert desc.devices[dn].m == 2 * n
+            assert desc.devices[dn].m == 2 * desc.devices[dn].nf * n

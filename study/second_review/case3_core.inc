@@ -6,7 +6,7 @@
 *   d V(X)/dt = (Iin - I_M1(V(G))) / C_X          (integrator, gm1/C_X)
 *   V(G) follows V(X) - VGS_f with pole gm_f/C_G   (C_G: 65 unit gates)
 .param ib=10u cx_w=15.66 fw=2 fl=1
-.subckt tw x g vdd vob
+.subckt tw x g vdd vob lbk=1e-12 cbk=1e-18 acinj=0
 Xmi x g 0 0 sky130_fd_pr__nfet_01v8 w=2 l=7.5 m=17
 Xo1 o1 g 0 0 sky130_fd_pr__nfet_01v8 w=2 l=7.5 m=12
 Xo2 o2 g 0 0 sky130_fd_pr__nfet_01v8 w=2 l=7.5 m=12
@@ -24,4 +24,3 @@ Vinj inj 0 dc 0 ac {acinj}
 Ib g 0 {ib}
 Xcx x 0 sky130_fd_pr__cap_mim_m3_1 w={cx_w} l={cx_w} mult=1
 .ends
-.param lbk=1e-12 cbk=1e-18 acinj=0

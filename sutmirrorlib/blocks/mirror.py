@@ -3,8 +3,8 @@ a guard ring, buses for the drain nets, and labelled ports.
 
 Row, from left to right: dummy | segment | segment | ... | dummy. A segment of a
 group whose chain is [b, t] (rail side first) is the chain mirrored about its
-terminal strip:  rail | b | n1 | t | term | t | n1 | b | rail, so each device gets
-two fingers a segment and neighbouring segments share the rail strip. Dummies sit
+last strip:  rail | b | n1 | t | term | t | n1 | b | rail (nf = 1 each), so each
+device gets 2 nf fingers a segment and neighbouring segments share the rail strip. Dummies sit
 between two rail strips with their gate tied to the rail below the row.
 
 Routing: rail strips reach the ring in local interconnect; every other strip rises
@@ -30,12 +30,17 @@ def row_plan(desc):
     for letter in desc.pattern:
         chain = desc.groups[letter].chain
         devs = [desc.devices[n] for n in chain]
-        for dv in devs:                       # up: rail -> terminal
-            gates.append((dv.name, dv.l, dv.g, "bar"))
-            strips.append(dv.d)
-        for dv in reversed(devs):             # down: terminal -> rail
-            gates.append((dv.name, dv.l, dv.g, "bar"))
-            strips.append(dv.s)
+        half_g, half_s = [], []
+        for dv in devs:                       # up: rail -> top device, nf fingers each
+            for f in range(dv.nf):
+                half_g.append((dv.name, dv.l, dv.g, "bar"))
+                half_s.append(dv.d if f % 2 == 0 else dv.s)
+        gates += half_g
+        strips += half_s
+        # down: the mirror image about the last strip, back to the rail
+        back = list(reversed(half_s[:-1])) + [rail]
+        gates += list(reversed(half_g))
+        strips += back
     for _ in range(desc.dummies):
         gates.append(("DUMMY", desc.devices[last].l, rail, "pad"))
         strips.append(rail)

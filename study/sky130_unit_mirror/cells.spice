@@ -1,0 +1,46 @@
+* sutmirrorlib: SKY130 unit-mirror study, the cells under test.
+* Ports of every cell: in out VDD VSS. Every device is drawn in two segments (two instances, nf=1).
+* Candidate (a): simple mirror, long L.
+* Candidate (b): self-cascode (composite) mirror, gates of all four devices on the input drain;
+*   bottom device M1/M2 (source on the rail), top device M3/M4 (source on mid node x1/x2),
+*   top W/L = m x bottom W/L, so the mid node sits near UT ln(1+m) in weak inversion.
+
+* ---- (a) simple, NMOS: 2 x (4/16)
+.subckt unit_nmirror_a in out VDD VSS
+XM1a in  in VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 m=1
+XM1b in  in VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 m=1
+XM2a out in VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 m=1
+XM2b out in VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 m=1
+.ends unit_nmirror_a
+
+* ---- (a) simple, PMOS: 2 x (8/8)
+.subckt unit_pmirror_a in out VDD VSS
+XM1a in  in VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 m=1
+XM1b in  in VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 m=1
+XM2a out in VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 m=1
+XM2b out in VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 m=1
+.ends unit_pmirror_a
+
+* ---- (b) self-cascode, NMOS: bottom 2 x (2/8), top 2 x (20/2), m = 40
+.subckt unit_nmirror_b in out VDD VSS
+XM1a x1  in VSS VSS sky130_fd_pr__nfet_01v8 w=2  l=8 nf=1 m=1
+XM1b x1  in VSS VSS sky130_fd_pr__nfet_01v8 w=2  l=8 nf=1 m=1
+XM3a in  in x1  VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 m=1
+XM3b in  in x1  VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 m=1
+XM2a x2  in VSS VSS sky130_fd_pr__nfet_01v8 w=2  l=8 nf=1 m=1
+XM2b x2  in VSS VSS sky130_fd_pr__nfet_01v8 w=2  l=8 nf=1 m=1
+XM4a out in x2  VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 m=1
+XM4b out in x2  VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 m=1
+.ends unit_nmirror_b
+
+* ---- (b) self-cascode, PMOS: bottom 2 x (8/4), top 2 x (40/1), m = 20
+.subckt unit_pmirror_b in out VDD VSS
+XM1a x1  in VDD VDD sky130_fd_pr__pfet_01v8 w=8  l=4 nf=1 m=1
+XM1b x1  in VDD VDD sky130_fd_pr__pfet_01v8 w=8  l=4 nf=1 m=1
+XM3a in  in x1  VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 m=1
+XM3b in  in x1  VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 m=1
+XM2a x2  in VDD VDD sky130_fd_pr__pfet_01v8 w=8  l=4 nf=1 m=1
+XM2b x2  in VDD VDD sky130_fd_pr__pfet_01v8 w=8  l=4 nf=1 m=1
+XM4a out in x2  VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 m=1
+XM4b out in x2  VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 m=1
+.ends unit_pmirror_b

@@ -1,0 +1,150 @@
+#!/usr/bin/env python3
+"""SKY130 unit-mirror study: run um_{tt,ss,ff}.sp (one ngspice each, one thread, in parallel),
+reduce the written vectors to the figures of architecture section 1.1, write results.txt, and
+delete the vector files. python3 + numpy only."""
+import os, re, subprocess, datetime, shutil
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+WORK = os.path.join(HERE, "work")
+CORNERS = [("tt", "tt", 27, 1.8), ("ss_cold", "ss", -40, 1.6), ("ss_hot", "ss", 125, 1.6),
+           ("ff_cold", "ff", -40, 1.95), ("ff_hot", "ff", 125, 1.95)]
+CANDS = {"a": "simple, long L", "b": "self-cascode"}
+T_STEP_MID = 1.005e-6          # PWL step 1.00 -> 1.01 us
+WINDOW = 30e-6                 # final value taken at t = 1.01 us + 30 us
+AVT = {"n": 3.6e-3, "p": 6.2e-3}   # V um, review runs (tt_mm)
+
+
+def load(fn):
+    with open(fn) as f:
+        hdr = f.readline().lower().split()
+        d = np.atleast_2d(np.loadtxt(f))
+    return {h: d[:, j] for j, h in enumerate(hdr)}, d[:, 0]
+
+
+def settle(t, i):
+    """time from the step midpoint until i last leaves +-1 % of its own step around the final value"""
+    fin = i[-1]
+    ini = np.interp(T_STEP_MID - 10e-9, t, i)
+    band = 0.01 * abs(fin - ini)
+    out = np.where((np.abs(i - fin) > band) & (t > T_STEP_MID))[0]
+    ts = t[out[-1] + 1] - T_STEP_MID if len(out) else 0.0
+    return ts, ini, fin, band
+
+
+def knee(v, i):
+    """lowest output voltage where Iout stays within 1 % of the saturation line fitted over 0.6..1.0 V"""
+    sel = (v >= 0.6) & (v <= 1.0)
+    k, c = np.polyfit(v[sel], i[sel], 1)
+    line = k * v + c
+    bad = np.where(i < 0.99 * line)[0]
+    vk = v[bad[-1] + 1] if len(bad) else v[0]
+    return vk, k / np.polyval([k, c], 0.8)   # knee, slope in 1/V at 0.8 V
+
+
+def devices(cell):
+    txt = open(os.path.join(HERE, "cells.spice")).read()
+    body = re.search(rf"\.subckt {cell} .*?\.ends", txt, re.S).group(0)
+    devs = []
+    for line in body.splitlines():
+        m = re.match(r"X(M\d)\w?\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s+w=(\S+)\s+l=(\S+)", line)
+        if m:
+            devs.append((m.group(1), m.group(4), float(m.group(5)), float(m.group(6))))
+    return devs
+
+
+def area_sigma(cell, pol):
+    devs = devices(cell)
+    area = sum(w * l for _, _, w, l in devs)
+    rail = "VSS" if pol == "n" else "VDD"
+    # the device whose source is on the rail sets the copy's mismatch (the top device of the
+    # self-cascode enters with weight 1/(1+m)); one side of the mirror:
+    side = [(w, l) for name, s, w, l in devs if name == "M1" and s == rail]
+    a1 = sum(w * l for w, l in side)
+    n, ut = 1.3, 0.02585
+    sig = np.sqrt(2) * AVT[pol] / np.sqrt(a1) / (n * ut)     # weak inversion, 27 C: upper bound
+    return area, a1, sig, len(devs)
+
+
+def main():
+    os.makedirs(WORK, exist_ok=True)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    procs = []
+    for p in ("tt", "ss", "ff"):
+        log = open(os.path.join(WORK, f"um_{p}.log"), "w")
+        procs.append((p, subprocess.Popen(["ngspice", "-b", f"um_{p}.sp"], cwd=HERE, env=env,
+                                          stdout=log, stderr=subprocess.STDOUT)))
+    for p, pr in procs:
+        if pr.wait() != 0:
+            raise SystemExit(f"ngspice um_{p}.sp failed, see work/um_{p}.log")
+    date = datetime.date.today().isoformat()
+    rows = []
+    for name, proc, temp, vdd in CORNERS:
+        dc, _ = load(os.path.join(WORK, f"{name}_dc.txt"))
+        op, _ = load(os.path.join(WORK, f"{name}_op.txt"))
+        hr, vs = load(os.path.join(WORK, f"{name}_hr.txt"))
+        tr, t = load(os.path.join(WORK, f"{name}_tr.txt"))
+        for c in CANDS:
+            gn = dc[f"i(vno_{c})"] / dc[f"i(vni_{c})"] - 1
+            gp = dc[f"i(vpo_{c})"] / dc[f"i(vpi_{c})"] - 1
+            dvn = dc[f"v(nout_{c})"][-1] - dc[f"v(nin_{c})"][-1]          # Vout - Vin, NMOS, 1 uA
+            dvp = dc[f"v(pin_{c})"][-1] - dc[f"v(pout_{c})"][-1]          # VSDout - VSDin, PMOS, 1 uA
+            vsgp = vdd - op[f"v(hpin_{c})"][0]
+            vgsn = op[f"v(hnin_{c})"][0]
+            g241 = op[f"i(vno_{c})"][0] / op[f"i(vni_{c})"][0] - 1
+            vk, slope = knee(vs, hr[f"i(vho_{c})"])
+            sn = settle(t, tr[f"i(vsno_{c})"])
+            sp = settle(t, tr[f"i(vspo_{c})"])
+            for pol, g, dv, st in (("n", gn, dvn, sn), ("p", gp, dvp, sp)):
+                worst = g[np.argmax(np.abs(g))]
+                rows.append(dict(corner=name, cand=c, pol=pol, g1=100 * g[-1], worst=100 * worst,
+                                 dv=dv, settle=st[0] * 1e6, ini=st[1] * 1e9, fin=st[2] * 1e9,
+                                 band=st[3] * 1e9, vsgp=vsgp, vgsn=vgsn, knee=vk, slope=100 * slope,
+                                 g241=100 * g241, hr=vdd - 0.1 - vsgp - vk))
+    L = []
+    L.append(f"# SKY130 unit-mirror study, runs um_tt.sp um_ss.sp um_ff.sp (ngspice-45, one thread), {date}")
+    L.append("# gain error = Iout/Iin - 1 of the DUT, input from the complementary unit mirror driven by an ideal")
+    L.append("# source, output into the complementary unit mirror's input. worst = signed value of largest")
+    L.append("# magnitude over 13 log-spaced drives 10 nA..1 uA. dV = output minus input |VDS| at 1 uA.")
+    L.append("# settle = 1 % settling after an ideal 10 -> 100 nA step (10 ns rise) on the DUT input, from the")
+    L.append("# step midpoint; final value at 30 us after the step; band = 1 % of the output's own step.")
+    L.append("# Limits: gain error -1..+1 % at 1 uA (allocation 0.5 %, review R4); settle <= 5 us.")
+    L.append("")
+    L.append(f"{'corner':8} {'cand':18} {'pol':4} {'err@1uA%':>9} {'worst%':>8} {'dV@1uA':>7} {'settle_us':>9} {'step_nA':>14} {'band_nA':>7}")
+    for r in rows:
+        L.append(f"{r['corner']:8} {r['cand']+' '+CANDS[r['cand']]:18} {r['pol']+'mos':4} {r['g1']:9.3f} {r['worst']:8.3f} "
+                 f"{r['dv']:7.3f} {r['settle']:9.2f} {r['ini']:6.2f}->{r['fin']:6.2f} {r['band']:7.3f}")
+    L.append("")
+    L.append("# Headroom at 2.41 uA (review R5): VSG_p = PMOS unit-mirror input; VDS_n,min = lowest NMOS output")
+    L.append("# voltage with Iout within 1 % of its saturation line (line fitted 0.6..1.0 V); margin = VDD - 0.1 V")
+    L.append("# - VSG_p - VDS_n,min; err@2.41uA = NMOS DUT at 2.41 uA into the PMOS unit mirror's input;")
+    L.append("# slope = NMOS output current sensitivity at 2.41 uA, 0.8 V, %/V.")
+    L.append(f"{'corner':8} {'cand':18} {'VSG_p':>6} {'VGS_n':>6} {'VDSn,min':>8} {'margin':>7} {'err@2.41uA%':>11} {'slope%/V':>8}")
+    for r in rows:
+        if r["pol"] == "n":
+            L.append(f"{r['corner']:8} {r['cand']+' '+CANDS[r['cand']]:18} {r['vsgp']:6.3f} {r['vgsn']:6.3f} {r['knee']:8.3f} "
+                     f"{r['hr']:7.3f} {r['g241']:11.3f} {r['slope']:8.3f}")
+    L.append("")
+    L.append("# Cells (cells.spice): active gate area, and Pelgrom sigma of the 1:1 ratio, weak inversion, 27 C,")
+    L.append("# n = 1.3, from the rail-side device of one side: sqrt(2) A_VT / sqrt(W L) / (n UT); A_VT 3.6 / 6.2 mV um.")
+    for c in CANDS:
+        for pol in "np":
+            cell = f"unit_{pol}mirror_{c}"
+            a, a1, sg, nd = area_sigma(cell, pol)
+            L.append(f"{cell:16} segments {nd:2d}  gate area {a:6.1f} um2  rail-side device {a1:5.1f} um2  sigma {100*sg:4.2f} %")
+    L.append("")
+    L.append("# Pass/fail per candidate (all corners, both polarities): |err@1uA| <= 1 %, settle <= 5 us, margin >= 0")
+    for c in CANDS:
+        rr = [r for r in rows if r["cand"] == c]
+        ge = max(abs(r["g1"]) for r in rr); wo = max(abs(r["worst"]) for r in rr)
+        st = max(r["settle"] for r in rr); hm = min(r["hr"] for r in rr if r["pol"] == "n")
+        ok = ge <= 1 and st <= 5 and hm >= 0
+        L.append(f"{c} {CANDS[c]:16} max|err@1uA| {ge:.3f} %  max|worst| {wo:.3f} %  max settle {st:.2f} us  "
+                 f"min headroom margin {1000*hm:.0f} mV  -> {'PASS' if ok else 'FAIL'}")
+    open(os.path.join(HERE, "results.txt"), "w").write("\n".join(L) + "\n")
+    print("\n".join(L))
+    shutil.rmtree(WORK)
+
+
+if __name__ == "__main__":
+    main()
