@@ -24,7 +24,8 @@ def test_nokit():
 
 
 def test_size_under_minimum():
-    bad = GOOD.replace("bottom = { w = 2.0, l = 4.0 }", "bottom = { w = 2.0, l = 0.1 }")
+    import re
+    bad = re.sub(r"bottom = \{ w = ([0-9.]+), l = [0-9.]+", r"bottom = { w = \1, l = 0.145", GOOD)
     assert bad != GOOD
     with pytest.raises(describe.DescriptionError, match="under the kit's minimum"):
         describe.parse(bad, "sky130")
@@ -37,6 +38,21 @@ def test_width_just_under_minimum_fails_and_at_minimum_passes():
         describe.parse(text, "sky130")
     text = re.sub(r"(bottom|top) = \{ w = [0-9.]+", r"\1 = { w = 0.42", GOOD)
     describe.parse(text, "sky130")
+
+
+def test_length_at_minimum_passes():
+    import re
+    ok = re.sub(r"bottom = \{ w = ([0-9.]+), l = [0-9.]+", r"bottom = { w = \1, l = 0.15", GOOD)
+    assert ok != GOOD
+    describe.parse(ok, "sky130")
+
+
+def test_even_fingers_below_the_top_fail():
+    import re
+    bad = re.sub(r"bottom = \{ ([^}]*) \}", r"bottom = { \1, nf = 2 }", GOOD)
+    assert bad != GOOD
+    with pytest.raises(describe.DescriptionError, match="needs odd nf"):
+        describe.parse(bad, "sky130")
 
 
 def test_dangling_net():

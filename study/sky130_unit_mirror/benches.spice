@@ -77,3 +77,37 @@ Isp_b spin_b 0 PWL(0 10n 1u 10n 1.01u 100n)
 XSP_b spin_b spout_b vdd 0 unit_pmirror_b
 Vspo_b spout_b snl_b 0
 XSNl_b snl_b term vdd 0 unit_nmirror_b
+
+* ======== candidate (c) ========
+* DC gain, NMOS DUT: ideal I pulls the PMOS driver's input; the driver's output feeds the DUT input;
+* the DUT output sinks from the next cell's input (PMOS unit mirror). I(Vni) = DUT Iin, I(Vno) = DUT Iout.
+Bdn_c pdin_c 0 I=1e-8*pow(10,v(ctl))
+XPd_c pdin_c pdout_c vdd 0 unit_pmirror_c
+Vni_c pdout_c nin_c 0
+XN_c  nin_c nout_c vdd 0 unit_nmirror_c
+Vno_c pl_c nout_c 0
+XPl_c pl_c term vdd 0 unit_pmirror_c
+* DC gain, PMOS DUT: ideal I pushes the NMOS driver's input; the driver sinks the DUT input;
+* the DUT output sources into the next cell's input (NMOS unit mirror).
+Bdp_c vdd ndin_c I=1e-8*pow(10,v(ctl))
+XNd_c ndin_c ndout_c vdd 0 unit_nmirror_c
+Vpi_c pin_c ndout_c 0
+XP_c  pin_c pout_c vdd 0 unit_pmirror_c
+Vpo_c pout_c nl_c 0
+XNl_c nl_c term vdd 0 unit_nmirror_c
+* Headroom: NMOS DUT at 2.41 uA with its output on the swept source vsw; PMOS diode at 2.41 uA.
+Ihn_c vdd hnin_c 2.41u
+XHN_c hnin_c hnout_c vdd 0 unit_nmirror_c
+Vho_c vsw hnout_c 0
+Ihp_c hpin_c 0 2.41u
+XHP_c hpin_c hpout_c vdd 0 unit_pmirror_c
+Vht_c hpout_c term 0
+* Step: ideal 10 nA -> 100 nA, 10 ns rise at 1 us, on the DUT input; output into the next cell's input.
+Isn_c vdd snin_c PWL(0 10n 1u 10n 1.01u 100n)
+XSN_c snin_c snout_c vdd 0 unit_nmirror_c
+Vsno_c spl_c snout_c 0
+XSPl_c spl_c term vdd 0 unit_pmirror_c
+Isp_c spin_c 0 PWL(0 10n 1u 10n 1.01u 100n)
+XSP_c spin_c spout_c vdd 0 unit_pmirror_c
+Vspo_c spout_c snl_c 0
+XSNl_c snl_c term vdd 0 unit_nmirror_c

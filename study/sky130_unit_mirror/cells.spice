@@ -1,9 +1,13 @@
 * sutmirrorlib: SKY130 unit-mirror study, the cells under test.
-* Ports of every cell: in out VDD VSS. Every device is drawn in two segments (two instances, nf=1).
+* Ports of every cell: in out VDD VSS. In (a) and (b) every device is two instances (two segments, nf=1).
+* In (c) every device is one instance with its multiplier m, as the library's netlist writes it.
 * Candidate (a): simple mirror, long L.
 * Candidate (b): self-cascode (composite) mirror, gates of all four devices on the input drain;
 *   bottom device M1/M2 (source on the rail), top device M3/M4 (source on mid node x1/x2),
 *   top W/L = m x bottom W/L, so the mid node sits near UT ln(1+m) in weak inversion.
+* Candidate (c): (b)'s topology and ratio m, resized for the drawn cells (one finger width per row,
+*   smaller gate area on the input node). Sizes as the library's netlist (sutmirrorlib build --kit
+*   sky130): M1 = XMIB, M3 = XMIT, M2 = XMOB, M4 = XMOT; x1 = xi, x2 = xo.
 
 * ---- (a) simple, NMOS: 2 x (4/16)
 .subckt unit_nmirror_a in out VDD VSS
@@ -44,3 +48,19 @@ XM2b x2  in VDD VDD sky130_fd_pr__pfet_01v8 w=8  l=4 nf=1 m=1
 XM4a out in x2  VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 m=1
 XM4b out in x2  VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 m=1
 .ends unit_pmirror_b
+
+* ---- (c) self-cascode resized, NMOS: bottom w=2 l=8 m=4 (W/L 1.0), top w=2 l=1 m=20 (W/L 40), m = 40
+.subckt unit_nmirror_c in out VDD VSS
+XM1 x1  in VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 m=4
+XM3 in  in x1  VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=20
+XM2 x2  in VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 m=4
+XM4 out in x2  VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=20
+.ends unit_nmirror_c
+
+* ---- (c) self-cascode resized, PMOS: bottom w=6 l=3 m=4 (W/L 8), top w=6 l=0.75 m=20 (W/L 160), m = 20
+.subckt unit_pmirror_c in out VDD VSS
+XM1 x1  in VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=3    nf=1 m=4
+XM3 in  in x1  VDD sky130_fd_pr__pfet_01v8 w=6 l=0.75 nf=1 m=20
+XM2 x2  in VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=3    nf=1 m=4
+XM4 out in x2  VDD sky130_fd_pr__pfet_01v8 w=6 l=0.75 nf=1 m=20
+.ends unit_pmirror_c
