@@ -9,7 +9,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 WORK = os.path.join(HERE, "work")
 CORNERS = [("tt", "tt", 27, 1.8), ("ss_cold", "ss", -40, 1.6), ("ss_hot", "ss", 125, 1.6),
            ("ff_cold", "ff", -40, 1.95), ("ff_hot", "ff", 125, 1.95)]
-CANDS = {"a": "simple, long L", "b": "self-cascode"}
+CANDS = {"a": "simple, long L", "b": "self-cascode", "c": "self-cascode, resized"}
 T_STEP_MID = 1.005e-6          # PWL step 1.00 -> 1.01 us
 WINDOW = 30e-6                 # final value taken at t = 1.01 us + 30 us
 AVT = {"n": 3.6e-3, "p": 6.2e-3}   # V um, review runs (tt_mm)
@@ -47,23 +47,23 @@ def devices(cell):
     body = re.search(rf"\.subckt {cell} .*?\.ends", txt, re.S).group(0)
     devs = []
     for line in body.splitlines():
-        m = re.match(r"X(M\d)\w?\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s+w=(\S+)\s+l=(\S+)", line)
-        if m:
-            devs.append((m.group(1), m.group(4), float(m.group(5)), float(m.group(6))))
+        m = re.match(r"X(M\d)\w?\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s+w=(\S+)\s+l=(\S+).*?\bm=(\S+)", line)
+        if m:   # (name, source, w, l, multiplier)
+            devs.append((m.group(1), m.group(4), float(m.group(5)), float(m.group(6)), float(m.group(7))))
     return devs
 
 
 def area_sigma(cell, pol):
     devs = devices(cell)
-    area = sum(w * l for _, _, w, l in devs)
+    area = sum(w * l * k for _, _, w, l, k in devs)
     rail = "VSS" if pol == "n" else "VDD"
     # the device whose source is on the rail sets the copy's mismatch (the top device of the
     # self-cascode enters with weight 1/(1+m)); one side of the mirror:
-    side = [(w, l) for name, s, w, l in devs if name == "M1" and s == rail]
-    a1 = sum(w * l for w, l in side)
+    side = [(w, l, k) for name, s, w, l, k in devs if name == "M1" and s == rail]
+    a1 = sum(w * l * k for w, l, k in side)
     n, ut = 1.3, 0.02585
     sig = np.sqrt(2) * AVT[pol] / np.sqrt(a1) / (n * ut)     # weak inversion, 27 C: upper bound
-    return area, a1, sig, len(devs)
+    return area, a1, sig, int(sum(k for *_, k in devs))
 
 
 def main():
@@ -110,19 +110,19 @@ def main():
     L.append("# step midpoint; final value at 30 us after the step; band = 1 % of the output's own step.")
     L.append("# Limits: gain error -1..+1 % at 1 uA (allocation 0.5 %, review R4); settle <= 5 us.")
     L.append("")
-    L.append(f"{'corner':8} {'cand':18} {'pol':4} {'err@1uA%':>9} {'worst%':>8} {'dV@1uA':>7} {'settle_us':>9} {'step_nA':>14} {'band_nA':>7}")
+    L.append(f"{'corner':8} {'cand':24} {'pol':4} {'err@1uA%':>9} {'worst%':>8} {'dV@1uA':>7} {'settle_us':>9} {'step_nA':>14} {'band_nA':>7}")
     for r in rows:
-        L.append(f"{r['corner']:8} {r['cand']+' '+CANDS[r['cand']]:18} {r['pol']+'mos':4} {r['g1']:9.3f} {r['worst']:8.3f} "
+        L.append(f"{r['corner']:8} {r['cand']+' '+CANDS[r['cand']]:24} {r['pol']+'mos':4} {r['g1']:9.3f} {r['worst']:8.3f} "
                  f"{r['dv']:7.3f} {r['settle']:9.2f} {r['ini']:6.2f}->{r['fin']:6.2f} {r['band']:7.3f}")
     L.append("")
     L.append("# Headroom at 2.41 uA (review R5): VSG_p = PMOS unit-mirror input; VDS_n,min = lowest NMOS output")
     L.append("# voltage with Iout within 1 % of its saturation line (line fitted 0.6..1.0 V); margin = VDD - 0.1 V")
     L.append("# - VSG_p - VDS_n,min; err@2.41uA = NMOS DUT at 2.41 uA into the PMOS unit mirror's input;")
     L.append("# slope = NMOS output current sensitivity at 2.41 uA, 0.8 V, %/V.")
-    L.append(f"{'corner':8} {'cand':18} {'VSG_p':>6} {'VGS_n':>6} {'VDSn,min':>8} {'margin':>7} {'err@2.41uA%':>11} {'slope%/V':>8}")
+    L.append(f"{'corner':8} {'cand':24} {'VSG_p':>6} {'VGS_n':>6} {'VDSn,min':>8} {'margin':>7} {'err@2.41uA%':>11} {'slope%/V':>8}")
     for r in rows:
         if r["pol"] == "n":
-            L.append(f"{r['corner']:8} {r['cand']+' '+CANDS[r['cand']]:18} {r['vsgp']:6.3f} {r['vgsn']:6.3f} {r['knee']:8.3f} "
+            L.append(f"{r['corner']:8} {r['cand']+' '+CANDS[r['cand']]:24} {r['vsgp']:6.3f} {r['vgsn']:6.3f} {r['knee']:8.3f} "
                      f"{r['hr']:7.3f} {r['g241']:11.3f} {r['slope']:8.3f}")
     L.append("")
     L.append("# Cells (cells.spice): active gate area, and Pelgrom sigma of the 1:1 ratio, weak inversion, 27 C,")
@@ -131,7 +131,7 @@ def main():
         for pol in "np":
             cell = f"unit_{pol}mirror_{c}"
             a, a1, sg, nd = area_sigma(cell, pol)
-            L.append(f"{cell:16} segments {nd:2d}  gate area {a:6.1f} um2  rail-side device {a1:5.1f} um2  sigma {100*sg:4.2f} %")
+            L.append(f"{cell:16} unit devices {nd:2d}  gate area {a:6.1f} um2  rail-side device {a1:5.1f} um2  sigma {100*sg:4.2f} %")
     L.append("")
     L.append("# Pass/fail per candidate (all corners, both polarities): |err@1uA| <= 1 %, settle <= 5 us, margin >= 0")
     for c in CANDS:
@@ -139,7 +139,7 @@ def main():
         ge = max(abs(r["g1"]) for r in rr); wo = max(abs(r["worst"]) for r in rr)
         st = max(r["settle"] for r in rr); hm = min(r["hr"] for r in rr if r["pol"] == "n")
         ok = ge <= 1 and st <= 5 and hm >= 0
-        L.append(f"{c} {CANDS[c]:16} max|err@1uA| {ge:.3f} %  max|worst| {wo:.3f} %  max settle {st:.2f} us  "
+        L.append(f"{c} {CANDS[c]:22} max|err@1uA| {ge:.3f} %  max|worst| {wo:.3f} %  max settle {st:.2f} us  "
                  f"min headroom margin {1000*hm:.0f} mV  -> {'PASS' if ok else 'FAIL'}")
     open(os.path.join(HERE, "results.txt"), "w").write("\n".join(L) + "\n")
     print("\n".join(L))

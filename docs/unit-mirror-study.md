@@ -1,16 +1,29 @@
 # SKY130 unit-mirror topology study
 
 This study picks the topology and the sizes of the cells unit_nmirror and unit_pmirror on SKY130. It compares
-(a) a simple mirror with long L and (b) a self-cascode (composite) mirror biased from the cell's own current.
+(a) a simple mirror with long L, (b) a self-cascode (composite) mirror biased from the cell's own current, and
+(c) the same self-cascode resized for the drawn cells. (c) is what the library draws (section 7).
 The plan is architecture.md, sections 1.1, 2.1, 2.2 and 2.3, with design-review.md findings R4 (error
 allocation) and R5 (headroom at full scale). The benches, the driver and the table are in
-`study/sky130_unit_mirror/`. Running `make` there runs everything again and writes `results.txt`.
+`study/sky130_unit_mirror/`. Running `make` there runs everything again and writes `results.txt` and
+`probe.txt`.
 
-Every ngspice figure below comes from one run: **um_tt.sp, um_ss.sp, um_ff.sp, run 2026-12-19** (the run date
-the machine printed in results.txt; ngspice-45, one thread per deck, SKY130 combined models
-`sky130.lib.spice` tt/ss/ff), called "the study run" below. The supporting figures in section 3 come from a second
-small deck, called "the hand-calc probe (2026-12-19)". That deck is not part of the study directory. Its figures
-are support for the hand calculation only.
+The figures below name one of these runs:
+
+- **The study run**: um_tt.sp, um_ss.sp, um_ff.sp, run 2026-12-19 (the run date the machine printed in
+  results.txt; ngspice-45, one thread per deck, SKY130 combined models `sky130.lib.spice` tt/ss/ff),
+  schematic netlists of (a), (b) and (c). The run that added (c) gave the same (a) and (b) figures, digit
+  for digit, as the first run of (a) and (b).
+- **The (c) probe run**: um_probe.sp, 2026-12-19 (`make probe.txt`, output in probe.txt). The operating point
+  of the (c) NMOS mirror at tt, 27 C, 1 uA, for the hand calculation of section 5.
+- **The (b) probe (2026-12-19)**: a second small deck behind the device sensitivities and the input-node
+  C and g_m in sections 3.2 to 3.5. That deck is not in the study directory. Its figures are support for
+  the hand calculation of (a) and (b) only.
+- **The signoff run of (b) as drawn**: `signoff run signoff/butterfly_sky130.toml`, 2026-12-19, on the
+  extracted netlists of the cells drawn at (b)'s sizes (first resize attempt).
+- **The signoff run of the resized cells**: `signoff run signoff/butterfly_sky130.toml`, 2026-12-19, on the
+  extracted (RC) netlists of the cells drawn at (c)'s sizes. Per-corner figures from
+  build/signoff/butterfly_sky130/spec/values.csv and table.md of that run.
 
 ## 1. Specification
 
@@ -20,6 +33,7 @@ are support for the hand calculation only.
 | nmirror_settle, pmirror_settle | 1 % settling after a 10 nA to 100 nA input step, into the next cell's input | <= 5 us | 6.9 tau(100 nA) per stage (plan 2.3) |
 | headroom (budget, plan 2.3) | VSG_p(2.41 uA) + VDS_n,min at ss, -40 C, 1.60 V | <= VDD - 0.1 V = 1.50 V | |
 | area (this brief) | active gate area of one unit mirror | well under 400 um2 | |
+| nmirror_gain_err_range, pmirror_gain_err_range (project rows, signoff file) | Iout/Iin - 1, worst over 13 currents 10 nA..1 uA | -1 % .. +1 % | 0.5 % per unit stage |
 
 Corners (locked file signoff/butterfly_sky130.limits.toml): tt 1.8 V 27 C; ss 1.60 V -40 C (ss_cold);
 ss 1.60 V 125 C (ss_hot); ff 1.95 V -40 C (ff_cold); ff 1.95 V 125 C (ff_hot).
@@ -55,8 +69,9 @@ DUT output sits on the next NMOS diode, at VGS_n(I). So the two drains of a unit
 
     dV_n = (VDD - VSG_p) - VGS_n        dV_p = (VDD - VGS_n) - VSG_p   (the same number at one current)
 
-From the study run at 1 uA, dV runs from -0.30 V (ss_cold) to +0.43..+0.49 V (ff_hot). This matches the
-plan's 0.1 to 0.5 V.
+From the study run at 1 uA, dV for (a) and (b) runs from -0.30 V (ss_cold) to +0.43..+0.49 V (ff_hot). This
+matches the plan's 0.1 to 0.5 V. For (c), whose input diodes are lower (section 3.4), it runs from -0.21 V
+(ss_cold) to +0.60 V (ff_hot).
 
 **Stacked 4-diode cascode (not built).** The input of that cascode is two diodes in series. The cascode
 device's diode also carries body effect, so the input needs at least 2 VGS. At ss_cold and 2.41 uA the study
@@ -70,7 +85,7 @@ budget allows, so it was not simulated.
     dI/I = dV x (1/V_A + sigma_DIBL/(n U_T))   = dV x S_a
 
 S_a is the output current sensitivity in %/V. In weak inversion the DIBL term grows as 1/(n U_T). A longer L
-helps less than expected on this kit. The hand-calc probe (tt, 27 C, 1 uA, drain 0.7 V -> 0.9 V, nfet) gave:
+helps less than expected on this kit. The (b) probe (tt, 27 C, 1 uA, drain 0.7 V -> 0.9 V, nfet) gave:
 
 | nfet | 2 x (2/8) | 2 x (4/16) | 2 x (20/2) |
 |---|---|---|---|
@@ -105,12 +120,12 @@ The top device's source transconductance I/U_T divides the top device's own sens
 
     A = (I/U_T)/g_ds1 = 1/(1/m + U_T S_1),    so   dI/I = dV x S_3/A
 
-NMOS, with m = 40, S_1 = 3.2 %/V and S_3 = 16.5 %/V (the probe figures above):
+NMOS, with m = 40, S_1 = 3.2 %/V and S_3 = 16.5 %/V (the (b) probe figures above):
 
 - A = 1/(0.025 + 0.0008) = 39, so S_b = 0.43 %/V.
 - Error at 1 uA: -0.28 V x 0.43 %/V = -0.12 % (ss_cold); +0.49 V x 0.43 %/V = +0.21 % (ff_hot).
 
-This error sits inside the 0.5 % allocation. V_x = U_T ln 41 = 75 / 96 / 127 mV at -40 / 27 / 125 C. The probe
+This error sits inside the 0.5 % allocation. V_x = U_T ln 41 = 75 / 96 / 127 mV at -40 / 27 / 125 C. The (b) probe
 measured 90 / 115 / 154 mV at 100 nA, ss: the devices are in moderate inversion.
 
 The lowest output voltage is about V_x + 4 U_T. Because the composite acts like one device whose W/L is
@@ -125,7 +140,53 @@ Sizes:
   same as the NMOS's. Its errors come out ten times smaller (section 4), so m = 20 is enough. The wider bottom
   device lowers VSG_p, which is the headroom term.
 
-### 3.4 Settling (both candidates)
+### 3.4 (c) Self-cascode resized for the drawn cells
+
+**Why.** The layouts draw every device of one row at one finger width: each segment is a half-segment and
+its mirror image, with nf fingers of the device per half-segment. Drawn at (b)'s sizes (NMOS top as
+fingers of 2/2, PMOS at 8 um fingers), the cells passed DRC and LVS. The signoff run of (b) as drawn then
+gave 1 % settling of 6.51 us (NMOS) and 6.28 us (PMOS) at ss_hot, over the 5 us row. The study's schematic
+had no junction (no ad/as) or wiring capacitance. Those, with the large top gates (80 um2 per side in (b)),
+slowed the input node. (c) keeps the topology and the ratio m, and cuts the top device's gate area on the
+NMOS side.
+
+**Sizes** (the library's netlist, `python -m sutmirrorlib build --kit sky130`, /tmp/umbuild/spice/*.spice;
+one instance per device with its m; cells.spice writes them the same way):
+
+| cell | device | w / l (um) | m (fingers in all) | fingers per half-segment | W/L in all | gate area per side |
+|---|---|---|---|---|---|---|
+| unit_nmirror_c | bottom M1, M2 (XMIB, XMOB) | 2 / 8 | 4 | 1 | 1.0 | 64 um2 |
+| unit_nmirror_c | top M3, M4 (XMIT, XMOT) | 2 / 1 | 20 | 5 | 40 | 40 um2 |
+| unit_pmirror_c | bottom M1, M2 (XMIB, XMOB) | 6 / 3 | 4 | 1 | 8 | 72 um2 |
+| unit_pmirror_c | top M3, M4 (XMIT, XMOT) | 6 / 0.75 | 20 | 5 | 160 | 90 um2 |
+
+So m = 40 (NMOS) and m = 20 (PMOS), as in (b). Against (b), the bottom W/L is doubled on both sides
+(NMOS 0.5 -> 1.0, PMOS 4 -> 8), and the top L is halved (NMOS 2 -> 1 um, PMOS 1 -> 0.75 um).
+Total gate area: NMOS 208 um2 ((b) 224), PMOS 324 um2 ((b) 288).
+
+**Equations.** The composite acts as one device of W/L about S_1 m/(1+m), so doubling S_1 lowers the input
+diode voltage. The study run at 2.41 uA, tt, gives VGS_n 0.684 V against 0.747 V for (b), and VSG_p
+1.095 V against 1.154 V. That widens the drain difference dV of section 3.1: at 1 uA it is +0.184 V at tt
+and +0.596 V at ff_hot, against +0.095 V and +0.489 V for (b).
+
+The error per volt is S_3/A from section 3.3. At 1 uA the devices are in moderate inversion and the
+weak-inversion A = 1/(1/m + U_T S_1) is too large. The operating-point form of section 5 gives the error
+directly:
+
+    dI/I = dV x g_out/I,   g_out = gds3 gds1/(gm3 + gmb3 + gds3 + gds1)
+
+The (c) probe run (tt, 27 C, 1 uA) gives gds3/I = 18.5 %/V for the 2/1 top device (the (b) probe gave
+16.5 %/V for the 20/2 top of (b), as a drain step 0.7 -> 0.9 V), A = (gm3 + gmb3 + gds3 + gds1)/gds1
+= 20.5 and g_out/I = 0.90 %/V.
+At tt that predicts +0.184 V x 0.90 %/V = +0.17 % (study run +0.154 %). The shorter top device and the
+wider dV raise the NMOS error against (b): +0.345 % against +0.181 % at ff_hot, -0.251 % against -0.219 %
+at ss_cold (study run). It stays inside the 0.5 % allocation at 1 uA.
+The measured error over dV ranges 0.58 %/V (ff_hot) to 1.21 %/V (ss_cold), so the tt figure predicts the
+other corners only to within a factor of about 1.5.
+
+V_x: the (c) probe run gives 111 mV on both mid nodes at tt, 1 uA (U_T ln 41 = 96 mV).
+
+### 3.5 Settling (all candidates)
 
 The input node is a diode node. Stepped from 10 nA to 100 nA in weak inversion, it reaches 1 % in about
 6.9 tau(100 nA), with tau = C_in/g_m and g_m = I/(n U_T) (plan 2.3, review R3).
@@ -137,7 +198,7 @@ Hand estimate for (b) NMOS:
   C_in is about 0.47 pF.
 - At 125 C: g_m(100 nA) = 100 nA/(1.3 x 34.3 mV) = 2.2 uS, so tau = 0.21 us and 6.9 tau = 1.5 us.
 
-The probe's AC figures at 100 nA, ss, 1.6 V:
+The (b) probe's AC figures at 100 nA, ss, 1.6 V:
 
 | cell | C_in | g_m at 27 C | g_m at 125 C | 6.9 tau at 125 C |
 |---|---|---|---|---|
@@ -145,10 +206,17 @@ The probe's AC figures at 100 nA, ss, 1.6 V:
 | (b) PMOS | 0.66..0.68 pF | 1.74 uS | 1.50 uS | 3.0 us |
 
 The first-cut C_gg factor is low by about a third, and n is larger when hot. The study run gives 2.99 us and
-3.07 us (ss_hot), close to the probe-based 6.9 tau. For (a), C_in is larger (256 um2, all of it long L), and
+3.07 us (ss_hot), close to the (b)-probe-based 6.9 tau. For (a), C_in is larger (256 um2, all of it long L), and
 the study run gives up to 3.8 us.
 
-### 3.5 Mismatch (information only)
+For (c), scaling the (b) probe's C_in by the gate area (208/224 NMOS, 324/288 PMOS) and keeping its g_m at
+125 C gives 0.59 pF and 6.9 tau = 2.4 us (NMOS), 0.75 pF and 3.5 us (PMOS). The study run gives 2.98 us and
+3.23 us (ss_hot). In the schematic, (c) NMOS settles as (b) NMOS does (2.98 against 2.99 us) and (c) PMOS
+is 0.16 us slower than (b) PMOS (larger gate area). The schematic has no junction or wiring capacitance,
+so it cannot show what (c) gains in the drawn cell; that is in the signoff run of the resized cells
+(section 4.2).
+
+### 3.6 Mismatch (information only)
 
     sigma(Iout/Iin) = sqrt(2) A_VT / sqrt(W L) / (n U_T)
 
@@ -162,11 +230,17 @@ from the review runs.
 | unit_pmirror_b | 64 um2 | 3.3 % |
 | unit_nmirror_a | 128 um2 | 1.3 % |
 | unit_pmirror_a | 128 um2 | 2.3 % |
+| unit_nmirror_c | 64 um2 | 1.9 % (1.89 %) |
+| unit_pmirror_c | 72 um2 | 3.1 % (3.07 %) |
 
-For (b) these sigmas are larger than the 0.5 % systematic allocation. The lever is the bottom device's area.
-Settling grows with the total gate area, and the top device must grow with it to keep m (section 6).
+The figures are from results.txt of the study run (same formula, n = 1.3, 27 C). For (b) and (c) these
+sigmas are larger than the 0.5 % systematic allocation. The lever is the bottom device's area; (c) doubles
+it on the NMOS side and adds 12 % on the PMOS side, so its sigmas are below (b)'s. Settling grows with the
+total gate area, and the top device must grow with it to keep m (section 7).
 
-## 4. ngspice results (the study run: um_tt.sp, um_ss.sp, um_ff.sp, 2026-12-19)
+## 4. ngspice results
+
+### 4.1 Schematic (the study run: um_tt.sp, um_ss.sp, um_ff.sp, 2026-12-19)
 
 Gain error and settling. err@1uA and worst (10 nA..1 uA) are in %, dV is at 1 uA, settle is in us.
 
@@ -176,22 +250,32 @@ Gain error and settling. err@1uA and worst (10 nA..1 uA) are in %, dV is at 1 uA
 | tt | a simple | p | +0.257 | +5.003 | +0.059 | 2.99 |
 | tt | b self-cascode | n | +0.054 | +0.147 | +0.095 | 2.52 |
 | tt | b self-cascode | p | +0.005 | +0.022 | +0.095 | 2.74 |
+| tt | c resized | n | +0.154 | +0.361 | +0.184 | 2.51 |
+| tt | c resized | p | +0.008 | +0.037 | +0.184 | 2.91 |
 | ss_cold | a simple | n | -1.595 | -1.595 | -0.303 | 2.65 |
 | ss_cold | a simple | p | -1.546 | -1.546 | -0.303 | 2.61 |
 | ss_cold | b self-cascode | n | -0.219 | -0.219 | -0.284 | 2.19 |
 | ss_cold | b self-cascode | p | -0.020 | -0.020 | -0.283 | 2.39 |
+| ss_cold | c resized | n | -0.251 | -0.251 | -0.208 | 2.19 |
+| ss_cold | c resized | p | -0.014 | -0.014 | -0.208 | 2.58 |
 | ss_hot | a simple | n | +0.099 | +4.544 | +0.031 | 3.82 |
 | ss_hot | a simple | p | +0.115 | +4.542 | +0.031 | 3.33 |
 | ss_hot | b self-cascode | n | +0.030 | +0.092 | +0.080 | 2.99 |
 | ss_hot | b self-cascode | p | +0.004 | +0.035 | +0.080 | 3.07 |
+| ss_hot | c resized | n | +0.134 | +0.326 | +0.187 | 2.98 |
+| ss_hot | c resized | p | +0.009 | +0.045 | +0.187 | 3.23 |
 | ff_cold | a simple | n | +0.497 | +5.895 | +0.096 | 2.62 |
 | ff_cold | a simple | p | +0.490 | +5.568 | +0.096 | 2.60 |
 | ff_cold | b self-cascode | n | +0.094 | +0.249 | +0.123 | 2.16 |
 | ff_cold | b self-cascode | p | +0.008 | +0.015 | +0.123 | 2.37 |
+| ff_cold | c resized | n | +0.185 | +0.408 | +0.199 | 2.16 |
+| ff_cold | c resized | p | +0.012 | +0.031 | +0.199 | 2.55 |
 | ff_hot | a simple | n | +1.371 | +7.755 | +0.431 | 3.80 |
 | ff_hot | a simple | p | +1.607 | +7.678 | +0.432 | 3.32 |
 | ff_hot | b self-cascode | n | +0.181 | +0.181 | +0.489 | 2.97 |
 | ff_hot | b self-cascode | p | +0.021 | +0.051 | +0.489 | 3.04 |
+| ff_hot | c resized | n | +0.345 | +0.441 | +0.596 | 2.96 |
+| ff_hot | c resized | p | +0.027 | +0.090 | +0.596 | 3.19 |
 
 Headroom at 2.41 uA. VSG_p, VGS_n, VDS_n,min and the margin are in V. The margin is
 VDD - 0.1 V - VSG_p - VDS_n,min. err@2.41uA is in %. The slope is the NMOS output sensitivity at 2.41 uA, in %/V.
@@ -200,14 +284,19 @@ VDD - 0.1 V - VSG_p - VDS_n,min. err@2.41uA is in %. The slope is the NMOS outpu
 |---|---|---|---|---|---|---|---|
 | tt | a | 1.219 | 0.729 | 0.255 | +0.226 | -0.379 | 2.47 |
 | tt | b | 1.154 | 0.747 | 0.220 | +0.326 | -0.074 | 0.70 |
+| tt | c | 1.095 | 0.684 | 0.190 | +0.415 | +0.025 | 1.12 |
 | **ss_cold** | a | **1.313** | 0.769 | **0.220** | **-0.033** | -1.781 | 3.03 |
 | **ss_cold** | b | **1.263** | 0.787 | **0.185** | **+0.052** | -0.399 | 0.75 |
+| **ss_cold** | c | **1.212** | 0.733 | **0.165** | **+0.123** | -0.563 | 1.32 |
 | ss_hot | a | 1.102 | 0.718 | 0.305 | +0.093 | -0.502 | 1.97 |
 | ss_hot | b | 1.018 | 0.741 | 0.280 | +0.202 | -0.105 | 0.60 |
+| ss_hot | c | 0.950 | 0.665 | 0.235 | +0.315 | -0.017 | 1.06 |
 | ff_cold | a | 1.292 | 0.735 | 0.220 | +0.338 | -0.241 | 3.10 |
 | ff_cold | b | 1.241 | 0.750 | 0.180 | +0.429 | -0.034 | 0.82 |
+| ff_cold | c | 1.190 | 0.696 | 0.165 | +0.495 | +0.081 | 1.21 |
 | ff_hot | a | 1.079 | 0.684 | 0.305 | +0.466 | +0.373 | 2.00 |
 | ff_hot | b | 0.995 | 0.701 | 0.275 | +0.580 | +0.158 | 0.64 |
+| ff_hot | c | 0.926 | 0.626 | 0.230 | +0.694 | +0.391 | 1.00 |
 
 Cell area (active gate area):
 
@@ -217,64 +306,161 @@ Cell area (active gate area):
 | unit_pmirror_a | 256 um2 | 4 segments |
 | unit_nmirror_b | 224 um2 | 8 segments |
 | unit_pmirror_b | 288 um2 | 8 segments |
+| unit_nmirror_c | 208 um2 | 4 instances, 48 fingers (m 4 + 20 + 4 + 20) |
+| unit_pmirror_c | 324 um2 | 4 instances, 48 fingers (m 4 + 20 + 4 + 20) |
 
 **Hand against simulation.** The measured error over dV at 1 uA for (b) NMOS is 0.37..0.77 %/V, against
 0.43 %/V by hand. It is highest at ss_cold, where V_x is smallest and the devices sit deepest in moderate
-inversion. The measured (a) NMOS error is -1.60 % / +1.37 %, against -1.06 % / +1.5 % by hand.
+inversion. The measured (a) NMOS error is -1.60 % / +1.37 %, against -1.06 % / +1.5 % by hand. For (c) NMOS
+it is 0.58..1.21 %/V, against 0.90 %/V from the tt operating point (section 5).
 
-## 5. Choice: (b) self-cascode, both polarities
+**(c) against (b).** (c) holds every row at every corner in the schematic. Its NMOS error is larger than
+(b)'s (worst at 1 uA +0.345 % at ff_hot, against (b)'s -0.219 % at ss_cold; worst over the range +0.441 %
+against +0.249 %).
+Its headroom margin at ss_cold is 123 mV against 52 mV, because both input diodes are lower. Its NMOS
+error at 2.41 uA into the PMOS diode at ss_cold is -0.563 %, past the 0.5 % allocation (it is not a signoff
+row; the signoff rows are at 1 uA and over 10 nA..1 uA). Schematic settling is within 0.2 us of (b)'s.
 
-| figure (worst over 5 corners, both polarities) | limit | (a) simple | (b) self-cascode | margin of (b) |
+### 4.2 Extracted, (c) as drawn (the signoff run of the resized cells, 2026-12-19)
+
+Extracted RC netlists of the drawn unit_nmirror and unit_pmirror, in the project benches
+benches/nmirror_dc.sp, pmirror_dc.sp, nmirror_step.sp, pmirror_step.sp. These have the same topology as the
+study's gain and step benches (driver, DUT, next cell's input); the load's unused output is parked at
+VDD/2 there, at 0.8 V here. Gain errors in %, settling in us, from values.csv of that run.
+
+| corner | n err@1uA | n worst 10 nA..1 uA | n settle | p err@1uA | p worst 10 nA..1 uA | p settle |
+|---|---|---|---|---|---|---|
+| tt | +0.090 | +0.482 | 2.919 | -0.062 | +0.157 | 3.242 |
+| ss_cold | -0.380 | -0.380 | 2.550 | -0.104 | -0.104 | 2.849 |
+| ss_hot | +0.077 | +0.475 | **3.455** | -0.049 | +0.184 | **3.668** |
+| ff_cold | +0.118 | +0.517 | 2.495 | -0.074 | +0.140 | 2.816 |
+| ff_hot | +0.348 | **+0.697** | 3.401 | -0.030 | **+0.310** | 3.615 |
+
+Worst over the five corners: nmirror_gain_err -0.380 % (ss_cold), pmirror_gain_err -0.104 % (ss_cold),
+nmirror_settle 3.455 us, pmirror_settle 3.668 us (ss_hot), range 0.697 % NMOS and 0.310 % PMOS (ff_hot).
+All six rows are "met" in table.md of that run. Cell areas, bounding box with rings, as reported for that
+run (not in values.csv or table.md): 1108.3 um2 NMOS, 947.0 um2 PMOS.
+
+Against the signoff run of (b) as drawn (6.51 us NMOS, 6.28 us PMOS at ss_hot), the extracted settling of
+(c) is 3.05 us and 2.61 us shorter. Against the (c) schematic at ss_hot (2.98 us, 3.23 us), the drawn cell's
+parasitics add about 0.47 us (NMOS) and 0.44 us (PMOS). The extracted worst over the range is larger than
+in the schematic (NMOS 0.697 % against 0.441 %; PMOS 0.310 % against 0.090 %); this study does not separate the
+parasitic part from the bench differences.
+
+## 5. Hand calculation against ngspice
+
+The output side of the self-cascode is the bottom device M2 (gds1) under the top device M4 (gm3, gmb3,
+gds3). A change of the output voltage moves the mid node by
+
+    dV_x = dV x gds3/(gm3 + gmb3 + gds3 + gds1)
+
+so the output conductance of the stack, and the gain error at the drain difference dV = Vout - Vin, are
+
+    g_out = gds3 gds1/(gm3 + gmb3 + gds3 + gds1),     error = g_out (Vout - Vin)/I
+
+This is the small-signal form of section 3.3 with the operating-point conductances in place of the
+weak-inversion ones. The library holds it as sutmirrorlib/handcalc.py; tests/test_handcalc.py runs
+tests/cases/handcalc/unit_nmirror_tt.sp on the library's schematic netlists and requires the same sign and
+agreement within 30 %. um_probe.sp in the study directory is the same circuit on unit_nmirror_c and
+unit_pmirror_c (driver, DUT, load; load output parked at 0.9 V), with the study's tolerances
+(reltol 1e-5).
+
+Unit NMOS mirror (c), tt, 1.8 V, 27 C, 1 uA (the (c) probe run, probe.txt):
+
+| quantity | value |
+|---|---|
+| Iin | 1.000073 uA |
+| Vin, Vout | 0.6213 V, 0.7603 V (dV = 0.139 V) |
+| gds1 (M2) | 1.5655 uS |
+| gm3, gmb3, gds3 (M4) | 24.698 uS, 5.567 uS, 0.18456 uS |
+| g_out | 9.02 nS |
+| error, hand | 0.1254 % |
+| error, ngspice (Iout/Iin - 1) | 0.1329 % (um_probe.sp, reltol 1e-5); 0.1340 % (test deck, default tolerances, tests/test_handcalc.py run 2026-12-19) |
+| dV_x, hand | 0.80 mV |
+| dV_x, ngspice (v(x2) - v(x1)) | 0.84 mV |
+
+The hand figure is 6 % under ngspice (0.1254 against 0.1329 %), inside the test's 30 % band, with the
+same sign. The mid node moves 4.5 % more than predicted (0.80 against 0.84 mV), which accounts for most
+of the gap. The same op point gives gds3/I = 18.5 %/V and A = 20.5 (section 3.4). The weak-inversion
+estimate of A, 1/(1/m + U_T S_1) = 39, is about twice too large at 1 uA: gds1 is 1.57 uS against
+I/(m U_T) = 0.97 uS, and the source transconductance gm3 + gmb3 = 30.3 uS against I/U_T = 38.6 uS.
+
+## 6. What was run, and what was not
+
+Run:
+
+- Schematic-level ngspice of (a), (b) and (c), both polarities, at all five corners: gain at 13 currents
+  and at 2.41 uA, the step, and the headroom sweep (the study run).
+- The (c) probe run (um_probe.sp): the operating point of section 5. The (b) probe, for the sensitivities
+  and input-node figures of sections 3.2 to 3.5 (not in the study directory).
+- Extracted (RC) netlists of the drawn cells through the project's signoff benches: (b) as drawn (settling
+  only quoted here) and (c) as drawn (section 4.2). These are signoff runs, not part of `make` here.
+
+Not run:
+
+- Monte Carlo on the unit mirrors. The sigmas in 3.6 are Pelgrom estimates only, weak-inversion upper
+  bounds at 27 C. The project row "Monte Carlo sigma of the twiddle ratio at 100 nA" is "not measured" in
+  table.md of the signoff run of the resized cells.
+- The headroom sweep and the 2.41 uA check on the extracted netlists; the headroom figures of (c) are
+  schematic only.
+- Settling at other step sizes.
+- Any SG13G2 run. This study is SKY130 only; the plan wants one topology on both kits.
+- The low-voltage cascode with a bias port, and other two-terminal cascodes.
+- The hand calculation at corners other than tt, 27 C.
+
+The 1 % knee used for VDS_n,min is this study's own definition. A tighter knee (0.5 %) would raise VDS_n,min
+and eat into the headroom margin.
+
+## 7. Choice: self-cascode, drawn at the (c) sizes
+
+**Topology.** The simple mirror (a) fails the 1 % row at ss_cold and at ff_hot. It fails the headroom
+budget by 33 mV, and it misses the 0.5 % allocation over the range by a factor of ten or more. The
+self-cascode holds every row at every corner, needs no bias port and no extra device type, and uses the
+same topology for both polarities. The study first chose it at the (b) sizes.
+
+**Sizes.** Drawn at (b)'s sizes, the cells failed the 5 us settling row after extraction (6.51 us NMOS,
+6.28 us PMOS, the signoff run of (b) as drawn). **(c) is what the library draws**: NMOS bottom 2/8 x 4,
+top 2/1 x 20 (m = 40); PMOS bottom 6/3 x 4, top 6/0.75 x 20 (m = 20).
+
+Margins of (c), limit minus worst figure over the five corners:
+
+| row | limit | worst, extracted (signoff run of the resized cells) | margin | worst, schematic (study run) |
 |---|---|---|---|---|
-| gain error at 1 uA | +-1 % (allocation 0.5 %) | 1.61 % (fails) | 0.219 % (ss_cold, NMOS) | 0.78 % to the row; 0.28 % to the allocation |
-| worst over 10 nA..1 uA | (allocation 0.5 %) | 7.76 % | 0.249 % (ff_cold, NMOS) | 0.25 % to the allocation |
-| 1 % settling | <= 5 us | 3.82 us | 3.07 us (ss_hot, PMOS) | 1.9 us (39 %) |
-| headroom, ss_cold | margin >= 0 | -33 mV (fails) | +52 mV | 52 mV |
-| NMOS error at 2.41 uA into the PMOS diode, ss_cold | (allocation 0.5 %) | -1.78 % | -0.40 % | 0.10 % |
+| nmirror_gain_err | +-1 % | -0.380 % (ss_cold) | 0.620 % (0.120 % to the 0.5 % allocation) | +0.345 % (ff_hot) |
+| pmirror_gain_err | +-1 % | -0.104 % (ss_cold) | 0.896 % (0.396 % to the allocation) | +0.027 % (ff_hot) |
+| nmirror_gain_err_range | +-1 % | +0.697 % (ff_hot) | 0.303 %; 0.197 % past the 0.5 % allocation | +0.441 % (ff_hot) |
+| pmirror_gain_err_range | +-1 % | +0.310 % (ff_hot) | 0.690 % (0.190 % to the allocation) | +0.090 % (ff_hot) |
+| nmirror_settle | <= 5 us | 3.455 us (ss_hot) | 1.545 us (31 %) | 2.98 us (ss_hot) |
+| pmirror_settle | <= 5 us | 3.668 us (ss_hot) | 1.332 us (27 %) | 3.23 us (ss_hot) |
+| headroom, ss_cold | margin >= 0 | not run | | +123 mV (VSG_p 1.212 V, VDS_n,min 0.165 V) |
+| NMOS error at 2.41 uA into the PMOS diode, ss_cold | (allocation 0.5 %) | not run | | -0.563 %: 0.063 % past the allocation |
+| active gate area | well under 400 um2 | | | 208 um2 NMOS (192 um2 left), 324 um2 PMOS (76 um2 left) |
 
-Why:
+What (c) spends:
 
-- The simple mirror fails the 1 % row at ss_cold and at ff_hot. It fails the headroom budget by 33 mV, and it
-  misses the 0.5 % allocation over the range by a factor of ten or more.
-- The self-cascode holds every row at every corner. It needs no bias port and no extra device type, it uses
-  the same topology for both polarities, and it is smaller than (a) on the NMOS side.
+- **Mismatch.** The Pelgrom sigma of the 1:1 ratio is 1.89 % (NMOS) and 3.07 % (PMOS), weak-inversion upper
+  bounds at 27 C (section 3.6). That is 3.8 and 6.1 times the 0.5 % systematic allocation. It is below (b)'s
+  2.68 % and 3.26 %, because (c)'s bottom devices are larger. No Monte Carlo backs these numbers.
+- **Systematic error.** The NMOS error is larger than (b)'s in the schematic (+0.345 % against +0.181 %
+  at ff_hot, 1 uA). Extracted, the NMOS worst over 10 nA..1 uA is 0.697 %, past the 0.5 % per-stage
+  allocation of review R4 though inside the 1 % row. The NMOS schematic error at 2.41 uA, ss_cold
+  (-0.563 %), is also past the allocation.
+- **PMOS gate area.** 324 um2 against (b)'s 288 um2.
 
-Its tightest figures are these:
-
-- The headroom margin at ss_cold is 52 mV, with VSG_p = 1.263 V at 2.41 uA and VDS_n,min = 0.185 V
-  (1 % knee). The direct check, NMOS at 2.41 uA into the real PMOS diode, gives -0.40 %.
-- The full-scale NMOS error at ss_cold is -0.40 %, inside the 0.5 % allocation with 0.10 % to spare.
-
-Other sizes tried on the way, from scouting runs with the same bench structure (generated decks, not kept in
-the study directory; numbers for orientation only):
+Other sizes tried on the way to (b), from scouting runs with the same bench structure (generated decks, not
+kept in the study directory; numbers for orientation only):
 
 - NMOS m = 20 (top 2 x 10/2) gave -0.45 % at ss_cold. m = 10 gave -0.74 %.
 - A longer top (2 x 20/4, m = 20) gave -0.19 % but 4.6 us settling at ss_hot.
 - A PMOS bottom of 2 x (4/4) gave VSG_p = 1.30 V, which leaves only 12 mV of headroom margin once
   VDS_n,min is added.
 
-## 6. What was run, and what was not
-
-Run:
-
-- Schematic-level ngspice of both candidates, both polarities, at all five corners: gain at 13 currents and at
-  2.41 uA, the step, and the headroom sweep (the study run).
-- One probe deck for the hand-calc figures (device sensitivities and input-node C and g_m).
-
-Not run:
-
-- Extraction or layout parasitics.
-- Monte Carlo. The sigmas in 3.5 are Pelgrom estimates only.
-- Settling at other step sizes.
-- Any SG13G2 run. This study is SKY130 only; the plan wants one topology on both kits.
-- The low-voltage cascode with a bias port, and other two-terminal cascodes.
-
-The 1 % knee used for VDS_n,min is this study's own definition. A tighter knee (0.5 %) would raise VDS_n,min
-and eat into the 52 mV.
-
 Open items for the sizing model (plan 2.3):
 
-- The mismatch of the (b) sizes: 2.7 % (NMOS) and 3.3 % (PMOS) weak-inversion upper bounds.
-- The 52 mV headroom margin at ss_cold.
+- The mismatch of the (c) sizes: 1.89 % (NMOS) and 3.07 % (PMOS) weak-inversion upper bounds; a Monte Carlo
+  run on the unit mirrors is the check.
+- The NMOS error over the range after extraction (0.697 %) against the 0.5 % allocation.
+- SG13G2: not run.
 
-Growing the bottom devices helps mismatch. It costs settling time (gate area), plus the top area needed to hold m.
+Growing the bottom devices helps mismatch. It costs settling time (gate area and, as drawn, junction and
+wiring capacitance on the input node), plus the top area needed to hold m.
