@@ -68,3 +68,28 @@ def test_segments_per_device():
         for dn, n in seen.items():
             assert n >= 2, f"{name}.{dn} sits in {n} segment(s)"
             assert desc.devices[dn].m == 2 * desc.devices[dn].nf * n
+
+
+@pytest.mark.parametrize("name", describe.cell_names())
+def test_every_drawn_layer_is_in_the_kit_table(name):
+    desc = describe.load_cell(name, "sky130")
+    layout, cell, _, _ = mirror.build(desc)
+    known = set(desc.kit.LAYERS.values())
+    for li in layout.layer_indexes():
+        info = layout.get_info(li)
+        if cell.begin_shapes_rec(li).at_end():
+            continue
+        assert (info.layer, info.datatype) in known, f"{name} draws {info.layer}/{info.datatype}"
+
+
+def test_draw_mos_terminals():
+    from sutmirrorlib.kits import sky130
+    from sutmirrorlib.mos import draw_mos
+    for fingers in (1, 2, 3):
+        layout, cell, row = draw_mos(sky130, "nmos", 1.0, 0.5, fingers)
+        assert [s.net for s in row.strips] == ["S" if i % 2 == 0 else "D" for i in range(fingers + 1)]
+        assert len(row.gates) == fingers and all(g.x2 - g.x1 == 500 for g in row.gates)
+        gates = gates_of(layout, cell, sky130)
+        assert gates.count() == fingers
+        assert gates.area() == fingers * 1000 * 500
+        assert row.bar is not None and row.bar_local is not None

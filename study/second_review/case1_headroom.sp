@@ -12,7 +12,7 @@ case1_headroom: input-node voltage of a buffered 12:17 PMOS twiddle, ss, -40 C, 
 * Each driver is built twice: _i pulled by an ideal sink, _r pulled by a real NMOS
 * 1:1 simple mirror (nfet 2/8 um, fed at its own diode by an ideal source, output
 * current read by 0 V ammeter vs_<name>).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp -40
 .param vdd=1.6 ib=10u cx_w=15.66
 Vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 case3_ff_125: buffered NMOS twiddle loop, steps and AC loop gain, ff, 125 C, 1.95 V
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
+.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice ff
 .temp 125
 .param vdd=1.95
 .include case3_core.inc

@@ -1,5 +1,5 @@
 case3_ss_m40: buffered NMOS twiddle loop, steps and AC loop gain, ss, -40 C, 1.60 V
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp -40
 .param vdd=1.60
 .include case3_core.inc

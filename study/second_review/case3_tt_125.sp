@@ -1,5 +1,5 @@
 case3_tt_125: buffered NMOS twiddle loop, steps and AC loop gain, tt, 125 C, 1.80 V
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 125
 .param vdd=1.8
 .include case3_core.inc

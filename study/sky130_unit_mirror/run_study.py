@@ -1,12 +1,18 @@
 #!/usr/bin/env python3
 """SKY130 unit-mirror study: run um_{tt,ss,ff}.sp (one ngspice each, one thread, in parallel),
 reduce the written vectors to the figures of architecture section 1.1, write results.txt, and
-delete the vector files. python3 + numpy only."""
+delete the vector files. python3 + numpy only.
+
+The decks name the kit as {PDK_ROOT}; each run writes them, with the value of the environment
+variable PDK_ROOT, to the scratch folder run/study/ (with copies of benches.spice and
+cells.spice) and runs ngspice there. The folder is removed after a good run."""
 import os, re, subprocess, datetime, shutil
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-WORK = os.path.join(HERE, "work")
+RUN = os.path.join(HERE, "run", "study")     # scratch: substituted decks, includes, vectors, logs
+WORK = os.path.join(RUN, "work")             # the decks' wrdata folder, relative to RUN
+KIT = "sky130A/libs.tech/combined/sky130.lib.spice"
 CORNERS = [("tt", "tt", 27, 1.8), ("ss_cold", "ss", -40, 1.6), ("ss_hot", "ss", 125, 1.6),
            ("ff_cold", "ff", -40, 1.95), ("ff_hot", "ff", 125, 1.95)]
 CANDS = {"a": "simple, long L", "b": "self-cascode", "c": "self-cascode, resized"}
@@ -66,17 +72,37 @@ def area_sigma(cell, pol):
     return area, a1, sig, int(sum(k for *_, k in devs))
 
 
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise SystemExit("PDK_ROOT is not set: set it to the folder that holds sky130A")
+    if not os.path.isfile(os.path.join(root, KIT)):
+        raise SystemExit(f"no sky130A under PDK_ROOT={root} (missing {KIT})")
+    return root
+
+
+def stage(root):
+    """write the decks with {PDK_ROOT} substituted, and their includes, to RUN"""
+    shutil.rmtree(RUN, ignore_errors=True)
+    os.makedirs(WORK)
+    for p in ("tt", "ss", "ff"):
+        txt = open(os.path.join(HERE, f"um_{p}.sp")).read()
+        open(os.path.join(RUN, f"um_{p}.sp"), "w").write(txt.replace("{PDK_ROOT}", root))
+    for inc in ("benches.spice", "cells.spice"):
+        shutil.copy(os.path.join(HERE, inc), RUN)
+
+
 def main():
-    os.makedirs(WORK, exist_ok=True)
+    stage(pdk_root())
     env = dict(os.environ, OMP_NUM_THREADS="1")
     procs = []
     for p in ("tt", "ss", "ff"):
         log = open(os.path.join(WORK, f"um_{p}.log"), "w")
-        procs.append((p, subprocess.Popen(["ngspice", "-b", f"um_{p}.sp"], cwd=HERE, env=env,
+        procs.append((p, subprocess.Popen(["ngspice", "-b", f"um_{p}.sp"], cwd=RUN, env=env,
                                           stdout=log, stderr=subprocess.STDOUT)))
     for p, pr in procs:
         if pr.wait() != 0:
-            raise SystemExit(f"ngspice um_{p}.sp failed, see work/um_{p}.log")
+            raise SystemExit(f"ngspice um_{p}.sp failed, see run/study/work/um_{p}.log")
     date = datetime.date.today().isoformat()
     rows = []
     for name, proc, temp, vdd in CORNERS:
@@ -143,7 +169,11 @@ def main():
                  f"min headroom margin {1000*hm:.0f} mV  -> {'PASS' if ok else 'FAIL'}")
     open(os.path.join(HERE, "results.txt"), "w").write("\n".join(L) + "\n")
     print("\n".join(L))
-    shutil.rmtree(WORK)
+    shutil.rmtree(RUN)
+    try:
+        os.rmdir(os.path.dirname(RUN))     # run/, when probe.txt is not being made beside it
+    except OSError:
+        pass
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@
 * Same topology as tests/cases/handcalc/unit_nmirror_tt.sp: driver unit_pmirror_c, DUT unit_nmirror_c,
 * load unit_pmirror_c (the next cell's input), the load's unused output parked at 0.9 V.
 * Output: `make probe.txt` keeps the "name = value" lines only.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells.spice
 .temp 27
 Vdd VDD 0 1.8

@@ -1,6 +1,6 @@
 * sutmirrorlib: SKY130 unit-mirror study, process corner ss: ss_cold 1.6 V -40 C, ss_hot 1.6 V 125 C
-* Writes work/<corner>_{dc,hr,op,tr}.txt; run_study.py reads and deletes them.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+* Run by run_study.py in run/study/; writes work/<corner>_{dc,hr,op,tr}.txt there, which run_study.py reads and deletes.
+.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice ss
 .include benches.spice
 .control
 set num_threads=1

@@ -47,4 +47,4 @@ extracted netlists. Its last line is the verdict, and only a last line
 | `tests/` | pytest; `tests/cases/` inputs the project writes |
 | `docs/` | design reports, the review table, run records |
 
-Build a cell by hand: `.venv/bin/python -m sutmirrorlib build --kit sky130 --out build/sky130`.
+Build the cells of one kit alone: `.venv/bin/python -m sutmirrorlib build --kit sky130 --out build/sky130`.

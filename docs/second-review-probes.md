@@ -1,6 +1,6 @@
 # Second-review probes: twiddle headroom (case 1) and buffered-loop damping (case 3)
 
-Two cases from the second review of the plan (architecture.md), checked with the shortest ngspice
+Two cases from the second review of the plan (the architecture), checked with the shortest ngspice
 runs that settle them. Decks, Makefile and the full output are in `study/second_review/`; `make`
 there re-runs every deck and writes `results.txt` (no waveform file is kept). All figures below
 are copied from `results.txt` of the run of 2026-12-19 (system date), ngspice-45, batch, one thread.

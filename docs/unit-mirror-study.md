@@ -3,8 +3,8 @@
 This study picks the topology and the sizes of the cells unit_nmirror and unit_pmirror on SKY130. It compares
 (a) a simple mirror with long L, (b) a self-cascode (composite) mirror biased from the cell's own current, and
 (c) the same self-cascode resized for the drawn cells. (c) is what the library draws (section 7).
-The plan is architecture.md, sections 1.1, 2.1, 2.2 and 2.3, with design-review.md findings R4 (error
-allocation) and R5 (headroom at full scale). The benches, the driver and the table are in
+The plan is the architecture, sections 1.1, 2.1, 2.2 and 2.3, with the design review of the architecture,
+findings R4 (error allocation) and R5 (headroom at full scale). The benches, the driver and the table are in
 `study/sky130_unit_mirror/`. Running `make` there runs everything again and writes `results.txt` and
 `probe.txt`.
 
@@ -310,9 +310,9 @@ Cell area (active gate area):
 | unit_pmirror_c | 324 um2 | 4 instances, 48 fingers (m 4 + 20 + 4 + 20) |
 
 **Hand against simulation.** The measured error over dV at 1 uA for (b) NMOS is 0.37..0.77 %/V, against
-0.43 %/V by hand. It is highest at ss_cold, where V_x is smallest and the devices sit deepest in moderate
-inversion. The measured (a) NMOS error is -1.60 % / +1.37 %, against -1.06 % / +1.5 % by hand. For (c) NMOS
-it is 0.58..1.21 %/V, against 0.90 %/V from the tt operating point (section 5).
+0.43 %/V from the hand calculation. It is highest at ss_cold, where V_x is smallest and the devices sit deepest
+in moderate inversion. The measured (a) NMOS error is -1.60 % / +1.37 %, against -1.06 % / +1.5 % from the
+hand calculation. For (c) NMOS it is 0.58..1.21 %/V, against 0.90 %/V from the tt operating point (section 5).
 
 **(c) against (b).** (c) holds every row at every corner in the schematic. Its NMOS error is larger than
 (b)'s (worst at 1 uA +0.345 % at ff_hot, against (b)'s -0.219 % at ss_cold; worst over the range +0.441 %

@@ -1,0 +1,39 @@
+# Runs: what the sign-off costs
+
+The first measurement of the CI budget (architecture, section 5: 60 minutes on 2 cores for
+the whole project). Each line names the run that made it.
+
+## Whole sign-off run, SKY130 (first slice)
+
+Command: `signoff run signoff/butterfly_sky130.toml`, after `make build`, on 2026-12-19,
+at commit 21151d2 (the files that signoff reads are unchanged since, up to the commit that
+adds this page). Machine: 8 cores, 24 GiB. Verdict of both runs: SIGNOFF OPEN (every failure
+stands in signoff/pending).
+
+| cores | wall time | CPU time (user) | ngspice runs |
+|---|---|---|---|
+| 8 | 63 s | 338 s | 20 |
+| 2 (`taskset -c 0,1`) | 157 s | 303 s | 20 |
+
+The 20 ngspice runs are the four benches (`nmirror_dc`, `pmirror_dc`, `nmirror_step`,
+`pmirror_step`) at the five corners, each on the extracted netlists (parasitics "rc"); a DC
+bench makes 14 operating points (13 currents and 1 uA again). Within that run, DRC took
+10 s, LVS 2 s and extraction 5 s on 8 cores; the benches took 62 s.
+
+The whole CI script on a clean clone, empty HOME, on 2 cores (`taskset -c 0,1 bash .ci/run`,
+2026-12-19, commit 16bf311, same cells and benches): 3 min 7 s, of which the virtual
+environment and its packages took under 30 s, pytest 10 s, and the sign-off run the rest.
+
+## Time step of the step benches
+
+The step benches run `tran` with a largest step of 20 ns. Against 5 ns, the settling time
+of `nmirror_step` at ss_hot moves from 3.4551 us to 3.4587 us (0.1 %), while the run takes
+about a quarter of the time (`signoff sim signoff/butterfly_sky130.toml nmirror_step --corner
+ss_hot`, 2026-12-19, the deck's step changed for that run only; 89 s with 5 ns, against
+about 148 s for each step run at the earlier cell sizes, whose extracted netlists held more
+resistors). 20 ns is 0.4 % of the 5 us limit.
+
+## Model loading
+
+signoff writes the kit's model cards into each run (the combined SKY130 library,
+`.include` of its section files); the benches load no models. Not timed apart here.
