@@ -27,11 +27,11 @@ environment and its packages took under 30 s, pytest 10 s, and the sign-off run 
 ## Time step of the step benches
 
 The step benches run `tran` with a largest step of 20 ns. Against 5 ns, the settling time
-of `nmirror_step` at ss_hot moves from 3.4551 us to 3.4587 us (0.1 %), while the run takes
-about a quarter of the time (`signoff sim signoff/butterfly_sky130.toml nmirror_step --corner
-ss_hot`, 2026-12-19, the deck's step changed for that run only; 89 s with 5 ns, against
-about 148 s for each step run at the earlier cell sizes, whose extracted netlists held more
-resistors). 20 ns is 0.4 % of the 5 us limit.
+of `nmirror_step` at ss_hot moves from 3.4551 us to 3.4587 us (0.1 %; `signoff sim
+signoff/butterfly_sky130.toml nmirror_step --corner ss_hot`, 2026-12-19, the deck's step
+changed to 5 ns for that run only). That one ngspice run took 80 s with 5 ns, against 25 s
+with 20 ns in the whole run above (from each run folder's deck and log times). 20 ns is
+0.4 % of the 5 us limit.
 
 ## Model loading
 
