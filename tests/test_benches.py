@@ -1,0 +1,106 @@
+"""The benches' own measurements (worst gain error over the range; 1 % settling time) on
+stand-in cells whose answer is known, run in ngspice the way signoff runs a deck: title
+line, .param vdd, the cells, then the deck's body. These stand-ins are test inputs only."""
+import math
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import CASES, ROOT
+
+BENCHES = ROOT / "benches"
+
+
+def run_bench(tmp_path, bench, cells, params):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH: the bench test cannot run")
+    lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
+    head = [lines[0], ".param vdd=1.8"] + [f".param {k}={v}" for k, v in params.items()]
+    head.append(".include cells.spice")
+    (tmp_path / "cells.spice").write_text((CASES / "standins" / cells).read_text())
+    (tmp_path / "run.sp").write_text("\n".join(head + lines[1:]) + "\n")
+    r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
+                       timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    out = r.stdout + r.stderr
+    return r.returncode, out
+
+
+def figures(out):
+    vals = {}
+    for line in out.splitlines():
+        m = re.match(r"^([a-z0-9_]+) = (\S+)$", line.strip())
+        if m:
+            try:
+                vals[m.group(1)] = float(m.group(2))
+            except ValueError:
+                vals[m.group(1)] = m.group(2)
+    return vals
+
+
+def clean_run(tmp_path, bench, cells, params):
+    rc, out = run_bench(tmp_path, bench, cells, params)
+    assert rc == 0, out[-3000:]
+    bad = [l for l in out.splitlines()
+           if not l.startswith("Circuit:") and re.search(r"PPerror|^\s*error\b|\berror:", l, re.I)]
+    assert not bad, f"ngspice reported: {bad[:5]}"
+    return figures(out)
+
+
+@pytest.mark.parametrize("bench", ["nmirror_dc", "pmirror_dc"])
+@pytest.mark.parametrize("e_lo,e_hi", [(-0.5, 0.2), (0.2, -0.5), (-0.2, 0.5), (0.5, -0.2)])
+def test_worst_over_range_picks_largest_magnitude(tmp_path, bench, e_lo, e_hi):
+    """Unequal errors at the two ends, in both orders: the figure is the signed value of
+    largest magnitude, and the 1 uA figure is the top end's. The DUT's error adds to the
+    driver's, which does not count (the bench divides by the DUT's own input current)."""
+    v = clean_run(tmp_path, bench, "mirrors_gain.spice", {"E_LO": e_lo, "E_HI": e_hi})
+    worst = e_lo if abs(e_lo) > abs(e_hi) else e_hi
+    assert v["gain_err_range_pct"] == pytest.approx(worst, abs=2e-3)
+    assert v["gain_err_pct"] == pytest.approx(e_hi, abs=2e-3)
+    assert v["iin_ua"] == pytest.approx(1 + e_hi / 100, rel=1e-4)
+
+
+@pytest.mark.parametrize("bench", ["nmirror_step", "pmirror_step"])
+@pytest.mark.parametrize("tau_us", [0.5, 1.0, 1.1])
+def test_settling_against_hand_calculation(tmp_path, bench, tau_us):
+    """A first-order lag settles to 1 % in tau ln(100) after the step's midpoint; tau of
+    1.0 us and 1.1 us fall just either side of the 5 us limit (4.61 us, 5.07 us)."""
+    v = clean_run(tmp_path, bench, "mirrors_lag.spice", {"TAU": f"{tau_us}e-6"})
+    hand = tau_us * math.log(100.0)
+    assert v["settle_us"] == pytest.approx(hand, rel=0.01)
+    assert v["step_na"] == pytest.approx(90.0, rel=0.01)
+    assert v["band_na"] == pytest.approx(0.9, rel=0.01)
+    assert v["window_us"] == 30
+
+
+def test_settling_with_no_step_fails(tmp_path):
+    """An output with no step gives no band to leave: the measurement must fail, not
+    print a number."""
+    cells = (CASES / "standins" / "mirrors_lag.spice").read_text().replace(
+        "Bout out VSS I = v(n1) / 1e6", "Bout out VSS I = 1e-8")
+    (tmp_path / "flat.spice").write_text(cells)
+    rc, out = run_bench_with(tmp_path, "nmirror_step", tmp_path / "flat.spice", {"TAU": "1e-6"})
+    v = figures(out)
+    assert re.search(r"^Error", out, re.M), "ngspice said nothing of the failed measurement"
+    assert not isinstance(v.get("settle_us"), float), f"printed a settling time for a flat output: {v}"
+
+
+def run_bench_with(tmp_path, bench, cells_path, params):
+    lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
+    head = [lines[0], ".param vdd=1.8"] + [f".param {k}={v}" for k, v in params.items()]
+    head.append(f".include {cells_path}")
+    (tmp_path / "run.sp").write_text("\n".join(head + lines[1:]) + "\n")
+    r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
+                       timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    return r.returncode, r.stdout + r.stderr
+
+
+def test_dc_sweep_with_missing_cell_fails(tmp_path):
+    """A deck whose cells are missing must not print figures."""
+    (tmp_path / "empty.spice").write_text("* no cells\n")
+    rc, out = run_bench_with(tmp_path, "nmirror_dc", tmp_path / "empty.spice", {})
+    v = figures(out)
+    assert rc != 0 or re.search(r"^Error", out, re.M), "ngspice said nothing of the missing cells"
+    assert not isinstance(v.get("gain_err_range_pct"), float), f"printed figures without cells: {v}"
