@@ -41,10 +41,11 @@ extracted netlists. Its last line is the verdict, and only a last line
 | `sutmirrorlib/blocks/mirror.py` | mirror cells drawn whole from their description |
 | `sutmirrorlib/describe.py`, `sutmirrorlib/cells/` | the cell descriptions and their validation |
 | `sutmirrorlib/netlist.py` | the ngspice netlist of a description |
+| `sutmirrorlib/handcalc.py` | the self-cascode mirror's hand-calculated gain error, compared with ngspice by a test |
 | `benches/` | ngspice decks run by signoff (kit-neutral; no models loaded) |
 | `signoff/` | sign-off configuration per kit, the locked limits, `pending` |
 | `study/` | design studies with their own decks (they load models themselves) |
 | `tests/` | pytest; `tests/cases/` inputs the project writes |
-| `docs/` | design reports, the review table, run records |
+| `docs/` | `unit-mirror-study.md` (topology and sizes of the unit mirrors), `second-review-probes.md`, `review.md` (the review table), `runs.md` (what the sign-off costs) |
 
 Build the cells of one kit alone: `.venv/bin/python -m sutmirrorlib build --kit sky130 --out build/sky130`.

@@ -12,7 +12,7 @@ exists in this repository and runs in CI.
 |---|---|---|---|
 | R1 | SG13G2 NMOS cannot mirror 10 nA at 125 C | SG13G2 unit mirrors with their corner figures (issue of build order step 2); range-end probe (step 3) | open: steps 2, 3 |
 | R2 | Monte Carlo and settling rows conflict for a passive twiddle | sizing model's t x sigma^2 per node and the twiddle topology choice (step 3); twiddle_mc and twiddle_step benches (step 5) | open: steps 3, 5 |
-| R3 | settling budgeted as a time constant | benches `nmirror_step` and `pmirror_step` measure the 1 % time itself (band, step and window printed), at every corner in `signoff run`; the model's step against ngspice comes with step 3 | in part: benches now; model step 3 |
+| R3 | settling budgeted as a time constant | benches `nmirror_step` and `pmirror_step` measure the 1 % time itself (band, step and window printed), at every corner in `signoff run`; `tests/test_benches.py` holds that measurement to tau ln(100) on a first-order stand-in, with time constants either side of the 5 us limit; the model's step against ngspice comes with step 3 | in part: benches now; model step 3 |
 | R4 | error rows do not add up | error allocation in the sizing model (step 3); unit-mirror error against its 0.5 % share is printed by `nmirror_dc`/`pmirror_dc` at every corner | in part: unit stages now; allocation step 3 |
 | R5 | headroom at full scale, cold, low supply | unit-mirror study (docs/unit-mirror-study.md): VSG of the PMOS input at 2.41 uA, ss, -40 C, 1.60 V and the NMOS output's lowest voltage; `nmirror_dc` loads the NMOS output with the PMOS unit mirror's diode and prints `vout_v` at every corner | covered for the unit mirrors |
 | R6 | partner inputs zeroed in per-branch benches | twiddle and butterfly benches with every branch on its own pin (step 5) | open: step 5 |
