@@ -1,5 +1,6 @@
 """Description validation: each bad input fails with one clear message, and the
 build leaves no output file behind."""
+import re
 from pathlib import Path
 
 import pytest
@@ -23,32 +24,29 @@ def test_nokit():
         describe.parse(GOOD, "nokit")
 
 
-def test_size_under_minimum():
-    import re
-    bad = re.sub(r"bottom = \{ w = ([0-9.]+), l = [0-9.]+", r"bottom = { w = \1, l = 0.145", GOOD)
-    assert bad != GOOD
+def _with_bottom_l(l):
+    text = re.sub(r"bottom = \{ w = ([0-9.]+), l = [0-9.]+", rf"bottom = {{ w = \1, l = {l}", GOOD)
+    assert text != GOOD
+    return text
+
+
+def _with_w(w):
+    return re.sub(r"(bottom|top) = \{ w = [0-9.]+", rf"\1 = {{ w = {w}", GOOD)
+
+
+def test_length_just_under_minimum_fails_and_at_minimum_passes():
     with pytest.raises(describe.DescriptionError, match="under the kit's minimum"):
-        describe.parse(bad, "sky130")
+        describe.parse(_with_bottom_l(0.145), "sky130")
+    describe.parse(_with_bottom_l(0.15), "sky130")
 
 
 def test_width_just_under_minimum_fails_and_at_minimum_passes():
-    import re
-    text = re.sub(r"(bottom|top) = \{ w = [0-9.]+", r"\1 = { w = 0.415", GOOD)
     with pytest.raises(describe.DescriptionError, match="under the kit's minimum"):
-        describe.parse(text, "sky130")
-    text = re.sub(r"(bottom|top) = \{ w = [0-9.]+", r"\1 = { w = 0.42", GOOD)
-    describe.parse(text, "sky130")
-
-
-def test_length_at_minimum_passes():
-    import re
-    ok = re.sub(r"bottom = \{ w = ([0-9.]+), l = [0-9.]+", r"bottom = { w = \1, l = 0.15", GOOD)
-    assert ok != GOOD
-    describe.parse(ok, "sky130")
+        describe.parse(_with_w(0.415), "sky130")
+    describe.parse(_with_w(0.42), "sky130")
 
 
 def test_even_fingers_below_the_top_fail():
-    import re
     bad = re.sub(r"bottom = \{ ([^}]*) \}", r"bottom = { \1, nf = 2 }", GOOD)
     assert bad != GOOD
     with pytest.raises(describe.DescriptionError, match="needs odd nf"):

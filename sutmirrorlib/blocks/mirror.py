@@ -16,6 +16,16 @@ import klayout.db as kdb
 from sutmirrorlib.mos import Drawer, draw_row, um, snap
 from sutmirrorlib.primitives.ring import draw_ring
 
+# Layout margins (nm), chosen above the kit's rules for room, not rules themselves.
+BUS_EXTRA_SPACE = 200   # added to the second-metal spacing between buses
+BUS_ABOVE_BAR = 300     # first bus above the gate bar
+RING_GAP_X = 600        # row end to the ring's inner edge (tap-to-diffusion and implant spacing)
+RING_GAP_BELOW = 450    # dummy pads to the ring's inner edge
+RING_GAP_ABOVE = 400    # last bus to the ring's inner edge
+RAIL_GAP = 400          # ring (or its well) to a feed-through rail
+RAIL_WIDTH = 500
+RAIL_PITCH = 900
+
 
 def row_plan(desc):
     """Strip nets and gates (device, L, gate net, contact) of the cell's row."""
@@ -70,7 +80,6 @@ def build(desc):
     m1v = d.rule("m1_encl_via1")
     m1ve = d.rule("m1_encl_via1_end")
     m2v = d.rule("m2_encl_via1")
-    m2ve = d.rule("m2_encl_via1_end")
     line_w = max(v + 2 * m1v, c + 2 * m1e)
 
     # buses above the bar, one per non-rail strip net, in order of appearance
@@ -79,15 +88,15 @@ def build(desc):
         if s.net != desc.rail and s.net not in bus_nets:
             bus_nets.append(s.net)
     bus_h = v + 2 * m2v
-    bus_pitch = bus_h + d.rule("m2_space") + 200
-    bus_y0 = row.top + 300
+    bus_pitch = bus_h + d.rule("m2_space") + BUS_EXTRA_SPACE
+    bus_y0 = row.top + BUS_ABOVE_BAR
     bus_y = {n: bus_y0 + i * bus_pitch for i, n in enumerate(bus_nets)}
 
     # ring around everything
-    gap_x = 600
-    ix1, ix2 = row.x1 - gap_x, row.x2 + gap_x
-    iy1 = row.bottom - 450
-    iy2 = (bus_y0 + (len(bus_nets) - 1) * bus_pitch + bus_h + 400) if bus_nets else row.top + 600
+    ix1, ix2 = row.x1 - RING_GAP_X, row.x2 + RING_GAP_X
+    iy1 = row.bottom - RING_GAP_BELOW
+    iy2 = (bus_y0 + (len(bus_nets) - 1) * bus_pitch + bus_h + RING_GAP_ABOVE) if bus_nets \
+        else row.top + RING_GAP_ABOVE
     ringkind = "ptap" if kind == "nmos" else "ntap"
     ring = draw_ring(d, ringkind, ix1, iy1, ix2, iy2)
 
@@ -120,7 +129,6 @@ def build(desc):
         d.box("local", left.x1, py1 - le, right.x2, py2 + le)
     # buses across the ring, to the cell's edges
     for n, by in bus_y.items():
-        xs = [(s.x1 + s.x2) // 2 for s in row.strips if s.net == n]
         d.box("m2", ring.outer[0], by, ring.outer[2], by + bus_h)
     # feed-through rail of the other supply, above the ring
     ox1, oy1, ox2, oy2 = ring.outer
@@ -129,8 +137,8 @@ def build(desc):
     if kit.RINGS[ringkind]["well"]:
         top_edge = oy2 + d.rule("nwell_encl_ntap")
     for j, p in enumerate(desc.feedthrough):
-        ry1 = top_edge + 400 + j * 900
-        extra[p] = d.box("m1", ox1, ry1, ox2, ry1 + 500)
+        ry1 = top_edge + RAIL_GAP + j * RAIL_PITCH
+        extra[p] = d.box("m1", ox1, ry1, ox2, ry1 + RAIL_WIDTH)
     # labels: ports on metal in the top cell
     for p in desc.ports:
         if p == desc.rail:
