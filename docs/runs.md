@@ -6,8 +6,9 @@ the whole project). Each line names the run that made it.
 ## Whole sign-off run, SKY130 (first slice)
 
 Command: `signoff run signoff/butterfly_sky130.toml`, after `make build`, on 2026-12-19,
-at commit 21151d2 (the files that signoff reads are unchanged since, up to the commit that
-adds this page). Machine: 8 cores, 24 GiB. Verdict of both runs: SIGNOFF OPEN (every failure
+at commit 21151d2 (the benches and configuration are unchanged since, and a later
+refactor of the mirror block gives byte-for-byte the same layouts, compared with
+klayout.db's LayoutDiff). Machine: 8 cores, 24 GiB. Verdict of both runs: SIGNOFF OPEN (every failure
 stands in signoff/pending).
 
 | cores | wall time | CPU time (user) | ngspice runs |
@@ -21,8 +22,9 @@ bench makes 14 operating points (13 currents and 1 uA again). Within that run, D
 10 s, LVS 2 s and extraction 5 s on 8 cores; the benches took 62 s.
 
 The whole CI script on a clean clone, empty HOME, on 2 cores (`taskset -c 0,1 bash .ci/run`,
-2026-12-19, commit 16bf311, same cells and benches): 3 min 7 s, of which the virtual
-environment and its packages took under 30 s, pytest 10 s, and the sign-off run the rest.
+2026-12-19): 3 min 7 s at commit 16bf311, and 3 min 34 s at commit 22d86fa, which adds the
+bench tests; pytest took 10 to 12 s of it, the virtual environment and its packages under
+30 s, and the sign-off run the rest.
 
 ## Time step of the step benches
 
