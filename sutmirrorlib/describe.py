@@ -9,7 +9,7 @@ Matching groups: a group is a chain of devices in series from the cell's rail
 (VSS for NMOS, VDD for PMOS) up to the group's terminal; a one-device chain is a
 plain transistor, a two-device chain a self-cascode. The placement pattern names
 the groups' segments in order (ABBA: two segments each); each segment is the chain
-drawn twice, mirrored about its terminal strip, so every device has 2 nf fingers a
+drawn twice, mirrored about its last strip, so every device has 2 nf fingers a
 segment, nf being its fingers a half-segment ([size.KIT] key nf, default 1). Every
 device but the last of a chain has an odd nf, so that the half-segment climbs from
 the rail to the chain's top device.
@@ -163,7 +163,6 @@ def parse(text, kit_name, source="<text>"):
         gw = f"{where} group {i + 1}"
         g = Group(name=_need(gr, "name", gw, str), chain=list(_need(gr, "chain", gw, list)))
         prev = rail
-        ws = set()
         for j, dn in enumerate(g.chain):
             if dn not in desc.devices:
                 raise DescriptionError(f"{gw}: chain names unknown device {dn!r}")
@@ -173,7 +172,6 @@ def parse(text, kit_name, source="<text>"):
             if j < len(g.chain) - 1 and dev.nf % 2 == 0:
                 raise DescriptionError(f"{gw}: {dn} has nf={dev.nf}; a device below the chain's top needs odd nf")
             prev = dev.d
-            ws.add(dev.w)
         g.terminal = prev
         desc.groups[g.name] = g
     ws = {d.w for d in desc.devices.values()}

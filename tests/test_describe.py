@@ -31,7 +31,9 @@ def _with_bottom_l(l):
 
 
 def _with_w(w):
-    return re.sub(r"(bottom|top) = \{ w = [0-9.]+", rf"\1 = {{ w = {w}", GOOD)
+    text = re.sub(r"(bottom|top) = \{ w = [0-9.]+", rf"\1 = {{ w = {w}", GOOD)
+    assert text != GOOD
+    return text
 
 
 def test_length_just_under_minimum_fails_and_at_minimum_passes():

@@ -32,7 +32,7 @@ The figures below name one of these runs:
 | nmirror_gain_err, pmirror_gain_err | Iout/Iin - 1 at 1 uA, output into the next cell's input | -1 % .. +1 % | 0.5 % per unit stage (review R4, plan 2.3) |
 | nmirror_settle, pmirror_settle | 1 % settling after a 10 nA to 100 nA input step, into the next cell's input | <= 5 us | 6.9 tau(100 nA) per stage (plan 2.3) |
 | headroom (budget, plan 2.3) | VSG_p(2.41 uA) + VDS_n,min at ss, -40 C, 1.60 V | <= VDD - 0.1 V = 1.50 V | |
-| area (this brief) | active gate area of one unit mirror | well under 400 um2 | |
+| area (the study's own target) | active gate area of one unit mirror | well under 400 um2 | |
 | nmirror_gain_err_range, pmirror_gain_err_range (project rows, signoff file) | Iout/Iin - 1, worst over 13 currents 10 nA..1 uA | -1 % .. +1 % | 0.5 % per unit stage |
 
 Corners (locked file signoff/butterfly_sky130.limits.toml): tt 1.8 V 27 C; ss 1.60 V -40 C (ss_cold);
@@ -338,8 +338,8 @@ VDD/2 there, at 0.8 V here. Gain errors in %, settling in us, from values.csv of
 
 Worst over the five corners: nmirror_gain_err -0.380 % (ss_cold), pmirror_gain_err -0.104 % (ss_cold),
 nmirror_settle 3.455 us, pmirror_settle 3.668 us (ss_hot), range 0.697 % NMOS and 0.310 % PMOS (ff_hot).
-All six rows are "met" in table.md of that run. Cell areas, bounding box with rings, as reported for that
-run (not in values.csv or table.md): 1108.3 um2 NMOS, 947.0 um2 PMOS.
+All six rows are "met" in table.md of that run. Cell areas, bounding box with rings, as printed on that
+run's figures line (not in values.csv or table.md): 1108.3 um2 NMOS, 947.0 um2 PMOS.
 
 Against the signoff run of (b) as drawn (6.51 us NMOS, 6.28 us PMOS at ss_hot), the extracted settling of
 (c) is 3.05 us and 2.61 us shorter. Against the (c) schematic at ss_hot (2.98 us, 3.23 us), the drawn cell's
