@@ -1,5 +1,5 @@
 """Hand calculation of a self-cascode mirror's gain error, from operating-point
-parameters (docs/unit-mirror-study.md, section 5).
+parameters (the unit-mirror study, section 5).
 
 The output side's bottom device (gds1) sits under the top device (gm3, gmb3, gds3);
 the two drains differ by dV = Vout - Vin. The output conductance of the stack is

@@ -23,7 +23,7 @@ def test_pattern_catches_built_kinds():
     for bad in ["x.gds", "a/b.raw", "c.res.ext", "d.sim", "e.nodes", "f.spef", "g.def", "build/x.spice",
                 "h.log", ".venv/bin/python", "i.GDS"]:
         assert BUILT.search(bad), bad
-    for good in ["benches/nmirror_dc.sp", "docs/runs.md", "tests/cases/unit_nmirror.sky130.spice"]:
+    for good in ["benches/nmirror_dc.sp", "doc/runs.md", "tests/cases/unit_nmirror.sky130.spice"]:
         assert not BUILT.search(good), good
 
 

@@ -1,0 +1,151 @@
+Design review table
+===================
+
+Every finding of the design review of the architecture (first round, R1 to R12), every case of
+the second review of the plan (S1 to S4) and the sign-off fault found in the first slice (T1) is
+listed here with the test or run that covers it. A row is covered only where the named file is in
+this repository and runs in CI or in a study's ``make``. Otherwise it says "open" and names the
+step of the build order (the architecture, section 6) that brings the cover.
+
+Severity: high where a signed-off block could miss a specification row unseen, or a row could fail
+whatever the sizing; medium where a budget, check or planted fault is wrong but a row still judges
+the block; low where only cost, tooling or files are affected.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - sg13_lv_nmos of 2/6 um conducts 18 nA at VGS = 0 (ff, 125 C), so a 17:12 NMOS mirror fed
+       10 nA is off by +624 % (ss, 125 C) to 16x (ff, 125 C)
+     - high
+     - Inputs into PMOS diodes, stage 2 NMOS carrying sums of 24 nA or more, an off-current budget
+       at ff, 125 C and a range-end probe as the first sizing gate.
+     - open: SG13G2 unit mirrors with their corner figures (step 2), range-end probe in
+       tests/cases/ (step 3)
+   * - R2
+     - a passive 65-gate twiddle node cannot meet both the Monte Carlo row and the 5 us settling
+       row (t x sigma^2 of about 1.3e-9 s for one branch against 2e-9 s)
+     - high
+     - Twiddle gate driven by a follower with its own bias (port ibias) and a kit capacitor at the
+       input node, unless the sizing model shows a passive option within both rows.
+     - open: t x sigma^2 per node in the sizing model (step 3), twiddle_mc and twiddle_step
+       benches (step 5)
+   * - R3
+     - settling budgeted as a time constant allowed 15 to 20 us, where a weak-inversion node
+       stepped 10 to 100 nA needs 6.9 tau to reach 1 %
+     - medium
+     - Settling budgeted and measured as the 1 % time itself, band, step and window printed.
+     - ``benches/nmirror_step.sp`` and ``benches/pmirror_step.sp`` at every corner in
+       ``signoff/butterfly_sky130.toml``; ``tests/test_benches.py`` holds the measurement to
+       tau ln(100) either side of 5 us. Open: model step against ngspice (step 3)
+   * - R4
+     - same-sign stage errors of 1 %, 1.5 % and 1 % add to 2.29 % of full scale at x0 = a = b =
+       1 uA, over the 2 % row
+     - medium
+     - Allocation of 0.5 % per unit stage and 0.8 % for the twiddle, 1.2 % of full scale in all.
+     - ``benches/nmirror_dc.sp`` and ``benches/pmirror_dc.sp`` print each unit stage's error at
+       every corner. Open: the allocation in the sizing model (step 3)
+   * - R5
+     - the next cell's PMOS diode at 2.41 uA needs VSG of 1.54 V at W/L 1/3 (SKY130, ss, -40 C,
+       1.60 V), leaving no room for the NMOS output
+     - high
+     - Headroom budget at 2.41 uA at the low supply and -40 C, and SKY130 PMOS diodes of W/L 5 or
+       more.
+     - unit mirrors: ``study/sky130_unit_mirror/benches.spice`` (headroom bench of the unit-mirror
+       study) and ``benches/nmirror_dc.sp``, which loads the NMOS output with the PMOS diode and
+       prints ``vout_v``. Open: twiddle and butterfly (steps 3, 5)
+   * - R6
+     - a zeroed partner input leaks 0.13 nA (SKY130) to 103 nA (SG13G2) at ff, 125 C into the
+       branch it shares, so a per-branch bench fails or flatters the row
+     - high
+     - Every twiddle branch on its own pin, and no bench zeroes an input.
+     - open: twiddle and butterfly benches (step 5)
+   * - R7
+     - planted faults that cannot fail (a Python patch without a build, a tap short that reaches
+       the netlist too, a fixed track pitch, drain-net grouping)
+     - medium
+     - Every fault entry has a build, tap_short lives in the layout path only, router_spacing cuts
+       the drawn gap with a test, groups come from the description.
+     - open: faults with the primitives and the router (step 4) and with the blocks (step 5)
+   * - R8
+     - grouping by drain net merges the summed drains of the twiddle and the butterfly, and a
+       one-device group can never meet 1 % of a pitch
+     - medium
+     - Groups keyed by (gate net, drain net) from the layout, named in the description, two or more
+       segments each.
+     - open: layout check (step 4)
+   * - R9
+     - the SG13_dev PCell draws no gate contact and adds HeatTrans, a label and pin shapes, so a
+       plain XOR is never empty
+     - medium
+     - XOR of the core device on every drawing layer the PCell draws, labels and pin purposes
+       left out, gate contact drawn apart.
+     - open: SG13G2 unit MOS and its XOR (step 2)
+   * - R10
+     - an ideal Verilog-A model checked to 1 % of full scale fails a butterfly at 1.5 % that meets
+       its 2 % row
+     - low
+     - The model carries fitted path gains and the check tests the model, not the circuit.
+     - open: Verilog-A view (step 6)
+   * - R11
+     - the ignore list let GDS, waveforms, extraction output and the environment in
+     - low
+     - Ignore list widened to the architecture's list (section 5).
+     - ``.gitignore``; ``tests/test_tracked.py`` fails on a tracked file of those kinds
+   * - R12
+     - stepping one input leaves outputs with no step, whose 1 % band is 1 % of zero
+     - medium
+     - All eight inputs stepped together, each output's own step, a fixed window.
+     - ``tests/test_benches.py`` (a flat output makes the settling measurement fail). Open:
+       butterfly_step bench (step 5)
+   * - S1
+     - the plan's PMOS follower puts the twiddle's input node at -0.99 to -1.31 V (SKY130, ss,
+       -40 C, 1.60 V), where a real NMOS sink carries nothing; an ideal sink hides it
+     - high
+     - NMOS follower (20/1 um keeps the node at 1.13 to 1.45 V), its VGS in the headroom budget,
+       and real drivers on every input.
+     - ``study/second_review/case1_headroom.sp`` (the probe run); ``benches/pmirror_dc.sp`` and
+       ``benches/nmirror_dc.sp`` drive the DUT from the complementary unit mirror. Open:
+       ``benches/nmirror_step.sp`` and ``benches/pmirror_step.sp`` still feed the DUT pin from an
+       ideal PULSE source (a repair of step 1, not taken yet); follower choice (step 3); twiddle
+       and butterfly benches (step 5)
+   * - S2
+     - rows judged at 1 uA or as a share of full scale pass a wire that is 58 % wrong at 24 nA
+       (SG13G2, ff, 125 C)
+     - high
+     - Project rows on each wire's own ideal current over 10 nA to 1 uA, at every corner, on the
+       extracted netlist.
+     - ``benches/nmirror_dc.sp`` and ``benches/pmirror_dc.sp`` (``gain_err_range_pct``, rows
+       nmirror_gain_err_range and pmirror_gain_err_range in ``signoff/butterfly_sky130.toml``).
+       Open: negative cell and butterfly (step 5)
+   * - S3
+     - the buffered loop is least damped at 1 uA (15 to 20 degrees of phase margin, 65 to 77 %
+       overshoot on a 900 nA to 1 uA step) and no row steps to 1 uA
+     - high
+     - Project rows twiddle_settle_1u and butterfly_settle_1u, steps to and from 1 uA at every
+       corner.
+     - ``study/second_review/case3_tt_125.sp``, ``study/second_review/case3_ff_125.sp`` and
+       ``study/second_review/case3_ss_m40.sp`` (the probe run). Open: the rows' benches (steps
+       3, 5)
+   * - S4
+     - an all-equal DC sweep gives every output 2.414 I whatever the wiring, so a swapped wire
+       passes
+     - high
+     - One-input-raised vectors with ideals from the complex equations, and the planted fault
+       swapped_t_wires.
+     - open: butterfly_dc bench and the fault (step 5)
+   * - T1
+     - signoff passed nmirror_gain_err_range on the 0 left behind by 13 ngspice control-block
+       parse errors (a vector named ``ge``)
+     - high
+     - None in the tool, which the project does not edit; the row stands in ``signoff/pending``
+       as sutmirrorlib:tool:control_parse_errors and a stand-in run holds every bench.
+     - ``tests/test_benches.py`` runs each bench's control block on stand-in cells and fails on
+       any ngspice error line; ``tests/test_bench_standins.py`` fails when a configured bench has
+       no stand-in case

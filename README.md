@@ -46,6 +46,6 @@ extracted netlists. Its last line is the verdict, and only a last line
 | `signoff/` | sign-off configuration per kit, the locked limits, `pending` |
 | `study/` | design studies with their own decks (they load models themselves) |
 | `tests/` | pytest; `tests/cases/` inputs the project writes |
-| `docs/` | `unit-mirror-study.md` (topology and sizes of the unit mirrors), `second-review-probes.md`, `review.md` (the review table), `runs.md` (what the sign-off costs) |
+| `doc/` | `design_review.rst` (the review table: each finding, its severity, fix and covering test or run), `unit-mirror-study.md` (topology and sizes of the unit mirrors), `second-review-probes.md`, `runs.md` (what the sign-off costs) |
 
 Build the cells of one kit alone: `.venv/bin/python -m sutmirrorlib build --kit sky130 --out build/sky130`.
