@@ -1,6 +1,3 @@
-# sutmirrorlib: build every layout and netlist, test, and sign off.
-#   make        local virtual environment, layouts (GDS) and netlists under build/KIT/
-#   make test   pytest, the build, signoff run on each configuration, then signoff/pending
 PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python

@@ -1,20 +1,21 @@
 nmirror_dc: unit NMOS mirror, gain error at 1 uA and over 10 nA to 1 uA
-* The DUT's input is fed by the library's unit PMOS mirror (a real stage, not an
-* ideal source on the DUT); its output sinks from the input diode of a unit PMOS
-* mirror, the next cell's input. Ammeters vmi and vmo read the DUT's currents.
-* Figures: gain_err_pct = Iout/Iin - 1 (%) at Iin = 1 uA; gain_err_range_pct = the
-* signed value of largest magnitude over 13 log-spaced currents, 10 nA to 1 uA.
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
+
+* driver: unit PMOS mirror
 Iref pdrv VSS 1u
 Xdrv pdrv pdrv_out VDD VSS unit_pmirror
 Vmi pdrv_out nin 0
+
+* DUT into the next cell's PMOS diode
 Xdut nin nout VDD VSS unit_nmirror
 Vmo pload nout 0
 Xload pload pload_out VDD VSS unit_pmirror
 Vpark pload_out VSS {vdd/2}
 .control
 set num_threads=1
+
+* worst signed error over 13 currents, 10 nA to 1 uA
 let worst = 0
 let k = 0
 while k < 13
@@ -32,6 +33,8 @@ if k ne 13
   echo "error: the sweep ran $&k of 13 points"
   quit 1
 end
+
+* figures at 1 uA
 alter iref = 1e-6
 op
 let gerr = (i(vmo)/i(vmi) - 1) * 100

@@ -1,22 +1,25 @@
 pmirror_step: unit PMOS mirror, 1 % settling after a 10 nA to 100 nA input step
-* Input: a current step of 10 ns rise at 1 us pulled out of the DUT's input diode.
-* Output: into the input diode of a unit NMOS mirror, the next cell's input, through
-* ammeter vmo. settle_us: from the step's midpoint until the output current last
-* leaves a band of +-1 % of its own step around its final value; final value at the
-* end of a fixed 30 us window after the step (6 times the 5 us limit).
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
+
+* step with 10 ns edges, midpoint at 1.005 us
 Iin pin VSS PULSE(10n 100n 1u 10n 10n 1 2)
+
+* DUT into the next cell's NMOS diode
 Xdut pin pout VDD VSS unit_pmirror
 Vmo pout nload 0
 Xload nload nload_out VDD VSS unit_nmirror
 Vpark nload_out VSS {vdd/2}
 .control
 set num_threads=1
+
+* final value 30 us after the step, six times the limit
 tran 20n 31.005u 0 20n
 let io = i(vmo)
 meas tran i0 find io at=0.9u
 meas tran i1 find io at=31.005u
+
+* last exit from the 1 % band
 let stp = i1 - i0
 let band = 0.01 * abs(stp)
 let dev = abs(io - i1) - band

@@ -1,1 +1,0 @@
-"""sutmirrorlib: current-mode analog computing cells drawn with klayout.db."""

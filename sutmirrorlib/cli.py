@@ -1,9 +1,3 @@
-"""python -m sutmirrorlib build --kit sky130 --out build/sky130 [--cells A B]
-
-Writes OUT/gds/CELL.gds and OUT/spice/CELL.spice for every described cell. A
-description that fails validation stops the build with its message, and nothing
-of that cell is left behind.
-"""
 import argparse
 import os
 import sys
@@ -14,6 +8,7 @@ from sutmirrorlib import describe, netlist
 from sutmirrorlib.blocks import mirror
 
 
+# a failed write leaves no half-written GDS or netlist behind
 def _write_atomic(path, write):
     path.parent.mkdir(parents=True, exist_ok=True)
     fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=".tmp_", suffix=path.suffix)

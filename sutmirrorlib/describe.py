@@ -1,19 +1,3 @@
-"""The one description of a cell: devices, nets, ports, matching groups, placement.
-
-A description is a TOML file (sutmirrorlib/cells/CELL.toml). It is kit-neutral
-but for its [size.KIT] tables. load() validates it and resolves the sizes for one
-kit; every fault (unknown kit, garbled file, missing key, size under the kit's
-minimum, dangling net, broken chain) raises DescriptionError with one message.
-
-Matching groups: a group is a chain of devices in series from the cell's rail
-(VSS for NMOS, VDD for PMOS) up to the group's terminal; a one-device chain is a
-plain transistor, a two-device chain a self-cascode. The placement pattern names
-the groups' segments in order (ABBA: two segments each); each segment is the chain
-drawn twice, mirrored about its last strip, so every device has 2 nf fingers a
-segment, nf being its fingers a half-segment ([size.KIT] key nf, default 1). Every
-device but the last of a chain has an odd nf, so that the half-segment climbs from
-the rail to the chain's top device.
-"""
 from dataclasses import dataclass, field
 from pathlib import Path
 import tomllib
@@ -90,7 +74,6 @@ def _need(table, key, where, typ=None):
 
 
 def parse(text, kit_name, source="<text>"):
-    """Parse and validate description text for one kit."""
     try:
         kit = kits.get(kit_name)
     except kits.KitError as e:
@@ -147,7 +130,7 @@ def parse(text, kit_name, source="<text>"):
     kinds = {d.kind for d in desc.devices.values()}
     if len(kinds) != 1:
         raise DescriptionError(f"{where}: one row holds one device kind, found {sorted(kinds)}")
-    # nets: every net touches two terminals or a port; ports touch a device unless fed through
+    # NETS
     count = {}
     for dev in desc.devices.values():
         for n in dev.terminals().values():
@@ -158,7 +141,10 @@ def parse(text, kit_name, source="<text>"):
     for p in ports:
         if p not in count and p not in feed:
             raise DescriptionError(f"{where}: port {p!r} touches no device and is not a feedthrough")
-    # groups and placement
+    # GROUPS AND PLACEMENT
+    # A group is a chain of devices in series from the rail up (two devices: a self-cascode).
+    # Each segment draws the chain twice, mirrored about its last strip, so a device below the
+    # top needs an odd nf for the half-segment to climb from the rail to the top device.
     for i, gr in enumerate(_need(raw, "group", where, list)):
         gw = f"{where} group {i + 1}"
         g = Group(name=_need(gr, "name", gw, str), chain=list(_need(gr, "chain", gw, list)))

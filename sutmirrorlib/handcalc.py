@@ -1,13 +1,3 @@
-"""Hand calculation of a self-cascode mirror's gain error, from operating-point
-parameters (the unit-mirror study, section 5).
-
-The output side's bottom device (gds1) sits under the top device (gm3, gmb3, gds3);
-the two drains differ by dV = Vout - Vin. The output conductance of the stack is
-
-    g_out = gds3 gds1 / (gm3 + gmb3 + gds3 + gds1)
-
-and the gain error is g_out dV / I, in %.
-"""
 import re
 
 NEEDED = ("iin", "iout", "vin", "vout", "gds1", "gm3", "gmb3", "gds3")
@@ -18,7 +8,6 @@ class HandCalcError(ValueError):
 
 
 def parse_values(text):
-    """'name = number' lines -> dict; every NEEDED name must be there exactly once."""
     vals = {}
     for line in text.splitlines():
         m = re.match(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$", line)
@@ -37,8 +26,9 @@ def parse_values(text):
     return vals
 
 
+# self-cascode output stack: g_out = gds3 gds1 / (gm3 + gmb3 + gds3 + gds1), error = g_out dV / I
+# (the unit-mirror study, section 5)
 def gain_err_pct(v):
-    """Hand-calculated gain error (%) of the self-cascode mirror at the operating point."""
     if v["iin"] <= 0:
         raise HandCalcError(f"input current {v['iin']} A is not positive")
     den = v["gm3"] + v["gmb3"] + v["gds3"] + v["gds1"]
@@ -52,8 +42,8 @@ def simulated_err_pct(v):
     return 100.0 * (v["iout"] / v["iin"] - 1.0)
 
 
+# same sign and within rel, so a factor of 2 or a swapped sign fails
 def agree(hand, sim, rel=0.3):
-    """Same sign, and within rel of each other (a factor of 2 or a swapped sign fails)."""
     if hand == 0 or sim == 0 or (hand > 0) != (sim > 0):
         return False
     return abs(hand / sim - 1.0) <= rel

@@ -1,20 +1,9 @@
-"""Unit MOS drawing with klayout.db from a kit table.
-
-A row is one diffusion of finger width W crossed by gates. Between and beside the
-gates lie contacted diffusion strips (source and drain). Each strip carries a
-column of contacts, local interconnect where the kit has it, and first-metal
-landing; each gate is contacted either in the bar above the row (the row's active
-gates, all on one net) or in its own pad below the row (dummies, tied to the rail).
-
-All sizes come from the kit's RULES; nothing here names a kit.
-"""
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
 
 def um(x):
-    """um -> database units (1 nm), on the 5 nm grid."""
     return int(round(x * 1000.0))
 
 
@@ -23,8 +12,6 @@ def snap(v, grid_dbu=5):
 
 
 class Drawer:
-    """Thin helper over a klayout cell: boxes on named kit layers, in dbu."""
-
     def __init__(self, kit, layout, cell):
         self.kit = kit
         self.layout = layout
@@ -91,7 +78,6 @@ class Row:
 
 
 def contact_column(d, y1, y2, end_encl):
-    """Contacts in a column inside [y1, y2], each end_encl from the ends, centred."""
     c = d.rule("cont_size")
     s = d.rule("cont_space")
     span = y2 - y1 - 2 * end_encl
@@ -101,14 +87,9 @@ def contact_column(d, y1, y2, end_encl):
     return [(start + i * (c + s), start + i * (c + s) + c) for i in range(n)]
 
 
+# Row: strip, gate, strip, ... with gates as (device, L in um, gate net, "bar" or "pad").
+# Active gates meet in one contacted poly bar above the row; dummies each get a pad below.
 def draw_row(d, kind, w, x0, y0, strips, gates):
-    """Draw one row: strips[i] | gates[i] | strips[i+1] ...
-
-    strips: list of net names, len(gates) + 1.
-    gates: list of (device, L_um, gate_net, contact) with contact "bar" (active, in the
-    bar above) or "pad" (dummy, own pad below).
-    Returns a Row with every terminal shape.
-    """
     assert len(strips) == len(gates) + 1
     k = d.kit
     W = um(w)
@@ -117,7 +98,7 @@ def draw_row(d, kind, w, x0, y0, strips, gates):
     end_enc = max(d.rule("diff_encl_cont_end"), d.rule("diff_encl_cont"))
     inner = c + 2 * cg
     outer = max(cg + c + end_enc, d.rule("diff_ext_gate"))
-    outer = snap(outer + 4)  # keep on grid, round up
+    outer = snap(outer + 4)  # round up onto the grid
     row = Row(kind=kind, w=W, y1=y0, y2=y0 + W, x1=x0, x2=0)
     x = x0
     conts = contact_column(d, y0, y0 + W, end_enc)
@@ -140,7 +121,7 @@ def draw_row(d, kind, w, x0, y0, strips, gates):
     imp = d.rule("imp_encl_diff")
     d.box(dev["imp"], x0 - imp, y0 - imp, x + imp, y0 + W + imp)
 
-    # contacts, local interconnect and first-metal landing on every strip
+    # strip contacts
     le = d.rule("local_encl_cont_end")
     for s in row.strips:
         for (cy1, cy2) in s.cont_y:
@@ -156,7 +137,7 @@ def draw_row(d, kind, w, x0, y0, strips, gates):
     pcd = max(d.rule("polycont_space_diff"),
               d.rule("polycont_space_psdm") + d.rule("imp_encl_diff"))
     npc = d.rule("npc_encl_polycont")
-    # active gates: poly up to a bar above the row
+    # active gates and bar
     act = [g for g in row.gates if g.contact == "bar"]
     bar_y1 = y0 + W + snap(max(endcap, pcd - pee) + 70)
     bar_c1 = bar_y1 + pee
@@ -178,7 +159,7 @@ def draw_row(d, kind, w, x0, y0, strips, gates):
         row.bar_local = d.box("local", bx1, bar_c1, bx2, bar_c2)
         d.box("poly_cont_mark", bx1 - npc, bar_c1 - npc, bx2 + npc, bar_c2 + npc)
         row.top = bar_y2
-    # dummies: poly down to a pad below the row, contacted there
+    # dummy pads
     row.bottom = y0 - endcap
     pad_c2 = y0 - pcd
     pad_c1 = pad_c2 - c
@@ -199,16 +180,10 @@ def draw_row(d, kind, w, x0, y0, strips, gates):
 
 
 def mos_strips(n_fingers, d_net="D", s_net="S"):
-    """Strip nets of one device of n fingers: S D S D ..."""
     return [s_net if i % 2 == 0 else d_net for i in range(n_fingers + 1)]
 
 
 def draw_mos(kit, kind, w, l, fingers, layout=None, name=None):
-    """One device of `fingers` fingers of width w and length l (um), gate in the bar.
-
-    Returns (layout, cell, row): the row holds the terminal shapes (strips by net,
-    gates, the gate bar and its local interconnect).
-    """
     layout = layout or kdb.Layout()
     layout.dbu = kit.DBU
     cell = layout.create_cell(name or f"{kind}_w{w}_l{l}_f{fingers}".replace(".", "p"))

@@ -1,17 +1,9 @@
-"""The ngspice netlist of a description: one .subckt, the kit's device names and sizes.
-
-Written from the description alone, apart from the layout. Every device carries
-w (finger width, um), l (um) and m (fingers in parallel); the kit's model cards
-scale lengths in um. Only m multiplies, as the layout-versus-schematic match
-expects.
-"""
-
-
 def fmt(v):
     s = f"{v:.4f}".rstrip("0").rstrip(".")
     return s or "0"
 
 
+# w is the finger width and m the finger count; LVS multiplies by m only, never by nf
 def subckt(desc):
     kit = desc.kit
     lines = [f"* {desc.cell} on {kit.PDK}: {desc.about}".rstrip(": "),

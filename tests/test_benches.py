@@ -1,6 +1,3 @@
-"""The benches' own measurements (worst gain error over the range; 1 % settling time) on
-stand-in cells whose answer is known, run in ngspice the way signoff runs a deck: title
-line, .param vdd, the cells, then the deck's body. These stand-ins are test inputs only."""
 import math
 import os
 import re
@@ -14,6 +11,7 @@ from conftest import CASES, ROOT
 BENCHES = ROOT / "benches"
 
 
+# Assembled as signoff assembles a deck: title line, .param vdd, the cells, then the body.
 def run_bench(tmp_path, bench, cells, params):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH: the bench test cannot run")
@@ -52,9 +50,7 @@ def clean_run(tmp_path, bench, cells, params):
 @pytest.mark.parametrize("bench", ["nmirror_dc", "pmirror_dc"])
 @pytest.mark.parametrize("e_lo,e_hi", [(-0.5, 0.2), (0.2, -0.5), (-0.2, 0.5), (0.5, -0.2)])
 def test_worst_over_range_picks_largest_magnitude(tmp_path, bench, e_lo, e_hi):
-    """Unequal errors at the two ends, in both orders: the figure is the signed value of
-    largest magnitude, and the 1 uA figure is the top end's. The DUT's error adds to the
-    driver's, which does not count (the bench divides by the DUT's own input current)."""
+    # the driver's error moves the DUT's input current (iin_ua), not the figure
     v = clean_run(tmp_path, bench, "mirrors_gain.spice", {"E_LO": e_lo, "E_HI": e_hi})
     worst = e_lo if abs(e_lo) > abs(e_hi) else e_hi
     assert v["gain_err_range_pct"] == pytest.approx(worst, abs=2e-3)
@@ -65,8 +61,7 @@ def test_worst_over_range_picks_largest_magnitude(tmp_path, bench, e_lo, e_hi):
 @pytest.mark.parametrize("bench", ["nmirror_step", "pmirror_step"])
 @pytest.mark.parametrize("tau_us", [0.5, 1.0, 1.1])
 def test_settling_against_hand_calculation(tmp_path, bench, tau_us):
-    """A first-order lag settles to 1 % in tau ln(100) after the step's midpoint; tau of
-    1.0 us and 1.1 us fall just either side of the 5 us limit (4.61 us, 5.07 us)."""
+    # tau ln(100): 1.0 us and 1.1 us give 4.61 us and 5.07 us, either side of the 5 us limit
     v = clean_run(tmp_path, bench, "mirrors_lag.spice", {"TAU": f"{tau_us}e-6"})
     hand = tau_us * math.log(100.0)
     assert v["settle_us"] == pytest.approx(hand, rel=0.01)
@@ -76,8 +71,6 @@ def test_settling_against_hand_calculation(tmp_path, bench, tau_us):
 
 
 def test_settling_with_no_step_fails(tmp_path):
-    """An output with no step gives no band to leave: the measurement must fail, not
-    print a number."""
     cells = (CASES / "standins" / "mirrors_lag.spice").read_text().replace(
         "Bout out VSS I = v(n1) / 1e6", "Bout out VSS I = 1e-8")
     (tmp_path / "flat.spice").write_text(cells)
@@ -98,7 +91,6 @@ def run_bench_with(tmp_path, bench, cells_path, params):
 
 
 def test_dc_sweep_with_missing_cell_fails(tmp_path):
-    """A deck whose cells are missing must not print figures."""
     (tmp_path / "empty.spice").write_text("* no cells\n")
     rc, out = run_bench_with(tmp_path, "nmirror_dc", tmp_path / "empty.spice", {})
     v = figures(out)

@@ -1,5 +1,3 @@
-"""Description validation: each bad input fails with one clear message, and the
-build leaves no output file behind."""
 import re
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""The unit NMOS mirror's hand-calculated gain error against an ngspice run at one
-point (tt, 27 C, 1 uA), and the hand calculation's own edge cases."""
 import os
 import shutil
 import subprocess

@@ -1,5 +1,3 @@
-"""The kit table: every drawn layer has a layer/datatype, every rule is positive, on
-the grid and named."""
 import re
 
 import pytest

@@ -1,5 +1,3 @@
-"""Gate area and segment count read back from the drawn GDS with klayout.db, against
-the description: every gate is poly over diffusion, one finger each."""
 from collections import Counter
 
 import klayout.db as kdb
@@ -46,8 +44,6 @@ def test_gates_match_description(name, tmp_path):
 
 
 def test_segments_per_device():
-    """Each device's fingers are split over at least two segments (the pattern), and
-    dummies close both row ends."""
     for name in describe.cell_names():
         desc = describe.load_cell(name, "sky130")
         strips, gates = mirror.row_plan(desc)

@@ -1,13 +1,8 @@
-"""The netlist writer against a committed expected netlist.
-
-tests/cases/unit_nmirror.sky130.spice is the expected text: four devices from the
-description (bottom w=2 l=8 with 1 finger a half-segment, top w=2 l=1 with 5, two
-segments each, so m = 2 x nf x 2 = 4 and 20), the kit's model name, ports in order.
-"""
 from conftest import CASES
 from sutmirrorlib import describe, netlist
 
 
+# expected m: 2 x nf x 2 segments, so 4 for the bottom devices and 20 for the top
 def test_unit_nmirror_netlist():
     want = (CASES / "unit_nmirror.sky130.spice").read_text()
     got = netlist.subckt(describe.load_cell("unit_nmirror", "sky130"))

@@ -1,4 +1,3 @@
-"""No layout, waveform or extraction output is tracked (architecture, section 5)."""
 import re
 import shutil
 import subprocess

@@ -1,9 +1,3 @@
-# second_review: probes of two cases raised by the second review of the plan (SKY130, ngspice-45).
-#   make        runs every deck, writes results.txt, leaves no waveform file
-#   make clean  removes results.txt and any left-over waveform file
-# The decks name the kit as {PDK_ROOT}; set the environment variable PDK_ROOT to the folder that
-# holds sky130A. The substituted decks and the .inc files are written to the scratch folder run/
-# (ignored by git), ngspice runs there, and run/ is removed after a good run.
 NGSPICE ?= ngspice
 PYTHON  ?= python3
 KIT     := sky130A/libs.tech/combined/sky130.lib.spice
@@ -33,7 +27,7 @@ results.txt: cap_check.sp case1_headroom.sp case3_core.inc case3_ctl.inc settle.
 	rm -rf run bsim4v5.out
 	mv $@.part $@
 
-# stop with a clear message when PDK_ROOT is unset or holds no sky130A
+# kit check
 pdk:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set; set it to the folder that holds sky130A" >&2; exit 1; }
 	@test -f "$(PDK_ROOT)/$(KIT)" || { echo "error: no sky130A under PDK_ROOT=$(PDK_ROOT) (missing $(KIT))" >&2; exit 1; }

@@ -1,5 +1,5 @@
 cap_check: value of the 0.5 pF kit capacitor used at the input node of both cases
-* sky130_fd_pr__cap_mim_m3_1 w = l = 15.66 um (scale 1u in the combined library), tt
+* w and l are in um because the combined library sets scale 1u.
 .lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt
 X1 a 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
 V1 a 0 dc 0 ac 1

@@ -1,29 +1,19 @@
 case1_headroom: input-node voltage of a buffered 12:17 PMOS twiddle, ss, -40 C, 1.60 V
-* Second-review case 1. One 17-unit PMOS input (the twiddle's input node X, no diode
-* connection), one 12-unit output branch into 0.8 V through 0 V ammeter, gate node G
-* driven from X by one of four gate drivers; 0.5 pF MIM capacitor at X. Unit W/L = 2/8 um.
-*   A  : PMOS source follower 2/1 um, body at VDD, 10 uA from VDD into G (the plan's)
-*        V(X) = VDD - VSG(mirror) - VSG(follower)
-*   A2 : as A, follower body tied to its source (own n-well)
-*   B  : NMOS source follower 2/1 um, drain at VDD, 10 uA from G to ground
-*        V(X) = VDD - VSG(mirror) + VGS(follower)
-*   B2 : as B, follower W/L 20/1 um;  B3 : as B2, follower bias 2 uA
-*   C  : passive diode (X = G), V(X) = VDD - VSG(mirror)
-* Each driver is built twice: _i pulled by an ideal sink, _r pulled by a real NMOS
-* 1:1 simple mirror (nfet 2/8 um, fed at its own diode by an ideal source, output
-* current read by 0 V ammeter vs_<name>).
 .lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp -40
 .param vdd=1.6 ib=10u cx_w=15.66
 Vdd vdd 0 {vdd}
 Vob vob 0 0.8
 
+* twiddle, 17 in and 12 out
 .subckt mir x g vdd vob
 Xmi x g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=17
 Xmo o g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=12
 Vam o vob 0
 Xcx x 0 sky130_fd_pr__cap_mim_m3_1 w={cx_w} l={cx_w} mult=1
 .ends
+* GATE DRIVERS
+* A and A2 are PMOS followers, B to B3 NMOS followers, C a plain diode (Second-review probes, case 1).
 .subckt drv_a x g vdd
 Xmf 0 x g vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=1
 Ib vdd g {ib}
@@ -47,7 +37,7 @@ Ib g 0 2u
 .subckt drv_c x g vdd
 Vsh x g 0
 .ends
-* real sink: 1:1 nfet 2/8 um simple mirror, its output drain at x
+* real sink, 1:1 nfet mirror
 .subckt nsink x vdd iref=1u
 Ir vdd d {iref}
 Xmd d d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 m=1
@@ -55,7 +45,7 @@ Xms s d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 m=1
 Vs x s 0
 .ends
 
-* ideal sinks
+* IDEAL SINKS
 XMa_i xa_i ga_i vdd vob mir
 XDa_i xa_i ga_i vdd drv_a
 Ia xa_i 0 1u
@@ -74,7 +64,7 @@ Ib2 xb2_i 0 1u
 XMb3_i xb3_i gb3_i vdd vob mir
 XDb3_i xb3_i gb3_i vdd drv_b3
 Ib3 xb3_i 0 1u
-* real sinks
+* REAL SINKS
 XMa_r xa_r ga_r vdd vob mir
 XDa_r xa_r ga_r vdd drv_a
 XSa xa_r vdd nsink iref=1u
@@ -93,7 +83,7 @@ XSb2 xb2_r vdd nsink iref=1u
 XMb3_r xb3_r gb3_r vdd vob mir
 XDb3_r xb3_r gb3_r vdd drv_b3
 XSb3 xb3_r vdd nsink iref=1u
-* the real sink alone, drain on a swept source: its lowest output voltage
+* real sink alone, drain swept
 XSt xt vdd nsink iref=1u
 Vt xt 0 0.8
 
@@ -101,6 +91,7 @@ Vt xt 0 0.8
 set num_threads=1
 option gmin=1e-15 reltol=1e-5 abstol=1e-16
 echo "R1 case1 ss -40C vdd=1.60 unit pfet 2/8 17:12, follower 2/1 ib=10u, cx=0.5p mim"
+* input currents
 foreach ii 10e-9 1e-6 2.41e-6
   alter ia dc = $ii
   alter ia2 dc = $ii
@@ -133,6 +124,7 @@ foreach ii 10e-9 1e-6 2.41e-6
     let ratrp = ratr*100
     echo "R1 drv=$s ideal: vx=$&vx vg=$&vg vsg_m=$&vsgm vg-vx=$&drvv wt_err_pct=$&ratp | real sink: vx=$&vxr sink_err_pct=$&isrp wt_err_pct=$&ratrp"
   end
+  * lowest output voltage of the real sink
   dc vt 0 0.8 0.001
   let isn = i(v.xst.vs)/$ii
   let ivd = v(xst.d)

@@ -8,6 +8,7 @@ case3_ff_125: buffered NMOS twiddle loop, steps and AC loop gain, ff, 125 C, 1.9
 set num_threads=1
 option reltol=1e-4 abstol=1e-14
 echo "R3 corner=ff temp=125 vdd=1.95"
+* operating point
 op
 foreach k 1 2 3
   let vxk = v(xc{$k})
@@ -15,6 +16,7 @@ foreach k 1 2 3
   let iok = i(v.xc{$k}.va1)
   echo "R3 op copy{$k}: vx=$&vxk vg=$&vgk i_branch=$&iok"
 end
+* loop gain and closed-loop peak
 ac dec 40 10 1e9
 foreach k 1 2 3
   let t = -v(xl{$k})/v(xl{$k}.xf)
@@ -31,6 +33,7 @@ foreach k 1 2 3
   meas ac fpk max_at hn
   echo "R3 ac copy{$k}: T(10Hz)_dB=$&t0db f_unity_Hz=$&fu phase_margin_deg=$&pm closed_loop_peak_dB=$&pkdb at_Hz=$&fpk"
 end
+* steps for settle.py
 tran 1n 31u 0 1n
 set wr_singlescale
 set wr_vecnames

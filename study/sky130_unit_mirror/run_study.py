@@ -1,24 +1,16 @@
 #!/usr/bin/env python3
-"""SKY130 unit-mirror study: run um_{tt,ss,ff}.sp (one ngspice each, one thread, in parallel),
-reduce the written vectors to the figures of architecture section 1.1, write results.txt, and
-delete the vector files. python3 + numpy only.
-
-The decks name the kit as {PDK_ROOT}; each run writes them, with the value of the environment
-variable PDK_ROOT, to the scratch folder run/study/ (with copies of benches.spice and
-cells.spice) and runs ngspice there. The folder is removed after a good run."""
 import os, re, subprocess, datetime, shutil
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-RUN = os.path.join(HERE, "run", "study")     # scratch: substituted decks, includes, vectors, logs
-WORK = os.path.join(RUN, "work")             # the decks' wrdata folder, relative to RUN
+RUN = os.path.join(HERE, "run", "study")     # scratch folder, removed after a good run
+WORK = os.path.join(RUN, "work")             # wrdata folder of the decks
 KIT = "sky130A/libs.tech/combined/sky130.lib.spice"
 CORNERS = [("tt", "tt", 27, 1.8), ("ss_cold", "ss", -40, 1.6), ("ss_hot", "ss", 125, 1.6),
            ("ff_cold", "ff", -40, 1.95), ("ff_hot", "ff", 125, 1.95)]
 CANDS = {"a": "simple, long L", "b": "self-cascode", "c": "self-cascode, resized"}
 T_STEP_MID = 1.005e-6          # PWL step 1.00 -> 1.01 us
-WINDOW = 30e-6                 # final value taken at t = 1.01 us + 30 us
-AVT = {"n": 3.6e-3, "p": 6.2e-3}   # V um, review runs (tt_mm)
+AVT = {"n": 3.6e-3, "p": 6.2e-3}   # V um, from the review runs (tt_mm)
 
 
 def load(fn):
@@ -29,7 +21,7 @@ def load(fn):
 
 
 def settle(t, i):
-    """time from the step midpoint until i last leaves +-1 % of its own step around the final value"""
+    """Time from the step midpoint until i last leaves +-1 % of its own step around the final value."""
     fin = i[-1]
     ini = np.interp(T_STEP_MID - 10e-9, t, i)
     band = 0.01 * abs(fin - ini)
@@ -39,7 +31,7 @@ def settle(t, i):
 
 
 def knee(v, i):
-    """lowest output voltage where Iout stays within 1 % of the saturation line fitted over 0.6..1.0 V"""
+    """Lowest output voltage at which Iout stays within 1 % of the saturation line (fit 0.6 to 1.0 V)."""
     sel = (v >= 0.6) & (v <= 1.0)
     k, c = np.polyfit(v[sel], i[sel], 1)
     line = k * v + c
@@ -63,8 +55,8 @@ def area_sigma(cell, pol):
     devs = devices(cell)
     area = sum(w * l * k for _, _, w, l, k in devs)
     rail = "VSS" if pol == "n" else "VDD"
-    # the device whose source is on the rail sets the copy's mismatch (the top device of the
-    # self-cascode enters with weight 1/(1+m)); one side of the mirror:
+    # Count only the rail-side device of one side, because the top device of the self-cascode
+    # enters the mismatch with weight 1/(1+m).
     side = [(w, l, k) for name, s, w, l, k in devs if name == "M1" and s == rail]
     a1 = sum(w * l * k for w, l, k in side)
     n, ut = 1.3, 0.02585
@@ -82,7 +74,7 @@ def pdk_root():
 
 
 def stage(root):
-    """write the decks with {PDK_ROOT} substituted, and their includes, to RUN"""
+    """Write the decks, with {PDK_ROOT} substituted, and their includes to RUN."""
     shutil.rmtree(RUN, ignore_errors=True)
     os.makedirs(WORK)
     for p in ("tt", "ss", "ff"):
@@ -94,6 +86,8 @@ def stage(root):
 
 def main():
     stage(pdk_root())
+
+    # three corners in parallel
     env = dict(os.environ, OMP_NUM_THREADS="1")
     procs = []
     for p in ("tt", "ss", "ff"):
@@ -103,6 +97,8 @@ def main():
     for p, pr in procs:
         if pr.wait() != 0:
             raise SystemExit(f"ngspice um_{p}.sp failed, see run/study/work/um_{p}.log")
+
+    # reduce the vectors
     date = datetime.date.today().isoformat()
     rows = []
     for name, proc, temp, vdd in CORNERS:
@@ -127,6 +123,8 @@ def main():
                                  dv=dv, settle=st[0] * 1e6, ini=st[1] * 1e9, fin=st[2] * 1e9,
                                  band=st[3] * 1e9, vsgp=vsgp, vgsn=vgsn, knee=vk, slope=100 * slope,
                                  g241=100 * g241, hr=vdd - 0.1 - vsgp - vk))
+
+    # gain and settling table
     L = []
     L.append(f"# SKY130 unit-mirror study, runs um_tt.sp um_ss.sp um_ff.sp (ngspice-45, one thread), {date}")
     L.append("# gain error = Iout/Iin - 1 of the DUT, input from the complementary unit mirror driven by an ideal")
@@ -141,6 +139,8 @@ def main():
         L.append(f"{r['corner']:8} {r['cand']+' '+CANDS[r['cand']]:24} {r['pol']+'mos':4} {r['g1']:9.3f} {r['worst']:8.3f} "
                  f"{r['dv']:7.3f} {r['settle']:9.2f} {r['ini']:6.2f}->{r['fin']:6.2f} {r['band']:7.3f}")
     L.append("")
+
+    # headroom table
     L.append("# Headroom at 2.41 uA (review R5): VSG_p = PMOS unit-mirror input; VDS_n,min = lowest NMOS output")
     L.append("# voltage with Iout within 1 % of its saturation line (line fitted 0.6..1.0 V); margin = VDD - 0.1 V")
     L.append("# - VSG_p - VDS_n,min; err@2.41uA = NMOS DUT at 2.41 uA into the PMOS unit mirror's input;")
@@ -151,6 +151,8 @@ def main():
             L.append(f"{r['corner']:8} {r['cand']+' '+CANDS[r['cand']]:24} {r['vsgp']:6.3f} {r['vgsn']:6.3f} {r['knee']:8.3f} "
                      f"{r['hr']:7.3f} {r['g241']:11.3f} {r['slope']:8.3f}")
     L.append("")
+
+    # gate area and mismatch
     L.append("# Cells (cells.spice): active gate area, and Pelgrom sigma of the 1:1 ratio, weak inversion, 27 C,")
     L.append("# n = 1.3, from the rail-side device of one side: sqrt(2) A_VT / sqrt(W L) / (n UT); A_VT 3.6 / 6.2 mV um.")
     for c in CANDS:
@@ -159,6 +161,8 @@ def main():
             a, a1, sg, nd = area_sigma(cell, pol)
             L.append(f"{cell:16} unit devices {nd:2d}  gate area {a:6.1f} um2  rail-side device {a1:5.1f} um2  sigma {100*sg:4.2f} %")
     L.append("")
+
+    # pass or fail
     L.append("# Pass/fail per candidate (all corners, both polarities): |err@1uA| <= 1 %, settle <= 5 us, margin >= 0")
     for c in CANDS:
         rr = [r for r in rows if r["cand"] == c]
@@ -167,11 +171,12 @@ def main():
         ok = ge <= 1 and st <= 5 and hm >= 0
         L.append(f"{c} {CANDS[c]:22} max|err@1uA| {ge:.3f} %  max|worst| {wo:.3f} %  max settle {st:.2f} us  "
                  f"min headroom margin {1000*hm:.0f} mV  -> {'PASS' if ok else 'FAIL'}")
+
     open(os.path.join(HERE, "results.txt"), "w").write("\n".join(L) + "\n")
     print("\n".join(L))
     shutil.rmtree(RUN)
     try:
-        os.rmdir(os.path.dirname(RUN))     # run/, when probe.txt is not being made beside it
+        os.rmdir(os.path.dirname(RUN))     # run/ stays while the probe deck uses it
     except OSError:
         pass
 

@@ -1,13 +1,12 @@
-* sutmirrorlib: SKY130 unit-mirror study, hand-calc probe for candidate (c), NMOS.
-* Operating point at tt, 1.8 V, 27 C, 1 uA; the parameters of the hand calculation (report section 5).
-* Same topology as tests/cases/handcalc/unit_nmirror_tt.sp: driver unit_pmirror_c, DUT unit_nmirror_c,
-* load unit_pmirror_c (the next cell's input), the load's unused output parked at 0.9 V.
-* Output: `make probe.txt` keeps the "name = value" lines only.
+* Hand-calculation probe, candidate (c) NMOS, tt, 1.8 V, 27 C, 1 uA
+* Parameters for the SKY130 unit-mirror topology study, section 5. Same topology as
+* tests/cases/handcalc/unit_nmirror_tt.sp.
 .lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells.spice
 .temp 27
 Vdd VDD 0 1.8
 Vss VSS 0 0
+* driver, DUT and load
 Iref pdrv VSS 1u
 Xdrv pdrv pdrv_out VDD VSS unit_pmirror_c
 Vmi pdrv_out nin 0
@@ -19,7 +18,7 @@ Vpark pload_out VSS 0.9
 .control
 set num_threads=1
 op
-* M2 = output bottom (gds1 of the formula), M4 = output top (gm3, gmb3, gds3); x1, x2 = mid nodes
+* M2 is the bottom output device (gds1 in the formula), M4 the top one (gm3, gmb3, gds3).
 let iin = i(vmi)
 let iout = i(vmo)
 let vin = v(nin)
@@ -35,6 +34,7 @@ let vx_in = v(xdut.x1)
 let vx_out = v(xdut.x2)
 let dvx_sim = vx_out-vx_in
 let dvx_hand = (vout-vin)*gds3/(gm3+gmb3+gds3+gds1)
+* Only lines of the form "name = value" reach probe.txt.
 echo "iin = $&iin"
 echo "iout = $&iout"
 echo "vin = $&vin"

@@ -1,22 +1,10 @@
-"""A mirror cell drawn whole from its description: one row of segments with dummies,
-a guard ring, buses for the drain nets, and labelled ports.
-
-Row, from left to right: dummy | segment | segment | ... | dummy. A segment of a
-group whose chain is [b, t] (rail side first) is the chain mirrored about its
-last strip:  rail | b | n1 | t | term | t | n1 | b | rail (nf = 1 each), so each
-device gets 2 nf fingers a segment and neighbouring segments share the rail strip. Dummies sit
-between two rail strips with their gate tied to the rail below the row.
-
-Routing: rail strips reach the ring in local interconnect; every other strip rises
-in first metal to a second-metal bus of its net above the gate bar; strips on the
-gate bar's net also contact the bar where they cross it (the diode connection).
-"""
 import klayout.db as kdb
 
 from sutmirrorlib.mos import Drawer, draw_row, um, snap
 from sutmirrorlib.primitives.ring import draw_ring
 
-# Layout margins (nm), chosen above the kit's rules for room, not rules themselves.
+# LAYOUT MARGINS (nm)
+# Room above the kit's rules, not rules themselves.
 BUS_EXTRA_SPACE = 200   # added to the second-metal spacing between buses
 BUS_ABOVE_BAR = 300     # first bus above the gate bar
 RING_GAP_X = 600        # row end to the ring's inner edge (tap-to-diffusion and implant spacing)
@@ -27,8 +15,9 @@ RAIL_WIDTH = 500
 RAIL_PITCH = 900
 
 
+# Segment of a chain [b, t]: rail | b | n1 | t | term | t | n1 | b | rail, so neighbouring
+# segments share a rail strip. Dummies sit between rail strips, gates tied to the rail.
 def row_plan(desc):
-    """Strip nets and gates (device, L, gate net, contact) of the cell's row."""
     rail = desc.rail
     strips = [rail]
     gates = []
@@ -41,13 +30,13 @@ def row_plan(desc):
         chain = desc.groups[letter].chain
         devs = [desc.devices[n] for n in chain]
         half_g, half_s = [], []
-        for dv in devs:                       # up: rail -> top device, nf fingers each
+        for dv in devs:                       # up from the rail, nf fingers each
             for f in range(dv.nf):
                 half_g.append((dv.name, dv.l, dv.g, "bar"))
                 half_s.append(dv.d if f % 2 == 0 else dv.s)
         gates += half_g
         strips += half_s
-        # down: the mirror image about the last strip, back to the rail
+        # mirror image back down to the rail
         back = list(reversed(half_s[:-1])) + [rail]
         gates += list(reversed(half_g))
         strips += back
@@ -82,7 +71,7 @@ def build(desc):
     m2v = d.rule("m2_encl_via1")
     line_w = max(v + 2 * m1v, c + 2 * m1e)
 
-    # buses above the bar, one per non-rail strip net, in order of appearance
+    # SECOND-METAL BUSES
     bus_nets = []
     for s in row.strips:
         if s.net != desc.rail and s.net not in bus_nets:
@@ -92,7 +81,7 @@ def build(desc):
     bus_y0 = row.top + BUS_ABOVE_BAR
     bus_y = {n: bus_y0 + i * bus_pitch for i, n in enumerate(bus_nets)}
 
-    # ring around everything
+    # GUARD RING
     ix1, ix2 = row.x1 - RING_GAP_X, row.x2 + RING_GAP_X
     iy1 = row.bottom - RING_GAP_BELOW
     iy2 = (bus_y0 + (len(bus_nets) - 1) * bus_pitch + bus_h + RING_GAP_ABOVE) if bus_nets \
@@ -100,13 +89,14 @@ def build(desc):
     ringkind = "ptap" if kind == "nmos" else "ntap"
     ring = draw_ring(d, ringkind, ix1, iy1, ix2, iy2)
 
+    # STRIP ROUTING
     for s in row.strips:
         cx = (s.x1 + s.x2) // 2
         if s.net == desc.rail:
-            # local interconnect straight down into the ring
+            # rail strips straight down into the ring
             d.box("local", s.x1, iy1, s.x2, s.local.top)
             continue
-        # mcons on the strip's local interconnect, first metal up to the bus
+        # up to the bus
         ly1, ly2 = s.local.bottom, s.local.top
         n = max(1, (ly2 - ly1 + cs) // (c + cs))
         used = n * c + (n - 1) * cs
@@ -117,9 +107,9 @@ def build(desc):
         vy1 = by + m2v
         d.box("m1", cx - line_w // 2, y - m1ee, cx + line_w // 2, vy1 + v + m1ve)
         d.box("via1", cx - v // 2, vy1, cx + v // 2, vy1 + v)
-        if s.net == bar_net and row.bar_local is not None:
+        if s.net == bar_net and row.bar_local is not None:   # diode connection
             d.box("cont_local", s.x1, row.bar_cont_y[0], s.x2, row.bar_cont_y[1])
-    # dummies: their pads tie into the rail strips on either side
+    # dummy pads to the rail strips
     for i, g in enumerate(row.gates):
         if g.contact != "pad":
             continue
@@ -127,10 +117,10 @@ def build(desc):
         px1, py1, px2, py2 = g.pad_cont
         le = d.rule("local_encl_cont_end")
         d.box("local", left.x1, py1 - le, right.x2, py2 + le)
-    # buses across the ring, to the cell's edges
+    # buses out to the cell edges
     for n, by in bus_y.items():
         d.box("m2", ring.outer[0], by, ring.outer[2], by + bus_h)
-    # feed-through rail of the other supply, above the ring
+    # feed-through rail above the ring
     ox1, oy1, ox2, oy2 = ring.outer
     extra = {}
     top_edge = oy2
@@ -139,7 +129,7 @@ def build(desc):
     for j, p in enumerate(desc.feedthrough):
         ry1 = top_edge + RAIL_GAP + j * RAIL_PITCH
         extra[p] = d.box("m1", ox1, ry1, ox2, ry1 + RAIL_WIDTH)
-    # labels: ports on metal in the top cell
+    # PORT LABELS
     for p in desc.ports:
         if p == desc.rail:
             x, y, lay = (ox1 + ox2) // 2, oy1 + ring.width // 2, "met1"

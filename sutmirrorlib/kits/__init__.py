@@ -1,4 +1,3 @@
-"""Kit tables. One module a kit; get() returns it by the name the description uses."""
 import importlib
 
 KITS = ("sky130",)

@@ -1,10 +1,3 @@
-"""SKY130 (sky130A) kit table: layers, drawing rules, devices, supply, grid.
-
-Each rule carries its name in the SkyWater SKY130 periphery rules (the kit's
-"Periphery Rules" table); the drawing code reads only the values, the names are
-for the reader and the tests.
-"""
-
 NAME = "sky130"
 PDK = "sky130A"
 SIGNOFF_KIT = "sky130"
@@ -12,7 +5,7 @@ GRID = 0.005          # um, manufacturing grid
 DBU = 0.001           # um per database unit
 SUPPLY = 1.8          # V, nominal
 
-# GDS layer/datatype of every layer the library draws.
+# GDS LAYERS
 LAYERS = {
     "nwell": (64, 20),
     "diff": (65, 20),
@@ -35,7 +28,7 @@ LAYERS = {
     "prbndry": (235, 4),
 }
 
-# Layer roles used by the drawing code (kit-neutral names -> this kit's layers).
+# ROLES: the drawing code's kit-neutral names
 ROLES = {
     "well_n": "nwell",
     "active": "diff",
@@ -53,7 +46,8 @@ ROLES = {
     "boundary": "prbndry",
 }
 
-# value in um, rule name in the periphery rules
+# DRAWING RULES
+# Value in um and the rule's name in the SKY130 periphery rules. The code reads only the values.
 RULES = {
     "diff_width": (0.15, "difftap.1"),
     "diff_space": (0.27, "difftap.3"),
@@ -105,15 +99,15 @@ RULES = {
     "m2_area": (0.0676, "m2.6"),
 }
 
-# Smallest drawn sizes the description accepts, per device kind (um).
-MIN_W = 0.42
+# DEVICES
+MIN_W = 0.42          # um, smallest size a description may ask for
 MIN_L = 0.15
 
 DEVICES = {
     "nmos": {"model": "sky130_fd_pr__nfet_01v8", "prefix": "X", "imp": "nsdm", "well": None},
     "pmos": {"model": "sky130_fd_pr__pfet_01v8", "prefix": "X", "imp": "psdm", "well": "nwell"},
 }
-# Ring of each well: substrate p+ ring around NMOS, n+ well ring around PMOS.
+# GUARD RINGS: p+ around NMOS, n+ in the well around PMOS
 RINGS = {
     "ptap": {"imp": "psdm", "well": None},
     "ntap": {"imp": "nsdm", "well": "nwell"},

@@ -1,5 +1,3 @@
-"""Guard rings: a substrate p+ ring (ptap) or a well n+ ring (ntap), closed, contacted
-all round and strapped in local interconnect and first metal."""
 from dataclasses import dataclass
 
 from sutmirrorlib.mos import contact_column, snap
@@ -14,7 +12,6 @@ class Ring:
 
 
 def _contacts_along(d, a1, a2, b1, horizontal):
-    """Contacts in a line: along a (a1..a2) at cross position b1..b2."""
     c = d.rule("cont_size")
     for (p1, p2) in contact_column(d, a1, a2, 0):
         if horizontal:
@@ -37,8 +34,8 @@ def _mcons_along(d, a1, a2, b1, horizontal):
             d.box("cont_local", b1, p1, b1 + c, p1 + c)
 
 
+# ptap or ntap ring, closed, strapped in local interconnect and first metal; inner edge in dbu
 def draw_ring(d, kind, ix1, iy1, ix2, iy2):
-    """A closed tap ring whose inner edge is the box (ix1, iy1, ix2, iy2), in dbu."""
     k = d.kit
     c = d.rule("cont_size")
     te = d.rule("tap_encl_cont")
@@ -51,13 +48,13 @@ def draw_ring(d, kind, ix1, iy1, ix2, iy2):
         d.box("tap", x1, y1, x2, y2)
         d.box("local", x1, y1, x2, y2)
         d.box("m1", x1, y1, x2, y2)
-    # implant ring, drawn as four sides that overlap at the corners
+    # implant, four sides overlapping at the corners
     for (x1, y1, x2, y2) in [(ox1 - imp, oy1 - imp, ox2 + imp, iy1 + imp),
                              (ox1 - imp, iy2 - imp, ox2 + imp, oy2 + imp),
                              (ox1 - imp, iy1 + imp, ix1 + imp, iy2 - imp),
                              (ix2 - imp, iy1 + imp, ox2 + imp, iy2 - imp)]:
         d.box(spec["imp"], x1, y1, x2, y2)
-    # contacts: along the bottom and top sides full length, the vertical sides between
+    # contacts, full length on top and bottom
     _contacts_along(d, ox1 + te, ox2 - te, oy1 + te, True)
     _contacts_along(d, ox1 + te, ox2 - te, iy2 + te, True)
     gap = d.rule("cont_space") - te

@@ -1,6 +1,4 @@
 # Test input: unit_nmirror with the output bottom device's drain renamed, so net xq dangles.
-# Unit NMOS mirror, 1:1: a self-cascode on each side (bottom device B, top device T,
-# gates tied to the input). Sizes per kit come from the unit-mirror study.
 cell = "unit_nmirror"
 about = "unit NMOS mirror 1:1, self-cascode"
 ports = ["in", "out", "VDD", "VSS"]

@@ -1,14 +1,12 @@
 unit NMOS mirror at 1 uA, tt, 27 C: operating point for the hand calculation
-* Test input of tests/test_handcalc.py. The schematic netlists of unit_pmirror and
-* unit_nmirror are written by the test beside this deck (cells.spice); the deck loads
-* the kit's models itself (this is the project's own second simulation, not a bench).
-* Topology as benches/nmirror_dc.sp: driver unit_pmirror, DUT unit_nmirror, load
-* unit_pmirror (the next cell's input).
+* Loads the kit's models itself because it is a second simulation, not a signoff bench.
+* The test writes cells.spice beside it.
 .lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells.spice
 .temp 27
 Vdd VDD 0 1.8
 Vss VSS 0 0
+* driver, DUT and load as in nmirror_dc
 Iref pdrv VSS 1u
 Xdrv pdrv pdrv_out VDD VSS unit_pmirror
 Vmi pdrv_out nin 0
