@@ -356,8 +356,10 @@ input diodes are lower. Its NMOS error at 2.41 uA into the PMOS diode at ss_cold
 ### 4.2 Extracted, (c) as drawn (the signoff run of the resized cells, 2026-12-19)
 
 These are the extracted RC netlists of the drawn unit_nmirror and unit_pmirror in the project benches
-benches/nmirror_dc.sp, pmirror_dc.sp, nmirror_step.sp and pmirror_step.sp. The benches have the same
-topology as the study's gain and step benches (driver, DUT, next cell's input). The load's unused output is
+benches/nmirror_dc.sp, pmirror_dc.sp, nmirror_step.sp and pmirror_step.sp. The gain benches have the
+topology of the study's gain bench (driver, DUT, next cell's input). The step benches, like the study's,
+feed the DUT's input pin from an ideal source, which the specification's definition of drivers does not
+allow (the design review table, row S1). The load's unused output is
 parked at VDD/2 there and at 0.8 V in the study. Gain errors are in % and settling in us, from values.csv
 of that run.
 
