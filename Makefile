@@ -1,10 +1,12 @@
 PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
-KITS   := sky130
+KITS   := sky130 sg13g2
 CONFIGS := $(foreach k,$(KITS),signoff/butterfly_$(k).toml)
+LVS_KIT_CELLS := unit_nmirror unit_pmirror
+LVS_KIT_DECK  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
-.PHONY: all build test pytest signoff pending study clean
+.PHONY: all build test pytest signoff pending study clean lvs-kit
 
 all: build
 
@@ -23,14 +25,19 @@ pytest: $(VENV)/.stamp
 signoff: build
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
 
+# second LVS on SG13G2: the kit's KLayout deck, beside signoff's Magic and netgen
+lvs-kit: build
+	$(PY) -m sutmirrorlib.lvskit --deck $(LVS_KIT_DECK) --build build/sg13g2 --out build/lvs-kit $(LVS_KIT_CELLS)
+
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
-test: pytest signoff pending
+test: pytest signoff lvs-kit pending
 
 study:
 	$(MAKE) -C study/sky130_unit_mirror
+	$(MAKE) -C study/sg13g2_unit_mirror
 
 clean:
 	rm -rf build

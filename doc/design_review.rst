@@ -26,8 +26,11 @@ the block; low where only cost, tooling or files are affected.
      - high
      - Inputs into PMOS diodes, stage 2 NMOS carrying sums of 24 nA or more, an off-current budget
        at ff, 125 C and a range-end probe as the first sizing gate.
-     - open: SG13G2 unit mirrors with their corner figures (step 2), range-end probe in
-       tests/cases/ (step 3)
+     - SG13G2 unit mirrors: ``benches/nmirror_dc.sp`` at every corner in
+       ``signoff/butterfly_sg13g2.toml`` (the NMOS range row misses at every corner, worst at
+       ff_hot, and stands in ``signoff/pending``), and the R1 record at 10 nA of
+       ``study/sg13g2_unit_mirror/`` (input node voltage, error and off current per corner). Open:
+       range-end probe in tests/cases/ (step 3)
    * - R2
      - a passive 65-gate twiddle node cannot meet both the Monte Carlo row and the 5 us settling
        row (t x sigma^2 of about 1.3e-9 s for one branch against 2e-9 s)
@@ -59,7 +62,9 @@ the block; low where only cost, tooling or files are affected.
        more.
      - unit mirrors: ``study/sky130_unit_mirror/benches.spice`` (headroom bench of the unit-mirror
        study) and ``benches/nmirror_dc.sp``, which loads the NMOS output with the PMOS diode and
-       prints ``vout_v``. Open: twiddle and butterfly (steps 3, 5)
+       prints ``vout_v``, on SKY130 and SG13G2; ``study/sg13g2_unit_mirror/`` has the same headroom
+       bench for SG13G2 (34 mV short at ss_hot for the drawn NMOS, taken up by the sizing step).
+       Open: twiddle and butterfly (steps 3, 5)
    * - R6
      - a zeroed partner input leaks 0.13 nA (SKY130) to 103 nA (SG13G2) at ff, 125 C into the
        branch it shares, so a per-branch bench fails or flatters the row
@@ -86,7 +91,9 @@ the block; low where only cost, tooling or files are affected.
      - medium
      - XOR of the core device on every drawing layer the PCell draws, labels and pin purposes
        left out, gate contact drawn apart.
-     - open: SG13G2 unit MOS and its XOR (step 2)
+     - ``tests/test_peer_xor.py`` with ``sutmirrorlib/peer.py``, over the cases of
+       ``tests/cases/peer_xor.toml``. Every nmos case is empty. Every pmos case differs by the
+       PCell's B pin on Substrate 40/0 (0.09 um2) and is a listed miss in ``signoff/pending``
    * - R10
      - an ideal Verilog-A model checked to 1 % of full scale fails a butterfly at 1.5 % that meets
        its 2 % row

@@ -9,10 +9,11 @@ from sutmirrorlib import cli, describe
 GOOD = (describe.CELL_DIR / "unit_nmirror.toml").read_text()
 
 
-def test_library_cells_load():
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_library_cells_load(kit):
     for name in describe.cell_names():
-        d = describe.load_cell(name, "sky130")
-        assert d.cell == name
+        d = describe.load_cell(name, kit)
+        assert d.cell == name and d.kit.NAME == kit
         for g in d.groups.values():
             assert g.segments >= 2
 
@@ -44,6 +45,22 @@ def test_width_just_under_minimum_fails_and_at_minimum_passes():
     with pytest.raises(describe.DescriptionError, match="under the kit's minimum"):
         describe.parse(_with_w(0.415), "sky130")
     describe.parse(_with_w(0.42), "sky130")
+
+
+def test_sg13g2_minimums():
+    with pytest.raises(describe.DescriptionError, match="under the kit's minimum"):
+        describe.parse(_with_w(0.295), "sg13g2")
+    describe.parse(_with_w(0.30), "sg13g2")
+    with pytest.raises(describe.DescriptionError, match="under the kit's minimum"):
+        describe.parse(_with_bottom_l(0.125), "sg13g2")
+    describe.parse(_with_bottom_l(0.13), "sg13g2")
+
+
+def test_missing_kit_sizes():
+    bad = GOOD[:GOOD.index("[size.sg13g2]")]
+    with pytest.raises(describe.DescriptionError, match=r"no \[size.sg13g2\] table"):
+        describe.parse(bad, "sg13g2")
+    describe.parse(bad, "sky130")
 
 
 def test_even_fingers_below_the_top_fail():

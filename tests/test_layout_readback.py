@@ -8,14 +8,18 @@ from sutmirrorlib.blocks import mirror
 
 
 def gates_of(layout, cell, kit):
-    poly = kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS["poly"])))
-    diff = kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS["diff"])))
+    poly = kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS[kit.ROLES["gate"]])))
+    diff = kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS[kit.ROLES["active"]])))
     return (poly & diff).merged()
 
 
+KITS = ("sky130", "sg13g2")
+
+
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("name", describe.cell_names())
-def test_gates_match_description(name, tmp_path):
-    desc = describe.load_cell(name, "sky130")
+def test_gates_match_description(name, kit, tmp_path):
+    desc = describe.load_cell(name, kit)
     layout, cell, _, _ = mirror.build(desc)
     path = tmp_path / f"{name}.gds"
     layout.write(str(path))
@@ -43,9 +47,10 @@ def test_gates_match_description(name, tmp_path):
     assert area == pytest.approx(want_area, rel=1e-9)
 
 
-def test_segments_per_device():
+@pytest.mark.parametrize("kit", KITS)
+def test_segments_per_device(kit):
     for name in describe.cell_names():
-        desc = describe.load_cell(name, "sky130")
+        desc = describe.load_cell(name, kit)
         strips, gates = mirror.row_plan(desc)
         assert [g[0] for g in gates[:desc.dummies]] == ["DUMMY"] * desc.dummies
         assert [g[0] for g in gates[-desc.dummies:]] == ["DUMMY"] * desc.dummies
@@ -66,9 +71,10 @@ def test_segments_per_device():
             assert desc.devices[dn].m == 2 * desc.devices[dn].nf * n
 
 
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("name", describe.cell_names())
-def test_every_drawn_layer_is_in_the_kit_table(name):
-    desc = describe.load_cell(name, "sky130")
+def test_every_drawn_layer_is_in_the_kit_table(name, kit):
+    desc = describe.load_cell(name, kit)
     layout, cell, _, _ = mirror.build(desc)
     known = set(desc.kit.LAYERS.values())
     for li in layout.layer_indexes():
@@ -89,3 +95,33 @@ def test_draw_mos_terminals():
         assert gates.count() == fingers
         assert gates.area() == fingers * 1000 * 500
         assert row.bar is not None and row.bar_local is not None
+
+
+# every port is a label on first or second routing metal, over a pin shape of the same metal
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("name", describe.cell_names())
+def test_port_labels_on_pins(name, kit):
+    desc = describe.load_cell(name, kit)
+    layout, cell, _, _ = mirror.build(desc)
+    roles = desc.kit.ROLES
+    found = {}
+    for metal in ("m1", "m2"):
+        label = layout.layer(*desc.kit.LAYERS[roles[f"{metal}_label"]])
+        pins = kdb.Region(cell.begin_shapes_rec(layout.layer(*desc.kit.LAYERS[roles[f"{metal}_pin"]])))
+        drawn = kdb.Region(cell.begin_shapes_rec(layout.layer(*desc.kit.LAYERS[roles[metal]])))
+        assert (pins - drawn).is_empty(), f"{metal} pin shape off its metal"
+        for shape in cell.shapes(label).each():
+            point = shape.text.trans.disp
+            assert pins.interacting(kdb.Region(kdb.Box(point, point).enlarged(1))).count() == 1
+            found[shape.text.string] = metal
+    assert sorted(found) == sorted(desc.ports)
+
+
+def test_draw_mos_sg13g2_and_minimum():
+    from sutmirrorlib.kits import sg13g2
+    from sutmirrorlib.mos import draw_mos
+    layout, cell, row = draw_mos(sg13g2, "pmos", 2.0, 0.5, 3)
+    assert gates_of(layout, cell, sg13g2).count() == 3
+    assert row.bar is not None and row.bar_local is not None
+    with pytest.raises(ValueError, match="under the kit's minimum"):
+        draw_mos(sg13g2, "nmos", 0.295, 0.5, 1)

@@ -1,6 +1,6 @@
 import klayout.db as kdb
 
-from sutmirrorlib.mos import Drawer, draw_row, um, snap
+from sutmirrorlib.mos import Drawer, ceil_grid, draw_row, um, snap
 from sutmirrorlib.primitives.ring import draw_ring
 
 # LAYOUT MARGINS (nm)
@@ -13,6 +13,10 @@ RING_GAP_ABOVE = 400    # last bus to the ring's inner edge
 RAIL_GAP = 400          # ring (or its well) to a feed-through rail
 RAIL_WIDTH = 500
 RAIL_PITCH = 900
+
+
+def um2_to_dbu2(area):
+    return int(round(area * 1e6))
 
 
 # Segment of a chain [b, t]: rail | b | n1 | t | term | t | n1 | b | rail, so neighbouring
@@ -90,6 +94,10 @@ def build(desc):
     ring = draw_ring(d, ringkind, ix1, iy1, ix2, iy2)
 
     # STRIP ROUTING
+    # Where the local conductor is narrower than the via onto it (Metal1 under Via1 on SG13G2),
+    # a landing pad is added under each via column.
+    land = d.rule("local_encl_cont_local") if "local_encl_cont_local" in kit.RULES else None
+    land_end = d.rule("local_encl_cont_local_end") if land is not None else 0
     for s in row.strips:
         cx = (s.x1 + s.x2) // 2
         if s.net == desc.rail:
@@ -97,18 +105,28 @@ def build(desc):
             d.box("local", s.x1, iy1, s.x2, s.local.top)
             continue
         # up to the bus
-        ly1, ly2 = s.local.bottom, s.local.top
+        ly1, ly2 = s.local.bottom + land_end, s.local.top - land_end
         n = max(1, (ly2 - ly1 + cs) // (c + cs))
         used = n * c + (n - 1) * cs
         y = snap(ly1 + (ly2 - ly1 - used) // 2)
         for i in range(n):
-            d.box("cont_local", s.x1, y + i * (c + cs), s.x2, y + i * (c + cs) + c)
+            d.box("cont_local", cx - c // 2, y + i * (c + cs), cx + c // 2, y + i * (c + cs) + c)
+        if land is not None:
+            # widened where the strip is too short for the metal's minimum area
+            height = used + 2 * land_end
+            width = -(-um2_to_dbu2(kit.RULES["local_area"][0]) // height)
+            half = max(c // 2 + land, ceil_grid(-(-width // 2)))
+            d.box("local", cx - half, y - land_end, cx + half, y + used + land_end)
         by = bus_y[s.net]
         vy1 = by + m2v
         d.box("m1", cx - line_w // 2, y - m1ee, cx + line_w // 2, vy1 + v + m1ve)
         d.box("via1", cx - v // 2, vy1, cx + v // 2, vy1 + v)
         if s.net == bar_net and row.bar_local is not None:   # diode connection
-            d.box("cont_local", s.x1, row.bar_cont_y[0], s.x2, row.bar_cont_y[1])
+            my = (row.bar_cont_y[0] + row.bar_cont_y[1]) // 2
+            d.box("cont_local", cx - c // 2, my - c // 2, cx + c // 2, my + c // 2)
+            if land is not None:
+                d.box("local", cx - c // 2 - land_end, my - c // 2 - land,
+                      cx + c // 2 + land_end, my + c // 2 + land)
     # dummy pads to the rail strips
     for i, g in enumerate(row.gates):
         if g.contact != "pad":
@@ -132,16 +150,16 @@ def build(desc):
     # PORT LABELS
     for p in desc.ports:
         if p == desc.rail:
-            x, y, lay = (ox1 + ox2) // 2, oy1 + ring.width // 2, "met1"
-            d.box("met1.pin", ox1, oy1, ox2, oy1 + ring.width)
+            x, y, lay = (ox1 + ox2) // 2, oy1 + ring.width // 2, "m1"
+            d.box("m1_pin", ox1, oy1, ox2, oy1 + ring.width)
         elif p in extra:
             b = extra[p]
-            x, y, lay = b.center().x, b.center().y, "met1"
-            d.box("met1.pin", b.left, b.bottom, b.right, b.top)
+            x, y, lay = b.center().x, b.center().y, "m1"
+            d.box("m1_pin", b.left, b.bottom, b.right, b.top)
         elif p in bus_y:
-            x, y, lay = (ox1 + ox2) // 2, bus_y[p] + bus_h // 2, "met2"
-            d.box("met2.pin", ox1, bus_y[p], ox2, bus_y[p] + bus_h)
+            x, y, lay = (ox1 + ox2) // 2, bus_y[p] + bus_h // 2, "m2"
+            d.box("m2_pin", ox1, bus_y[p], ox2, bus_y[p] + bus_h)
         else:
             raise ValueError(f"{desc.cell}: port {p} has no shape to label")
-        d.label(f"{lay}.label", p, x, y)
+        d.label(kit.ROLES[f"{lay}_label"], p, x, y)
     return layout, cell, row, ring

@@ -34,6 +34,7 @@ ROLES = {
     "active": "diff",
     "tap": "tap",
     "gate": "poly",
+    "gate_mark": None,
     "cont": "licon",
     "poly_cont_mark": "npc",      # SKY130 only: poly contacts sit in npc
     "imp_n": "nsdm",
@@ -41,10 +42,19 @@ ROLES = {
     "local": "li1",               # SKY130 only: local interconnect between licon and mcon
     "cont_local": "mcon",
     "m1": "met1",
+    "m1_pin": "met1.pin",
+    "m1_label": "met1.label",
     "via1": "via",
     "m2": "met2",
+    "m2_pin": "met2.pin",
+    "m2_label": "met2.label",
     "boundary": "prbndry",
 }
+
+# CONTACT ROWS
+CONTACT_ROWS = "centred"      # contacts at the minimum pitch, centred on the strip
+LOCAL_COVERS_ACTIVE = False
+ROW_END_EXTRA = 0.005         # um of diffusion beyond the rules at each row end
 
 # DRAWING RULES
 # Value in um and the rule's name in the SKY130 periphery rules. The code reads only the values.
@@ -107,6 +117,8 @@ DEVICES = {
     "nmos": {"model": "sky130_fd_pr__nfet_01v8", "prefix": "X", "imp": "nsdm", "well": None},
     "pmos": {"model": "sky130_fd_pr__pfet_01v8", "prefix": "X", "imp": "psdm", "well": "nwell"},
 }
+NETLIST_UNIT = ""      # the kit's models take w and l in um
+
 # GUARD RINGS: p+ around NMOS, n+ in the well around PMOS
 RINGS = {
     "ptap": {"imp": "psdm", "well": None},

@@ -4,11 +4,11 @@ sutmirrorlib draws current-mode analog computing cells with klayout.db, writes t
 matching ngspice netlist of each from the same description, and signs every cell off.
 The first family is the weighted current-mirror butterfly of a current-mode FFT that
 feeds an analog decoder: signals are currents from 10 nA to 1 uA, linear over 40 dB.
-Kits: SKY130 (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8, 1.8 V) now; SG13G2
-(sg13_lv_nmos, sg13_lv_pmos, 1.2 V) next.
+Kits: SKY130 (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8, 1.8 V) and SG13G2
+(sg13_lv_nmos, sg13_lv_pmos, 1.2 V).
 
-Built so far (first slice): the SKY130 unit MOS drawing, the cell description, the
-netlist writer, and the cells `unit_nmirror` and `unit_pmirror` with their four
+Built so far: the unit MOS drawing of both kits, the cell description, the netlist
+writer, and the cells `unit_nmirror` and `unit_pmirror` on both kits with their four
 benches. What is not met or not built yet is listed, with its reason, in
 `signoff/pending`, which `make test` prints.
 
@@ -16,27 +16,33 @@ benches. What is not met or not built yet is listed, with its reason, in
 
     make          # local virtual environment (.venv), then every layout (GDS) and
                   # netlist of the kits done so far under build/KIT/
-    make test     # pytest, the build, `signoff run` on each configuration, then
-                  # prints signoff/pending
+    make test     # pytest, the build, `signoff run` on each configuration, the
+                  # kit's own LVS on SG13G2 (make lvs-kit), then prints signoff/pending
 
 `make test` is the test command; `.ci/run` installs what it needs and calls it.
 
 ## Tools the project needs
 
-ngspice, magic, netgen and klayout on PATH, a kit tree under `$PDK_ROOT` (sky130A),
-and `signoff`, the machine's sign-off command. `signoff run signoff/butterfly_sky130.toml`
-runs DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen),
-R/C extraction, and every bench at the five corners of the specification on the
-extracted netlists. Its last line is the verdict, and only a last line
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure stands in
-`signoff/pending`.
+ngspice, magic, netgen and klayout on PATH, the kits sky130A and ihp-sg13g2 under
+`$PDK_ROOT`, and `signoff`, the machine's sign-off command. `signoff run
+signoff/butterfly_KIT.toml` runs DRC (the kit's KLayout deck, and on SKY130 also
+Magic's full rules), LVS (Magic and netgen), R/C extraction, and every bench at the
+five corners of the specification on the extracted netlists. Its last line is the
+verdict, and only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
+every failure stands in `signoff/pending`.
+
+On SG13G2 the kit's own KLayout LVS deck runs as a second LVS (`make lvs-kit`). It
+prints one line per cell, and a mismatch fails `make test` unless the cell stands in
+`signoff/pending` under `sutmirrorlib:lvs-kit:CELL`.
 
 ## Where things are
 
 | path | what |
 |---|---|
 | `sutmirrorlib/kits/` | one kit table a kit: GDS layers, the drawing rules used (each with its rule name), devices, supply, grid |
-| `sutmirrorlib/mos.py` | unit MOS drawing: rows of fingers, contacts, gate bar and dummy pads |
+| `sutmirrorlib/mos.py` | unit MOS drawing: the device core (diffusion, contacts, gates), then the gate bar and dummy pads |
+| `sutmirrorlib/peer.py` | XOR of the SG13G2 device core against the kit's SG13_dev PCell (`tests/test_peer_xor.py`, cases in `tests/cases/peer_xor.toml`) |
+| `sutmirrorlib/lvskit.py` | the kit's KLayout LVS on the SG13G2 cells (`make lvs-kit`) |
 | `sutmirrorlib/primitives/ring.py` | guard rings (substrate p+, well n+) |
 | `sutmirrorlib/blocks/mirror.py` | mirror cells drawn whole from their description |
 | `sutmirrorlib/describe.py`, `sutmirrorlib/cells/` | the cell descriptions and their validation |
@@ -46,6 +52,6 @@ extracted netlists. Its last line is the verdict, and only a last line
 | `signoff/` | sign-off configuration per kit, the locked limits, `pending` |
 | `study/` | design studies with their own decks (they load models themselves) |
 | `tests/` | pytest; `tests/cases/` inputs the project writes |
-| `doc/` | `design_review.rst` (the review table: each finding, its severity, fix and covering test or run), `unit-mirror-study.md` (topology and sizes of the unit mirrors), `second-review-probes.md`, `runs.md` (what the sign-off costs) |
+| `doc/` | `design_review.rst` (the review table: each finding, its severity, fix and covering test or run), `unit-mirror-study.md` and `sg13g2-unit-mirror-study.md` (topology and sizes of the unit mirrors on each kit), `second-review-probes.md`, `runs.md` (what the sign-off costs) |
 
-Build the cells of one kit alone: `.venv/bin/python -m sutmirrorlib build --kit sky130 --out build/sky130`.
+Build the cells of one kit alone: `.venv/bin/python -m sutmirrorlib build --kit sg13g2 --out build/sg13g2`.

@@ -1,8 +1,25 @@
 # Runs: what the sign-off costs
 
-The whole SKY130 sign-off run takes 157 s on 2 cores and 63 s on 8 cores. The whole CI script on a clean
-clone takes 3 min 34 s on 2 cores. The architecture, section 5, allows 60 minutes on 2 cores for the whole
-project, and these are the first measurements against that budget. Each figure names the run that made it.
+CI runs both sign-off configurations whole, one after the other, because that was faster on 2 cores
+than running them side by side (118 s against 128 s). The architecture, section 5, allows 60 minutes
+on 2 cores for the whole project. Each figure names the run that made it.
+
+## Both configurations, SKY130 and SG13G2
+
+Each run is `signoff run signoff/butterfly_KIT.toml` after `make build`, on 2026-12-19, on the working
+tree of the SG13G2 unit mirrors (before its commit, on top of 4072e17), pinned to 2 cores with
+`taskset -c 0,1`. Every run ends with the verdict SIGNOFF OPEN.
+
+| what | wall time | CPU time (user) |
+|---|---|---|
+| SKY130 alone | 64.91 s | 122.85 s |
+| SG13G2 alone | 45.85 s | 87.18 s |
+| both, one after the other | 1 min 58 s | 3 min 42 s |
+| both, side by side | 2 min 8 s | 4 min 10 s |
+
+In the SG13G2 run, extraction with parasitics "rc" took 6 s for both cells. An earlier draw of the
+NMOS unit mirror, one row of about 1 mm, took 125 s to extract (the SG13G2 unit-mirror study, section 7).
+The kit's KLayout LVS (`make lvs-kit`) takes about 4 s a cell.
 
 ## Whole sign-off run, SKY130 (first slice)
 
