@@ -39,6 +39,8 @@ def load_cases(path):
                 raise PeerError(f"{where}: {key} must be a positive number of um")
         if not isinstance(c.get("fingers"), int) or c["fingers"] < 1:
             raise PeerError(f"{where}: fingers must be a whole number, at least 1")
+        if ("miss" in c) != ("miss_xor" in c) or not isinstance(c.get("miss_xor", {}), dict):
+            raise PeerError(f"{where}: a listed miss needs both miss and miss_xor (layer = um2)")
     return cases
 
 

@@ -51,12 +51,14 @@ def test_list_size():
     assert any(c["fingers"] == 1 for c in CASE_LIST) and any(c["fingers"] > 1 for c in CASE_LIST)
 
 
+# A listed miss must differ by exactly its listed XOR areas; any other difference fails.
 @pytest.mark.parametrize("index", range(len(CASE_LIST)), ids=[case_id(c) for c in CASE_LIST])
-def test_core_equals_pcell(index, results, request):
+def test_core_equals_pcell(index, results):
     case = CASE_LIST[index]
     diff = peer.differing(results[index])
     if case.get("miss"):
-        request.applymarker(pytest.mark.xfail(strict=True, reason=f"listed miss: {case['miss']}"))
+        assert diff == case["miss_xor"], f"XOR area per layer, um2: {diff}, listed {case['miss_xor']}"
+        pytest.xfail(f"listed miss, XOR {diff} um2: {case['miss']}")
     assert not diff, f"XOR area per layer, um2: {diff}"
 
 
@@ -132,7 +134,8 @@ def test_bad_cases_fail(tmp_path):
                           ("[[case]]\nkind = 'nokit'\nw = 1\nl = 1\nfingers = 1\n", "kind"),
                           ("[[case]]\nkind = 'pmos'\nw = -1\nl = 1\nfingers = 1\n", "w must"),
                           ("[[case\n", "garbled"),
-                          ("", "no \\[\\[case\\]\\]")]:
+                          ("", "no \\[\\[case\\]\\]"),
+                          ("[[case]]\nkind = 'pmos'\nw = 1\nl = 1\nfingers = 1\nmiss = 'pin'\n", "miss_xor")]:
         path = tmp_path / "cases.toml"
         path.write_text(text)
         with pytest.raises(peer.PeerError, match=message):
