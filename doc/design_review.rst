@@ -29,7 +29,9 @@ the block; low where only cost, tooling or files are affected.
      - SG13G2 unit mirrors: ``benches/nmirror_dc.sp`` at every corner in
        ``signoff/butterfly_sg13g2.toml`` (the NMOS range row misses at every corner, worst at
        ff_hot, and stands in ``signoff/pending``), and the R1 record at 10 nA of
-       ``study/sg13g2_unit_mirror/`` (input node voltage, error and off current per corner). Open:
+       ``study/sg13g2_unit_mirror/`` (input node voltage, error and off current per corner), whose
+       off current at ff, 125 C ``tests/test_off_current.py`` holds to a second simulation of the
+       library's own netlist. Open:
        range-end probe in tests/cases/ (step 3)
    * - R2
      - a passive 65-gate twiddle node cannot meet both the Monte Carlo row and the 5 us settling

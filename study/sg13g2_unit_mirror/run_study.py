@@ -1,13 +1,11 @@
 #!/usr/bin/env python3
-import os, re, subprocess, datetime, shutil, itertools
-from concurrent.futures import ThreadPoolExecutor
+import os, sys, datetime, itertools
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-RUN = os.path.join(HERE, "run", "study")     # scratch folder, removed after a good run
-WORK = os.path.join(RUN, "work")             # wrdata folder of the decks
-KIT = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
-OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"
+sys.path.insert(0, os.path.dirname(HERE))
+from common.mirror_study import NotSettled, Study, knee, load, ngspice_version, settle
+
 DECKS = ("tt", "ss", "ff", "compact_tt", "compact_ss", "compact_ff")
 CORNERS = [("tt", "tt", 27, 1.2), ("ss_cold", "ss", -40, 1.08), ("ss_hot", "ss", 125, 1.08),
            ("ff_cold", "ff", -40, 1.32), ("ff_hot", "ff", 125, 1.32)]
@@ -17,134 +15,52 @@ CURVES = ("c", "e", "f")       # candidates with the error printed at every driv
 SETS = {"": "abcd", "compact_": "ef"}   # prefix of a deck's wrdata files, its candidates
 T_STEP_MID = 1.005e-6          # PULSE step 1.00 -> 1.01 us
 T_INITIAL = 0.9e-6             # initial value read here, as in the signoff step benches
-AVT = {"n": 3.9e-3, "p": 2.2e-3}   # V um, the kit's mismatch library (sg13g2_moslv_mismatch.lib)
 FIT = (0.6, 0.9)               # saturation-line window of the headroom sweep, V
 POINTS = 13
 KB_Q = 8.617333e-5             # V/K
 STRIP = 0.38                   # row estimate: diffusion strip between two gates, um
 ROW_END = 0.34                 # row estimate: end strip, um
-
-
-def load(fn):
-    with open(fn) as f:
-        hdr = f.readline().lower().split()
-        d = np.atleast_2d(np.loadtxt(f))
-    return {h: d[:, j] for j, h in enumerate(hdr)}, d[:, 0]
-
-
-def settle(t, i):
-    """Time from the step midpoint until i last leaves +-1 % of its own step around the final value."""
-    fin = i[-1]
-    ini = np.interp(T_INITIAL, t, i)
-    band = 0.01 * abs(fin - ini)
-    dev = np.abs(i - fin) - band
-    out = np.where((dev > 0) & (t > T_STEP_MID))[0]
-    if not len(out):
-        return 0.0, ini, fin, band
-    k = out[-1]
-    # linear crossing between the last point outside the band and the next one
-    tc = t[k] + (t[k + 1] - t[k]) * dev[k] / (dev[k] - dev[k + 1])
-    return tc - T_STEP_MID, ini, fin, band
-
-
-def knee(v, i):
-    """Lowest output voltage from which Iout stays within 1 % of the saturation line fitted over FIT."""
-    sel = (v >= FIT[0]) & (v <= FIT[1])
-    k, c = np.polyfit(v[sel], i[sel], 1)
-    line = k * v + c
-    bad = np.where((i < 0.99 * line) & (v < FIT[0]))[0]
-    vk = v[bad[-1] + 1] if len(bad) else v[0]
-    return vk, k / np.polyval([k, c], FIT[0])   # knee, slope in 1/V at the window's lower edge
-
-
-def devices(cell):
-    txt = open(os.path.join(HERE, "cells.spice")).read()
-    body = re.search(rf"\.subckt {cell} .*?\.ends", txt, re.S).group(0)
-    devs = []
-    for line in body.splitlines():
-        m = re.match(r"X(M\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s+w=(\S+)u\s+l=(\S+)u.*?\bm=(\S+)", line)
-        if m:   # (name, source, w, l, fingers)
-            devs.append((m.group(1), m.group(4), float(m.group(5)), float(m.group(6)), float(m.group(7))))
-    return devs
+STUDY = Study(folder=HERE, kit="ihp-sg13g2",
+              kit_files=("ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
+                         "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"),
+              decks=tuple(f"sg_{p}.sp" for p in DECKS),
+              includes=("benches.spice", "benches_compact.spice", "cells.spice"),
+              device_name=r"(M\w+)", length_unit="u", rail_device="MIB",
+              avt={"n": 3.9e-3, "p": 2.2e-3})   # A_VT in V um, the kit's mismatch library (sg13g2_moslv_mismatch.lib)
 
 
 def ratio(cell):
     """Top W/L over bottom W/L of one side, the m of the self-cascode."""
-    d = {name: (w, l, k) for name, _, w, l, k in devices(cell)}
+    d = {name: (w, l, k) for name, _, w, l, k in STUDY.devices(cell)}
     (wb, lb, kb), (wt, lt, kt) = d["MIB"], d["MIT"]
     return (kt * wt / lt) / (kb * wb / lb)
 
 
-def area_sigma(cell, pol):
-    devs = devices(cell)
-    area = sum(w * l * k for _, _, w, l, k in devs)
-    rail = "VSS" if pol == "n" else "VDD"
-    # Count only the rail-side device of one side, because the top device of the self-cascode
-    # enters the mismatch with weight 1/(1+m).
-    a1 = sum(w * l * k for name, s, w, l, k in devs if name == "MIB" and s == rail)
-    n, ut = 1.3, 0.02585
-    sig = np.sqrt(2) * AVT[pol] / np.sqrt(a1) / (n * ut)     # weak inversion, 27 C: upper bound
-    return area, a1, sig, int(sum(k for *_, k in devs))
-
-
 def row_length(cell):
     """Drawn row estimate: every gate, one dummy of the bottom L at each end, the strips between."""
-    devs = devices(cell)
+    devs = STUDY.devices(cell)
     fingers = sum(k for *_, k in devs)
     bottom = next(l for name, _, w, l, k in devs if name == "MIB")
     gates = sum(l * k for _, _, w, l, k in devs) + 2 * bottom
     return gates + STRIP * (fingers + 1) + 2 * ROW_END
 
 
-def pdk_root():
-    root = os.environ.get("PDK_ROOT", "")
-    if not root:
-        raise SystemExit("PDK_ROOT is not set: set it to the folder that holds ihp-sg13g2")
-    for f in (KIT, OSDI):
-        if not os.path.isfile(os.path.join(root, f)):
-            raise SystemExit(f"no ihp-sg13g2 under PDK_ROOT={root} (missing {f})")
-    return root
-
-
-def stage(root):
-    """Write the decks, with {PDK_ROOT} substituted, and their includes to RUN."""
-    shutil.rmtree(RUN, ignore_errors=True)
-    os.makedirs(WORK)
-    for p in DECKS:
-        txt = open(os.path.join(HERE, f"sg_{p}.sp")).read()
-        open(os.path.join(RUN, f"sg_{p}.sp"), "w").write(txt.replace("{PDK_ROOT}", root))
-    for inc in ("benches.spice", "benches_compact.spice", "cells.spice"):
-        shutil.copy(os.path.join(HERE, inc), RUN)
-
-
-def ngspice(p):
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(os.path.join(WORK, f"sg_{p}.log"), "w") as log:
-        rc = subprocess.call(["ngspice", "-b", f"sg_{p}.sp"], cwd=RUN, env=env,
-                             stdout=log, stderr=subprocess.STDOUT)
-    return p, rc
-
-
 def main():
-    stage(pdk_root())
-    version = re.search(r"ngspice-\d+", subprocess.run(["ngspice", "--version"], capture_output=True,
-                                                      text=True).stdout).group(0)
+    STUDY.stage(STUDY.pdk_root())
+    version = ngspice_version()
 
     # two decks at a time, one thread each
-    with ThreadPoolExecutor(2) as pool:
-        for p, rc in pool.map(ngspice, DECKS):
-            if rc != 0:
-                raise SystemExit(f"ngspice sg_{p}.sp failed, see run/study/work/sg_{p}.log")
+    STUDY.simulate(jobs=2)
 
     # reduce the vectors
     date = datetime.date.today().isoformat()
     rows = []
     for (name, proc, temp, vdd), (prefix, cands) in itertools.product(CORNERS, SETS.items()):
-        iref = load(os.path.join(WORK, f"{name}_op.txt"))[0]["i(vofr)"][0]
-        dc, ctl = load(os.path.join(WORK, f"{prefix}{name}_dc.txt"))
-        op, _ = load(os.path.join(WORK, f"{prefix}{name}_op.txt"))
-        hr, vs = load(os.path.join(WORK, f"{prefix}{name}_hr.txt"))
-        tr, t = load(os.path.join(WORK, f"{prefix}{name}_tr.txt"))
+        iref = load(os.path.join(STUDY.work, f"{name}_op.txt"))[0]["i(vofr)"][0]
+        dc, ctl = load(os.path.join(STUDY.work, f"{prefix}{name}_dc.txt"))
+        op, _ = load(os.path.join(STUDY.work, f"{prefix}{name}_op.txt"))
+        hr, vs = load(os.path.join(STUDY.work, f"{prefix}{name}_hr.txt"))
+        tr, t = load(os.path.join(STUDY.work, f"{prefix}{name}_tr.txt"))
         if len(ctl) != POINTS or ctl[-1] != 12:
             raise SystemExit(f"{prefix}{name}: the gain sweep ran {len(ctl)} points ending at {ctl[-1]}")
         for c in cands:
@@ -154,10 +70,14 @@ def main():
             vsgp = vdd - op[f"v(hpin_{c})"][0]
             vgsn = op[f"v(hnin_{c})"][0]
             g241 = op[f"i(vno_{c})"][0] / op[f"i(vni_{c})"][0] - 1
-            vk, slope = knee(vs, hr[f"i(vho_{c})"])
-            sn = settle(t, tr[f"i(vsno_{c})"])
-            sp = settle(t, tr[f"i(vspo_{c})"])
-            for pol, g, st in (("n", gn, sn), ("p", gp, sp)):
+            vk, slope = knee(vs, hr[f"i(vho_{c})"], FIT, FIT[0], below_fit_only=True)
+            steps = {}
+            for pol in "np":
+                try:
+                    steps[pol] = settle(t, tr[f"i(vs{pol}o_{c})"], T_STEP_MID, T_INITIAL, interpolate=True)
+                except NotSettled as err:
+                    raise SystemExit(f"{prefix}{name}, candidate {c}, {pol}mos: {err}")
+            for pol, g, st in (("n", gn, steps["n"]), ("p", gp, steps["p"])):
                 worst = g[np.argmax(np.abs(g))]
                 rows.append(dict(corner=name, vdd=vdd, cand=c, pol=pol, curve=100 * g, g1=100 * g[-1], g10=100 * g[0],
                                  worst=100 * worst, dv=dvn, vin10n=dc[f"v(nin_{c})"][0],
@@ -170,7 +90,7 @@ def main():
 
     # gain and settling table
     L = []
-    decks = " ".join(f"sg_{p}.sp" for p in DECKS)
+    decks = " ".join(STUDY.decks)
     L.append(f"# SG13G2 unit-mirror study, runs {decks} ({version}, one thread), {date}")
     L.append("# gain error = Iout/Iin - 1 of the DUT, input from the complementary unit mirror driven by an ideal")
     L.append("# source, output into the complementary unit mirror's input. worst = signed value of largest")
@@ -240,7 +160,7 @@ def main():
     for c in CANDS:
         for pol in "np":
             cell = f"unit_{pol}mirror_{c}"
-            a, a1, sg, nd = area_sigma(cell, pol)
+            a, a1, sg, nd = STUDY.area_sigma(cell, pol)
             L.append(f"{cell:16} fingers {nd:3d}  row {row_length(cell):7.1f} um  gate area {a:6.1f} um2  "
                      f"rail-side device {a1:5.1f} um2  sigma {100*sg:4.2f} %")
     L.append("")
@@ -261,11 +181,7 @@ def main():
 
     open(os.path.join(HERE, "results.txt"), "w").write("\n".join(L) + "\n")
     print("\n".join(L))
-    shutil.rmtree(RUN)
-    try:
-        os.rmdir(os.path.dirname(RUN))
-    except OSError:
-        pass
+    STUDY.clean()
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ SHELL := /bin/bash
 
 all: results.txt probe.txt
 
-results.txt: run_study.py cells.spice benches.spice um_tt.sp um_ss.sp um_ff.sp | pdk
+results.txt: run_study.py ../common/mirror_study.py cells.spice benches.spice um_tt.sp um_ss.sp um_ff.sp | pdk
 	$(PY) run_study.py
 	rm -f bsim4v5.out
 

@@ -1,111 +1,39 @@
 #!/usr/bin/env python3
-import os, re, subprocess, datetime, shutil
+import os, sys, datetime
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-RUN = os.path.join(HERE, "run", "study")     # scratch folder, removed after a good run
-WORK = os.path.join(RUN, "work")             # wrdata folder of the decks
-KIT = "sky130A/libs.tech/combined/sky130.lib.spice"
+sys.path.insert(0, os.path.dirname(HERE))
+from common.mirror_study import NotSettled, Study, knee, load, ngspice_version, settle
+
 CORNERS = [("tt", "tt", 27, 1.8), ("ss_cold", "ss", -40, 1.6), ("ss_hot", "ss", 125, 1.6),
            ("ff_cold", "ff", -40, 1.95), ("ff_hot", "ff", 125, 1.95)]
 CANDS = {"a": "simple, long L", "b": "self-cascode", "c": "self-cascode, resized"}
 T_STEP_MID = 1.005e-6          # PWL step 1.00 -> 1.01 us
-AVT = {"n": 3.6e-3, "p": 6.2e-3}   # V um, from the review runs (tt_mm)
-
-
-def load(fn):
-    with open(fn) as f:
-        hdr = f.readline().lower().split()
-        d = np.atleast_2d(np.loadtxt(f))
-    return {h: d[:, j] for j, h in enumerate(hdr)}, d[:, 0]
-
-
-def settle(t, i):
-    """Time from the step midpoint until i last leaves +-1 % of its own step around the final value."""
-    fin = i[-1]
-    ini = np.interp(T_STEP_MID - 10e-9, t, i)
-    band = 0.01 * abs(fin - ini)
-    out = np.where((np.abs(i - fin) > band) & (t > T_STEP_MID))[0]
-    ts = t[out[-1] + 1] - T_STEP_MID if len(out) else 0.0
-    return ts, ini, fin, band
-
-
-def knee(v, i):
-    """Lowest output voltage at which Iout stays within 1 % of the saturation line (fit 0.6 to 1.0 V)."""
-    sel = (v >= 0.6) & (v <= 1.0)
-    k, c = np.polyfit(v[sel], i[sel], 1)
-    line = k * v + c
-    bad = np.where(i < 0.99 * line)[0]
-    vk = v[bad[-1] + 1] if len(bad) else v[0]
-    return vk, k / np.polyval([k, c], 0.8)   # knee, slope in 1/V at 0.8 V
-
-
-def devices(cell):
-    txt = open(os.path.join(HERE, "cells.spice")).read()
-    body = re.search(rf"\.subckt {cell} .*?\.ends", txt, re.S).group(0)
-    devs = []
-    for line in body.splitlines():
-        m = re.match(r"X(M\d)\w?\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s+w=(\S+)\s+l=(\S+).*?\bm=(\S+)", line)
-        if m:   # (name, source, w, l, multiplier)
-            devs.append((m.group(1), m.group(4), float(m.group(5)), float(m.group(6)), float(m.group(7))))
-    return devs
-
-
-def area_sigma(cell, pol):
-    devs = devices(cell)
-    area = sum(w * l * k for _, _, w, l, k in devs)
-    rail = "VSS" if pol == "n" else "VDD"
-    # Count only the rail-side device of one side, because the top device of the self-cascode
-    # enters the mismatch with weight 1/(1+m).
-    side = [(w, l, k) for name, s, w, l, k in devs if name == "M1" and s == rail]
-    a1 = sum(w * l * k for w, l, k in side)
-    n, ut = 1.3, 0.02585
-    sig = np.sqrt(2) * AVT[pol] / np.sqrt(a1) / (n * ut)     # weak inversion, 27 C: upper bound
-    return area, a1, sig, int(sum(k for *_, k in devs))
-
-
-def pdk_root():
-    root = os.environ.get("PDK_ROOT", "")
-    if not root:
-        raise SystemExit("PDK_ROOT is not set: set it to the folder that holds sky130A")
-    if not os.path.isfile(os.path.join(root, KIT)):
-        raise SystemExit(f"no sky130A under PDK_ROOT={root} (missing {KIT})")
-    return root
-
-
-def stage(root):
-    """Write the decks, with {PDK_ROOT} substituted, and their includes to RUN."""
-    shutil.rmtree(RUN, ignore_errors=True)
-    os.makedirs(WORK)
-    for p in ("tt", "ss", "ff"):
-        txt = open(os.path.join(HERE, f"um_{p}.sp")).read()
-        open(os.path.join(RUN, f"um_{p}.sp"), "w").write(txt.replace("{PDK_ROOT}", root))
-    for inc in ("benches.spice", "cells.spice"):
-        shutil.copy(os.path.join(HERE, inc), RUN)
+T_INITIAL = T_STEP_MID - 10e-9
+FIT = (0.6, 1.0)               # saturation-line window of the headroom sweep, V
+SLOPE_AT = 0.8                 # V
+STUDY = Study(folder=HERE, kit="sky130A", kit_files=("sky130A/libs.tech/combined/sky130.lib.spice",),
+              decks=("um_tt.sp", "um_ss.sp", "um_ff.sp"), includes=("benches.spice", "cells.spice"),
+              device_name=r"(M\d)\w?", length_unit="", rail_device="M1",
+              avt={"n": 3.6e-3, "p": 6.2e-3})   # A_VT in V um, from the review runs (tt_mm)
 
 
 def main():
-    stage(pdk_root())
+    STUDY.stage(STUDY.pdk_root())
+    version = ngspice_version()
 
     # three corners in parallel
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    procs = []
-    for p in ("tt", "ss", "ff"):
-        log = open(os.path.join(WORK, f"um_{p}.log"), "w")
-        procs.append((p, subprocess.Popen(["ngspice", "-b", f"um_{p}.sp"], cwd=RUN, env=env,
-                                          stdout=log, stderr=subprocess.STDOUT)))
-    for p, pr in procs:
-        if pr.wait() != 0:
-            raise SystemExit(f"ngspice um_{p}.sp failed, see run/study/work/um_{p}.log")
+    STUDY.simulate(jobs=3)
 
     # reduce the vectors
     date = datetime.date.today().isoformat()
     rows = []
     for name, proc, temp, vdd in CORNERS:
-        dc, _ = load(os.path.join(WORK, f"{name}_dc.txt"))
-        op, _ = load(os.path.join(WORK, f"{name}_op.txt"))
-        hr, vs = load(os.path.join(WORK, f"{name}_hr.txt"))
-        tr, t = load(os.path.join(WORK, f"{name}_tr.txt"))
+        dc, _ = load(os.path.join(STUDY.work, f"{name}_dc.txt"))
+        op, _ = load(os.path.join(STUDY.work, f"{name}_op.txt"))
+        hr, vs = load(os.path.join(STUDY.work, f"{name}_hr.txt"))
+        tr, t = load(os.path.join(STUDY.work, f"{name}_tr.txt"))
         for c in CANDS:
             gn = dc[f"i(vno_{c})"] / dc[f"i(vni_{c})"] - 1
             gp = dc[f"i(vpo_{c})"] / dc[f"i(vpi_{c})"] - 1
@@ -114,10 +42,14 @@ def main():
             vsgp = vdd - op[f"v(hpin_{c})"][0]
             vgsn = op[f"v(hnin_{c})"][0]
             g241 = op[f"i(vno_{c})"][0] / op[f"i(vni_{c})"][0] - 1
-            vk, slope = knee(vs, hr[f"i(vho_{c})"])
-            sn = settle(t, tr[f"i(vsno_{c})"])
-            sp = settle(t, tr[f"i(vspo_{c})"])
-            for pol, g, dv, st in (("n", gn, dvn, sn), ("p", gp, dvp, sp)):
+            vk, slope = knee(vs, hr[f"i(vho_{c})"], FIT, SLOPE_AT)
+            steps = {}
+            for pol in "np":
+                try:
+                    steps[pol] = settle(t, tr[f"i(vs{pol}o_{c})"], T_STEP_MID, T_INITIAL)
+                except NotSettled as err:
+                    raise SystemExit(f"{name}, candidate {c}, {pol}mos: {err}")
+            for pol, g, dv, st in (("n", gn, dvn, steps["n"]), ("p", gp, dvp, steps["p"])):
                 worst = g[np.argmax(np.abs(g))]
                 rows.append(dict(corner=name, cand=c, pol=pol, g1=100 * g[-1], worst=100 * worst,
                                  dv=dv, settle=st[0] * 1e6, ini=st[1] * 1e9, fin=st[2] * 1e9,
@@ -126,7 +58,7 @@ def main():
 
     # gain and settling table
     L = []
-    L.append(f"# SKY130 unit-mirror study, runs um_tt.sp um_ss.sp um_ff.sp (ngspice-45, one thread), {date}")
+    L.append(f"# SKY130 unit-mirror study, runs um_tt.sp um_ss.sp um_ff.sp ({version}, one thread), {date}")
     L.append("# gain error = Iout/Iin - 1 of the DUT, input from the complementary unit mirror driven by an ideal")
     L.append("# source, output into the complementary unit mirror's input. worst = signed value of largest")
     L.append("# magnitude over 13 log-spaced drives 10 nA..1 uA. dV = output minus input |VDS| at 1 uA.")
@@ -142,9 +74,9 @@ def main():
 
     # headroom table
     L.append("# Headroom at 2.41 uA (review R5): VSG_p = PMOS unit-mirror input; VDS_n,min = lowest NMOS output")
-    L.append("# voltage with Iout within 1 % of its saturation line (line fitted 0.6..1.0 V); margin = VDD - 0.1 V")
+    L.append(f"# voltage with Iout within 1 % of its saturation line (line fitted {FIT[0]}..{FIT[1]} V); margin = VDD - 0.1 V")
     L.append("# - VSG_p - VDS_n,min; err@2.41uA = NMOS DUT at 2.41 uA into the PMOS unit mirror's input;")
-    L.append("# slope = NMOS output current sensitivity at 2.41 uA, 0.8 V, %/V.")
+    L.append(f"# slope = NMOS output current sensitivity at 2.41 uA, {SLOPE_AT} V, %/V.")
     L.append(f"{'corner':8} {'cand':24} {'VSG_p':>6} {'VGS_n':>6} {'VDSn,min':>8} {'margin':>7} {'err@2.41uA%':>11} {'slope%/V':>8}")
     for r in rows:
         if r["pol"] == "n":
@@ -158,7 +90,7 @@ def main():
     for c in CANDS:
         for pol in "np":
             cell = f"unit_{pol}mirror_{c}"
-            a, a1, sg, nd = area_sigma(cell, pol)
+            a, a1, sg, nd = STUDY.area_sigma(cell, pol)
             L.append(f"{cell:16} unit devices {nd:2d}  gate area {a:6.1f} um2  rail-side device {a1:5.1f} um2  sigma {100*sg:4.2f} %")
     L.append("")
 
@@ -174,11 +106,7 @@ def main():
 
     open(os.path.join(HERE, "results.txt"), "w").write("\n".join(L) + "\n")
     print("\n".join(L))
-    shutil.rmtree(RUN)
-    try:
-        os.rmdir(os.path.dirname(RUN))     # run/ stays while the probe deck uses it
-    except OSError:
-        pass
+    STUDY.clean()
 
 
 if __name__ == "__main__":
