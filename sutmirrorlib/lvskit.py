@@ -9,6 +9,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import klayout.db as kdb
+
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 MATCH_LINE = "Congratulations! Netlists match."
 MISMATCH_LINE = "ERROR : Netlists don't match"
@@ -63,168 +65,94 @@ def deck_netlist(text):
 
 
 # LVS DATABASE
-# Short and long keys of KLayout's LVS database, as far as the reader needs them.
-KEYS = {"J": "layout", "H": "reference", "Z": "xref", "X": "circuit", "L": "log", "M": "entry",
-        "B": "description", "N": "net", "D": "device", "P": "pin", "I": "name", "E": "param"}
-STATUS = {"1": "match", "0": "nomatch", "X": "mismatch", "W": "warning", "S": "skipped"}
-SEVERITY = {"E": "error", "W": "warning", "I": "info"}
-TOKEN = re.compile(r"""\s*(?:(\()|(\))|'((?:[^'\\]|\\.)*)'|"((?:[^"\\]|\\.)*)"|([^\s()'"]+)(\()?)""")
+XREF = kdb.NetlistCrossReference
+PAIRED = (XREF.Match, XREF.MatchWithWarning)
 SHOWN_DEVICES = 2
 
 
-@dataclass
-class Node:
-    key: str
-    items: list
-
-    def nodes(self, key):
-        return [i for i in self.items if isinstance(i, Node) and KEYS.get(i.key, i.key) == key]
-
-    def words(self):
-        return [i for i in self.items if isinstance(i, str)]
-
-
-def tokens(text):
-    body = "\n".join(l for l in text.splitlines() if not l.lstrip().startswith("#"))
-    pos, out = 0, []
-    while True:
-        m = TOKEN.match(body, pos)
-        if not m or m.end() == pos:
-            break
-        pos = m.end()
-        if m.group(1):
-            out.append(("(", ""))
-        elif m.group(2):
-            out.append((")", ""))
-        elif m.group(3) is not None or m.group(4) is not None:
-            raw = m.group(3) if m.group(3) is not None else m.group(4)
-            out.append(("word", re.sub(r"\\(.)", r"\1", raw)))
-        elif m.group(6):
-            out.append(("key", m.group(5)))
-        else:
-            out.append(("word", m.group(5)))
-    if body[pos:].strip():
-        raise CheckError(f"unreadable text at offset {pos}")
-    return out
-
-
-def parse(text):
-    stack = [Node("", [])]
-    for kind, value in tokens(text):
-        if kind == ")":
-            if len(stack) == 1:
-                raise CheckError("unbalanced ')'")
-            done = stack.pop()
-            stack[-1].items.append(done)
-        elif kind in ("(", "key"):
-            stack.append(Node(value, []))
-        else:
-            stack[-1].items.append(value)
-    if len(stack) != 1:
-        raise CheckError("unbalanced '('")
-    return stack[0]
-
-
-def pair_status(node):
-    third = node.items[2] if len(node.items) > 2 else None
-    return STATUS.get(third, third) if isinstance(third, str) else "none"
-
-
 # A device pair with a warning has its partner but other parameters, which fails the circuit.
-def pair_good(node):
-    status = pair_status(node)
-    if KEYS.get(node.key, node.key) == "device":
-        return status == "match"
-    return status in ("match", "warning")
+def paired(pair, strict=False):
+    if pair.first() is None or pair.second() is None:
+        return False
+    return pair.status() == XREF.Match if strict else pair.status() in PAIRED
 
 
-def error_messages(circuit):
+def device_text(device):
+    model = device.device_class()
+    words = ([device.name] if device.name else []) + [model.name]
+    return " ".join(words + [f"{p}={device.parameter(p):g}" for p in ("L", "W") if model.has_parameter(p)])
+
+
+def device_findings(xref, circuit):
     out = []
-    for log in circuit.nodes("log"):
-        for entry in log.nodes("entry"):
-            if SEVERITY.get(next(iter(entry.words()), "")) == "error":
-                out.append(" ".join(w for d in entry.nodes("description") for w in d.words()))
+    for pair in xref.each_device_pair(circuit):
+        if paired(pair, strict=True):
+            continue
+        ends = (("layout", pair.first()), ("schematic", pair.second()))
+        sides = [f"{side} {device_text(device)}" for side, device in ends if device]
+        out.append(" against ".join(sides) if len(sides) == 2 else sides[0] + " unpaired")
     return out
 
 
-# device id in its circuit -> "name model L=.. W=.."
-def device_table(section):
-    abstracts = {w[0]: w[1] for d in section.nodes("device") if len(w := d.words()) >= 2}
-    table = {}
-    for circuit in section.nodes("circuit"):
-        cname = next(iter(circuit.words()), "").lower()
-        for dev in circuit.nodes("device"):
-            words = dev.words()
-            if len(words) < 2:
-                continue
-            names = [w for n in dev.nodes("name") for w in n.words()[:1]]
-            sizes = ["=".join(e.words()[:2]) for e in dev.nodes("param") if e.words()[:1] in (["L"], ["W"])]
-            table[(cname, words[0])] = " ".join(names + [abstracts.get(words[1], words[1])] + sizes)
-    return table
+# The deck's port check (flag_missing_ports) logs its errors with the circuit only, and
+# klayout.db gives no access to that log, so the check is repeated here on the net pairs.
+# Names are compared without case because the SPICE reference is case-insensitive and the
+# database does not keep that flag.
+def port_errors(xref, circuit):
+    def port_name(net):
+        return net.name or next((ref.pin().name() for ref in net.each_pin()), "")
 
-
-def device_findings(circuit, layout_name, schematic_name, layout_devices, schematic_devices):
     out = []
-    for inner in circuit.nodes("xref"):
-        for pair in inner.nodes("device"):
-            if pair_good(pair):
-                continue
-            ids = [w if isinstance(w, str) else None for w in pair.items[:2]]
-            sides = []
-            if ids[0]:
-                sides.append("layout " + layout_devices.get((layout_name.lower(), ids[0]), ids[0]))
-            if ids[1]:
-                sides.append("schematic " + schematic_devices.get((schematic_name.lower(), ids[1]), ids[1]))
-            out.append(" against ".join(sides) if len(sides) == 2 else sides[0] + " unpaired")
+    for pair in xref.each_net_pair(circuit):
+        layout, schematic = pair.first(), pair.second()
+        if not (layout and schematic and schematic.pin_count()):
+            continue
+        if port_name(layout).lower() != port_name(schematic).lower():
+            out.append(f"Port mismatch '{layout.expanded_name()}' vs. '{schematic.expanded_name()}'")
     return out
 
 
 def read_report(path, cell):
     if not path.is_file():
         raise CheckError(f"no report {path}")
-    text = path.read_text(errors="replace")
-    if not text.startswith("#%lvsdb-klayout"):
-        raise CheckError(f"{path} is not a KLayout LVS database")
-    top = parse(text)
-    xrefs = top.nodes("xref")
-    if len(xrefs) != 1 or not xrefs[0].nodes("circuit"):
+    lvs = kdb.LayoutVsSchematic()
+    try:
+        lvs.read(str(path))
+    except RuntimeError as e:
+        raise CheckError(f"{path} is not a readable LVS database ({e})")
+    xref = lvs.xref()
+    if xref is None or not xref.circuit_count():
         raise CheckError(f"{path} holds no cross-reference")
-    circuits = xrefs[0].nodes("circuit")
-    if not any(c.items and isinstance(c.items[0], str) and c.items[0].lower() == cell.lower() for c in circuits):
+    pairs = list(xref.each_circuit_pair())
+    if not any(c and c.name.lower() == cell.lower() for p in pairs for c in (p.first(), p.second())):
         raise CheckError(f"{path} holds no cross-reference of {cell}")
-    layout_devices = {k: v for s in top.nodes("layout") for k, v in device_table(s).items()}
-    schematic_devices = {k: v for s in top.nodes("reference") for k, v in device_table(s).items()}
 
     findings = []
-    for circuit in circuits:
-        ends = (circuit.items + [None, None])[:2]
-        layout_name, schematic_name = (w if isinstance(w, str) else None for w in ends)
-        status = pair_status(circuit)
-        counts = dict.fromkeys(("device", "net", "pin", "circuit"), 0)
-        for inner in circuit.nodes("xref"):
-            for pair in inner.items:
-                if isinstance(pair, Node) and not pair_good(pair):
-                    kind = KEYS.get(pair.key, pair.key)
-                    counts[kind] = counts.get(kind, 0) + 1
-        errors = error_messages(circuit)
-        if status in ("match", "warning") and not any(counts.values()) and not errors:
+    for pair in pairs:
+        layout, schematic = pair.first(), pair.second()
+        if layout is None:
+            findings.append(f"{schematic.name}: no layout circuit")
             continue
-        if layout_name is None:
-            findings.append(f"{schematic_name}: no layout circuit")
+        if schematic is None:
+            findings.append(f"{layout.name}: no schematic circuit")
             continue
-        if schematic_name is None:
-            findings.append(f"{layout_name}: no schematic circuit")
+        counts = {}
+        for kind, each in (("device", xref.each_device_pair), ("net", xref.each_net_pair),
+                           ("pin", xref.each_pin_pair), ("subcircuit", xref.each_subcircuit_pair)):
+            counts[kind] = sum(not paired(p, strict=kind == "device") for p in each(pair))
+        ports = port_errors(xref, pair) if layout.name.lower() == cell.lower() else []
+        status = pair.status()
+        if status in PAIRED and not any(counts.values()) and not ports:
             continue
-        head = layout_name if status in ("match", "warning") else f"{layout_name} {status}"
+
+        head = layout.name if status in PAIRED else f"{layout.name} {status.to_s().lower()}"
         unmatched = ", ".join(f"{n} {k}{'s' if n > 1 else ''}" for k, n in counts.items() if n)
         parts = [unmatched + " unmatched"] if unmatched else []
-        devices = device_findings(circuit, layout_name, schematic_name, layout_devices, schematic_devices)
+        devices = device_findings(xref, pair)
         if devices:
             more = len(devices) - SHOWN_DEVICES
             parts.append(", ".join(devices[:SHOWN_DEVICES]) + (f" and {more} more" if more > 0 else ""))
-        parts += errors[:1]
-        if len(errors) > 1:
-            parts.append(f"{len(errors) - 1} more error{'s' if len(errors) > 2 else ''}")
+        parts += ports
         findings.append(f"{head}: {'; '.join(parts)}" if parts else head)
     return findings
 

@@ -10,7 +10,7 @@ from conftest import CASES
 from sutmirrorlib import lvskit
 
 LVSKIT = CASES / "lvskit"
-CELL = "unit_pmirror"
+CELL = "probe_nmos"
 
 
 def result(deck_log, report):
@@ -33,28 +33,59 @@ def test_match():
 def test_mismatch_names_both_devices():
     r = result("mismatch.deck.txt", "mismatch.lvsdb")
     assert not r.matched
-    assert "unit_pmirror mismatch" in r.detail
-    assert "layout sg13_lv_pmos L=3 W=16 against schematic MIB sg13_lv_pmos L=2.5 W=16" in r.detail
+    assert r.detail.startswith(f"{CELL} nomatch: 2 devices, ")
+    assert "schematic M1 sg13_lv_nmos L=1.5 W=2 unpaired" in r.detail
+    assert "layout sg13_lv_nmos L=1 W=2 unpaired" in r.detail
 
 
 def test_port_error_in_a_matched_circuit_is_a_mismatch():
-    r = result("mismatch.deck.txt", "port.lvsdb")
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(LVSKIT / "port.lvsdb"))
+    assert [p.status() for p in lvs.xref().each_circuit_pair()] == [kdb.NetlistCrossReference.Match]
+    r = result("port.deck.txt", "port.lvsdb")
     assert not r.matched
-    assert "Port mismatch '$3' vs. 'OUT'" in r.detail
+    assert r.detail == f"{CELL}: Port mismatch 'gate' vs. 'G'"
+
+
+def damaged(tmp_path, source, edit):
+    path = tmp_path / source
+    path.write_text(edit((LVSKIT / source).read_text()))
+    return path
 
 
 @pytest.mark.parametrize("deck_log,report", [
     ("match.deck.txt", "absent.lvsdb"),            # no report
     ("absent.deck.txt", "match.lvsdb"),            # no log
-    ("match.deck.txt", "truncated.lvsdb"),         # garbled report
     ("match.deck.txt", "match.deck.txt"),          # not a database
-    ("noverdict.deck.txt", "match.lvsdb"),         # log without a verdict
     ("match.deck.txt", "mismatch.lvsdb"),          # log and report disagree
     ("mismatch.deck.txt", "match.lvsdb"),
+    ("match.deck.txt", "port.lvsdb"),
+    ("port.deck.txt", "match.lvsdb"),
 ])
 def test_unreadable_result_fails(deck_log, report):
     with pytest.raises(lvskit.CheckError):
         result(deck_log, report)
+
+
+def test_truncated_report_fails(tmp_path):
+    report = damaged(tmp_path, "match.lvsdb", lambda text: text[:len(text) // 2])
+    with pytest.raises(lvskit.CheckError, match="not a readable LVS database"):
+        lvskit.read_result(LVSKIT / "match.deck.txt", report, CELL)
+
+
+def test_report_without_cross_reference_fails(tmp_path):
+    report = damaged(tmp_path, "match.lvsdb", lambda text: text[:text.index("\nZ(") + 1])
+    with pytest.raises(lvskit.CheckError, match="holds no cross-reference$"):
+        lvskit.read_result(LVSKIT / "match.deck.txt", report, CELL)
+
+
+def test_log_without_verdict_fails(tmp_path):
+    def drop_verdict(text):
+        return "".join(line for line in text.splitlines(True) if lvskit.MATCH_LINE not in line)
+
+    log = damaged(tmp_path, "match.deck.txt", drop_verdict)
+    with pytest.raises(lvskit.CheckError, match="no single verdict"):
+        lvskit.read_result(log, LVSKIT / "match.lvsdb", CELL)
 
 
 def test_report_of_another_cell_fails():
@@ -67,21 +98,23 @@ def test_mismatch_not_listed_fails(tmp_path):
     pending = pending_file(tmp_path, "sutmirrorlib:lvs-kit:unit_nmirror", "sutmirrorlib:sizing:*")
     ok, line = lvskit.judge(CELL, lambda: result("mismatch.deck.txt", "mismatch.lvsdb"), pending)
     assert not ok
-    assert line.startswith("lvs-kit unit_pmirror: MISMATCH (")
+    assert line.startswith(f"lvs-kit {CELL}: MISMATCH (")
 
 
-@pytest.mark.parametrize("key", ["sutmirrorlib:lvs-kit:unit_pmirror", "sutmirrorlib:lvs-kit:*"])
+@pytest.mark.parametrize("key", [f"sutmirrorlib:lvs-kit:{CELL}", "sutmirrorlib:lvs-kit:*"])
 def test_mismatch_listed_is_open(tmp_path, key):
     pending = pending_file(tmp_path, key)
     ok, line = lvskit.judge(CELL, lambda: result("mismatch.deck.txt", "mismatch.lvsdb"), pending)
     assert ok
-    assert line.startswith("lvs-kit unit_pmirror: open, MISMATCH (")
+    assert line.startswith(f"lvs-kit {CELL}: open, MISMATCH (")
     assert line.endswith(f"under {key}")
 
 
 def test_listing_does_not_excuse_a_check_that_cannot_run(tmp_path):
     pending = pending_file(tmp_path, "sutmirrorlib:lvs-kit:*")
-    ok, line = lvskit.judge(CELL, lambda: result("match.deck.txt", "truncated.lvsdb"), pending)
+    report = damaged(tmp_path, "match.lvsdb", lambda text: text[:len(text) // 2])
+    ok, line = lvskit.judge(CELL, lambda: lvskit.read_result(LVSKIT / "match.deck.txt", report, CELL),
+                            pending)
     assert not ok
     assert "FAIL (cannot judge" in line
 
@@ -145,7 +178,7 @@ def test_deck_netlist_refuses_other_sizes(size):
 
 # THE KIT'S DECK ON A DRAWN NMOS
 # Drawn without the kit's PCell: W = 2 um, L = 1 um, one finger, a p+ tap on the source.
-def draw_nmos(path, cell):
+def draw_nmos(path, cell, labels=("d", "g", "VSS")):
     layout = kdb.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(cell)
@@ -164,7 +197,7 @@ def draw_nmos(path, cell):
     ]
     for (layer, datatype), box in shapes:
         top.shapes(layout.layer(layer, datatype)).insert(kdb.Box(*box))
-    for name, x, y in (("d", 150, 1000), ("g", 840, 2420), ("VSS", 1530, -600)):
+    for name, x, y in zip(labels, (150, 840, 1530), (1000, 2420, -600)):
         top.shapes(layout.layer(8, 25)).insert(kdb.Text(name, kdb.Trans(x, y)))
     layout.write(str(path))
 
