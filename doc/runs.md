@@ -48,6 +48,7 @@ The whole CI script (`taskset -c 0,1 bash .ci/run`) was run on a clean clone wit
 | 22d86fa | 3 min 34 s |
 | d19e575 | 1 min 23 s (pytest 62 tests in 5.8 s, spec check 61 s) |
 | 8e894c3 | 2 min 26 s (both configurations and `make lvs-kit`; pytest 128 passed and 7 listed misses in 15.32 s) |
+| 1e87aef | 2 min 36 s (both configurations and `make lvs-kit`; pytest 139 passed and 7 listed misses in 17.20 s) |
 
 Of that time, pytest took 10 to 12 s and the virtual environment with its packages under 30 s. The
 remainder is more than the 157 s of the sign-off run timed alone, and it was not split further.
