@@ -1,10 +1,6 @@
-import os
-import shutil
-import subprocess
-
 import pytest
 
-from conftest import CASES
+from conftest import run_ngspice
 from sutmirrorlib import describe, handcalc, netlist
 
 GOOD = {"iin": 1e-6, "iout": 1.0013e-6, "vin": 0.62, "vout": 0.76, "gds1": 1.6e-6,
@@ -12,20 +8,8 @@ GOOD = {"iin": 1e-6, "iout": 1.0013e-6, "vin": 0.62, "vout": 0.76, "gds1": 1.6e-
 
 
 def run_deck(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH: the comparison cannot run")
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk or not os.path.isdir(os.path.join(pdk, "sky130A")):
-        pytest.fail("PDK_ROOT does not hold sky130A: the comparison cannot run")
     cells = "".join(netlist.subckt(describe.load_cell(c, "sky130")) for c in ("unit_nmirror", "unit_pmirror"))
-    (tmp_path / "cells.spice").write_text(cells)
-    deck = (CASES / "handcalc" / "unit_nmirror_tt.sp").read_text().replace("{PDK_ROOT}", pdk)
-    (tmp_path / "run.sp").write_text(deck)
-    r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
-                       timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    if r.returncode != 0:
-        pytest.fail(f"ngspice failed: {r.stdout[-2000:]} {r.stderr[-2000:]}")
-    return r.stdout
+    return run_ngspice(tmp_path, "unit_nmirror_tt.sp", cells, "sky130A")
 
 
 def test_hand_against_ngspice(tmp_path):

@@ -1,11 +1,8 @@
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import ROOT, run_ngspice
 from sutmirrorlib import describe, netlist
 
 RESULTS = ROOT / "study" / "sg13g2_unit_mirror" / "results.txt"
@@ -27,20 +24,9 @@ def study_figure(text):
 
 
 def run_deck(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH: the comparison cannot run")
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk or not os.path.isdir(os.path.join(pdk, "ihp-sg13g2")):
-        pytest.fail("PDK_ROOT does not hold ihp-sg13g2: the comparison cannot run")
-    (tmp_path / "cells.spice").write_text(netlist.subckt(describe.load_cell("unit_nmirror", "sg13g2")))
-    deck = (CASES / "handcalc" / "sg13g2_unit_off_ff_hot.sp").read_text().replace("{PDK_ROOT}", pdk)
-    (tmp_path / "run.sp").write_text(deck)
-    r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
-                       timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    errors = [l for l in (r.stdout + r.stderr).splitlines() if re.search(r"\berror\b", l, re.I)]
-    if r.returncode != 0 or errors:
-        pytest.fail(f"ngspice failed: {errors[:5]} {r.stdout[-1500:]}")
-    m = re.search(r"^ioff_na = (\S+)$", r.stdout, re.M)
+    cells = netlist.subckt(describe.load_cell("unit_nmirror", "sg13g2"))
+    out = run_ngspice(tmp_path, "sg13g2_unit_off_ff_hot.sp", cells, "ihp-sg13g2")
+    m = re.search(r"^ioff_na = (\S+)$", out, re.M)
     if not m:
         pytest.fail("ngspice printed no ioff_na")
     return float(m.group(1))
