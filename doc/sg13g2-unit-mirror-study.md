@@ -282,8 +282,8 @@ RC netlists) showed:
 - nmirror_settle of 5.7687 us at ss_hot, over the 5 us row, against 3.73 us on the schematic. The
   extraction added about 50 %.
 - 125 s for Magic's RC extraction of the cell, too slow for CI.
-- nmirror_gain_err_range missed at ff_hot (46.4427 %) and ss_hot, as section 6 expects. These are open
-  items that no size fixes.
+- nmirror_gain_err_range missed at ff_hot (46.4427 %) and ss_hot, as section 6 expects. No size
+  tried here meets them, so they stay open.
 
 We therefore looked for an NMOS of the same topology in a shorter row, aiming at about 200 um, with
 the PMOS of (c) unchanged. The drawing takes one finger width w for all four devices (w >= 0.30 um on
