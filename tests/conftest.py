@@ -12,16 +12,22 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 
-# A second simulation that loads the kit's models itself: the deck from tests/cases/handcalc/,
-# the cells beside it. Any ngspice error line fails the run.
-def run_ngspice(tmp_path, deck_name, cells, kit):
+# A second simulation that loads the kit's models itself: the deck from a folder of tests/cases/
+# (handcalc/ unless named), the cells beside it. Placeholders in capitals ({PDK_ROOT}, and the
+# caller's values) are replaced before the run. Any ngspice error line fails the run.
+def run_ngspice(tmp_path, deck_name, cells, kit, folder="handcalc", values=None):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH: the comparison cannot run")
     pdk = os.environ.get("PDK_ROOT")
     if not pdk or not os.path.isdir(os.path.join(pdk, kit)):
         pytest.fail(f"PDK_ROOT does not hold {kit}: the comparison cannot run")
     (tmp_path / "cells.spice").write_text(cells)
-    deck = (CASES / "handcalc" / deck_name).read_text().replace("{PDK_ROOT}", pdk)
+    deck = (CASES / folder / deck_name).read_text().replace("{PDK_ROOT}", pdk)
+    for key, value in (values or {}).items():
+        deck = deck.replace("{" + key + "}", str(value))
+    left = sorted(set(re.findall(r"\{[A-Z][A-Z0-9_]*\}", deck)))
+    if left:
+        pytest.fail(f"{folder}/{deck_name}: no value for {', '.join(left)}")
     (tmp_path / "run.sp").write_text(deck)
     r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
                        timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
