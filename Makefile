@@ -38,6 +38,8 @@ test: pytest signoff lvs-kit pending
 study:
 	$(MAKE) -C study/sky130_unit_mirror
 	$(MAKE) -C study/sg13g2_unit_mirror
+	$(MAKE) -C study/topology_sky130
+	$(MAKE) -C study/topology_sg13g2
 
 clean:
 	rm -rf build
