@@ -9,7 +9,7 @@ MODELS = {"sky130": ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", ""),
           "sg13g2": ("sg13_lv_nmos", "sg13_lv_pmos", "u")}
 
 
-# expected m: 2 x nf x 2 segments, so 4 for the bottom devices and 20 for the top
+# expected m: 2 x nf x 2 segments, so 4 for the bottom devices and 4 nf for the top
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_unit_nmirror_netlist(kit):
     want = (CASES / f"unit_nmirror.{kit}.spice").read_text()
