@@ -2,8 +2,8 @@ Design review table
 ===================
 
 Every finding of the design review of the architecture (first round, R1 to R12), every case of
-the second review of the plan (S1 to S4) and the sign-off fault found in the first slice (T1) is
-listed here with the test or run that covers it. A row is covered only where the named file is in
+the second review of the plan (S1 to S4), the sign-off fault found in the first slice (T1) and the
+findings of the sizing step's probes (P1 to P4) is listed here with the test or run that covers it. A row is covered only where the named file is in
 this repository and runs in CI or in a study's ``make``. Otherwise it says "open" and names the
 step of the build order (the architecture, section 6) that brings the cover.
 
@@ -31,16 +31,22 @@ the block; low where only cost, tooling or files are affected.
        ff_hot, and stands in ``signoff/pending``), and the R1 record at 10 nA of
        ``study/sg13g2_unit_mirror/`` (input node voltage, error and off current per corner), whose
        off current at ff, 125 C ``tests/test_off_current.py`` holds to a second simulation of the
-       library's own netlist. Open:
-       range-end probe in tests/cases/ (step 3)
+       library's own netlist. The range-end probe ``tests/test_range_end.py`` (decks in
+       ``tests/cases/range_end/``) runs the 12:17 mirror of both polarities on both kits at 10 nA
+       at 125 C in CI, and the off-current budget of ``sutmirrorlib/sizing.py`` is judged at ff,
+       125 C (``tests/test_sizing.py``). The SG13G2 PMOS unit leaks too, so the SG13G2 twiddle
+       misses its row at the hot corners (``study/topology_sg13g2/Makefile``)
    * - R2
      - a passive 65-gate twiddle node cannot meet both the Monte Carlo row and the 5 us settling
        row (t x sigma^2 of about 1.3e-9 s for one branch against 2e-9 s)
      - high
      - Twiddle gate driven by a follower with its own bias (port ibias) and a kit capacitor at the
        input node, unless the sizing model shows a passive option within both rows.
-     - open: t x sigma^2 per node in the sizing model (step 3), twiddle_mc and twiddle_step
-       benches (step 5)
+     - ``sutmirrorlib/sizing.py`` prints t x sigma^2 for every node it sizes
+       (``tests/test_sizing.py``); the topology runs ``study/topology_sky130/Makefile`` and
+       ``study/topology_sg13g2/Makefile`` give passive twiddles within both rows on the schematic
+       (1.47e-9 s and 1.03e-9 s), so the twiddle stays passive on both kits. Open: twiddle_mc and
+       twiddle_step benches (step 5)
    * - R3
      - settling budgeted as a time constant allowed 15 to 20 us, where a weak-inversion node
        stepped 10 to 100 nA needs 6.9 tau to reach 1 %
@@ -48,14 +54,18 @@ the block; low where only cost, tooling or files are affected.
      - Settling budgeted and measured as the 1 % time itself, band, step and window printed.
      - ``benches/nmirror_step.sp`` and ``benches/pmirror_step.sp`` at every corner in
        ``signoff/butterfly_sky130.toml``; ``tests/test_benches.py`` holds the measurement to
-       tau ln(100) either side of 5 us. Open: model step against ngspice (step 3)
+       tau ln(100) either side of 5 us. The sizing model budgets the 1 % time
+       (``tests/test_sizing.py`` holds a weak-inversion step to 6.90 tau) and
+       ``tests/test_sizing_ngspice.py`` holds its step of each unit mirror on both kits to
+       ngspice's 1 % time within 30 %
    * - R4
      - same-sign stage errors of 1 %, 1.5 % and 1 % add to 2.29 % of full scale at x0 = a = b =
        1 uA, over the 2 % row
      - medium
      - Allocation of 0.5 % per unit stage and 0.8 % for the twiddle, 1.2 % of full scale in all.
      - ``benches/nmirror_dc.sp`` and ``benches/pmirror_dc.sp`` print each unit stage's error at
-       every corner. Open: the allocation in the sizing model (step 3)
+       every corner; ``sutmirrorlib/sizing.py`` budgets 0.5 % per unit stage and 0.8 % for the
+       twiddle, with the cases just past each in ``tests/test_sizing.py``
    * - R5
      - the next cell's PMOS diode at 2.41 uA needs VSG of 1.54 V at W/L 1/3 (SKY130, ss, -40 C,
        1.60 V), leaving no room for the NMOS output
@@ -65,8 +75,9 @@ the block; low where only cost, tooling or files are affected.
      - unit mirrors: ``study/sky130_unit_mirror/benches.spice`` (headroom bench of the unit-mirror
        study) and ``benches/nmirror_dc.sp``, which loads the NMOS output with the PMOS diode and
        prints ``vout_v``, on SKY130 and SG13G2; ``study/sg13g2_unit_mirror/`` has the same headroom
-       bench for SG13G2 (34 mV short at ss_hot for the drawn NMOS, taken up by the sizing step).
-       Open: twiddle and butterfly (steps 3, 5)
+       bench for SG13G2 (34 mV short at ss_hot for the drawn NMOS). The sizing model judges the
+       headroom budget at every corner (``tests/test_sizing.py``) and gives -36 mV at ss_hot for
+       the same cell. Open: twiddle and butterfly benches (step 5)
    * - R6
      - a zeroed partner input leaks 0.13 nA (SKY130) to 103 nA (SG13G2) at ff, 125 C into the
        branch it shares, so a per-branch bench fails or flatters the row
@@ -122,8 +133,8 @@ the block; low where only cost, tooling or files are affected.
      - ``study/second_review/case1_headroom.sp`` (the probe run); ``benches/pmirror_dc.sp`` and
        ``benches/nmirror_dc.sp`` drive the DUT from the complementary unit mirror. Open:
        ``benches/nmirror_step.sp`` and ``benches/pmirror_step.sp`` still feed the DUT pin from an
-       ideal PULSE source (a repair of step 1, not taken yet); follower choice (step 3); twiddle
-       and butterfly benches (step 5)
+       ideal PULSE source (a repair of step 1, not taken yet); twiddle and butterfly benches
+       (step 5). The follower is not used: see P3
    * - S2
      - rows judged at 1 uA or as a share of full scale pass a wire that is 58 % wrong at 24 nA
        (SG13G2, ff, 125 C)
@@ -158,3 +169,37 @@ the block; low where only cost, tooling or files are affected.
      - ``tests/test_benches.py`` runs each bench's control block on stand-in cells and fails on
        any ngspice error line; ``tests/test_bench_standins.py`` fails when a configured bench has
        no stand-in case
+   * - P1
+     - ngspice stamps its default gmin of 1e-12 S across the junctions of every finger, which
+       moves the SKY130 12:17 PMOS weight by +2.7 to +4.2 % at 10 nA at 125 C, and signoff ran at
+       that default
+     - high
+     - Both signoff configurations set ``gmin=1e-15`` in their ``[spice]`` table, as the studies
+       and the sizing fit do.
+     - ``signoff/butterfly_sky130.toml`` and ``signoff/butterfly_sg13g2.toml``;
+       ``tests/test_range_end.py`` solves every point at both gmin values
+   * - P2
+     - the SKY130 kit scales each instance's threshold offset by its ``mult`` parameter, not by
+       ``m``, so a netlist line with m=k and no mult draws one offset of a single unit's sigma for
+       all k fingers and overstates a Monte Carlo sigma; the library's netlist writes m only
+     - medium
+     - None yet: it bears on the twiddle_mc_sigma row only, whose bench comes with the twiddle
+       cell, and the netlist writer must then give SKY130 instances their mult.
+     - open: twiddle_mc bench and the netlist writer (step 5)
+   * - P3
+     - the follower of the architecture, section 2.1 (an NMOS follower on the PMOS twiddle) pushes
+       the PMOS input device into triode at 10 nA at 125 C on both kits, because the follower's VGS
+       exceeds the input device's VSG there
+     - high
+     - The twiddle stays passive on both kits; on SKY130 only a native 3.3 V follower worked, which
+       is outside the project's devices.
+     - ``study/topology_sky130/Makefile`` and ``study/topology_sg13g2/Makefile`` (the topology runs, every corner)
+   * - P4
+     - the library's netlist gives SKY130 fingers no junction geometry, so schematic runs of its
+       cells leave out a drain leakage of 16 to 53 pA a finger at 125 C, which a 12-unit twiddle
+       branch of hundreds of fingers carries after extraction
+     - medium
+     - None yet in the writer; the sizing model carries the drawn junctions, extraction carries
+       them into signoff, and the row stands in ``signoff/pending``.
+     - ``tests/test_sizing_ngspice.py`` lists the SKY130 hot points of the 12:17 mirror as misses
+       with both figures. Open: the netlist writer (step 5)

@@ -8,8 +8,8 @@ Kits: SKY130 (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8, 1.8 V) and SG13G
 (sg13_lv_nmos, sg13_lv_pmos, 1.2 V).
 
 Built so far: the unit MOS drawing of both kits, the cell description, the netlist
-writer, and the cells `unit_nmirror` and `unit_pmirror` on both kits with their four
-benches. What is not met or not built yet is listed, with its reason, in
+writer, the cells `unit_nmirror` and `unit_pmirror` on both kits with their four
+benches, and the sizing model with its fitted device tables. What is not met or not built yet is listed, with its reason, in
 `signoff/pending`, which `make test` prints.
 
 ## Commands (a fresh machine)
@@ -47,11 +47,20 @@ prints one line per cell, and a mismatch fails `make test` unless the cell stand
 | `sutmirrorlib/blocks/mirror.py` | mirror cells drawn whole from their description |
 | `sutmirrorlib/describe.py`, `sutmirrorlib/cells/` | the cell descriptions and their validation |
 | `sutmirrorlib/netlist.py` | the ngspice netlist of a description |
+| `sutmirrorlib/sizing.py` | the sizing model: budgets of a mirror at every corner from the fitted tables in `tests/cases/sizing/`, and the search over sizes |
 | `sutmirrorlib/handcalc.py` | the self-cascode mirror's hand-calculated gain error, compared with ngspice by a test |
 | `benches/` | ngspice decks run by signoff (kit-neutral; no models loaded) |
 | `signoff/` | sign-off configuration per kit, the locked limits, `pending` |
 | `study/` | design studies with their own decks (they load models themselves) |
 | `tests/` | pytest; `tests/cases/` inputs the project writes |
-| `doc/` | `design_review.rst` (the review table: each finding, its severity, fix and covering test or run), `unit-mirror-study.md` and `sg13g2-unit-mirror-study.md` (topology and sizes of the unit mirrors on each kit), `second-review-probes.md`, `runs.md` (what the sign-off costs) |
+| `doc/` | `design_review.rst` (the review table: each finding, its severity, fix and covering test or run), `unit-mirror-study.md` and `sg13g2-unit-mirror-study.md` (topology and sizes of the unit mirrors on each kit), `second-review-probes.md`, `runs.md` (what the sign-off costs), `sizing.md` (the sizing model and the topology decision), `range-end-probe.md`, `topology-sky130.md` and `topology-sg13g2.md` |
 
 Build the cells of one kit alone: `.venv/bin/python -m sutmirrorlib build --kit sg13g2 --out build/sg13g2`.
+
+Budgets of a cell as drawn, or the model's pick over its fitted sizes:
+
+    .venv/bin/python -m sutmirrorlib.sizing --kit sky130 --cell unit_nmirror
+    .venv/bin/python -m sutmirrorlib.sizing --kit sg13g2 --cell twiddle --topology simple --pick
+
+The device tables are fitted by `tests/cases/sizing/fit.py --kit KIT` (about 2 min of
+ngspice and 8 min of fitting on one core).

@@ -1,8 +1,11 @@
 # SKY130 unit-mirror topology study
 
 The unit mirrors unit_nmirror and unit_pmirror on SKY130 are self-cascode (composite) mirrors, biased
-from the cell's own current. The library draws them at the sizes of candidate (c) (section 7). All six
-unit-mirror rows are met on the extracted cells in the signoff run of the resized cells (section 4.2).
+from the cell's own current. The library drew both at the sizes of candidate (c) (section 7), and all
+six unit-mirror rows were met on the extracted cells in the signoff run of the resized cells (section
+4.2). The PMOS is still drawn at (c). The NMOS is now drawn at the sizing model's pick (bottom 1/15 um,
+top 1/0.75 um with nf 4), whose figures are in the note "Sizing model and topology decision",
+section 5.
 
 We compared three candidates:
 
