@@ -30,11 +30,6 @@ def slope(p, vg):
     return np.maximum(p.n + p.dn * (vg - p.vt), 1.0)
 
 
-def inversion(p, vg, vs, vd):
-    vp = (vg - p.vt + p.sigma * (vd - vs)) / slope(p, vg)
-    return ekv_f((vp - vs) / p.ut)
-
-
 # EKV with a slope factor that moves with the gate, DIBL, channel-length modulation and a
 # strong-inversion loss; p is a Finger or a Bank of them
 def drain_current(p, vg, vs, vd):
@@ -70,15 +65,6 @@ class Finger:
     # Voltages are referred to the bulk, magnitudes for pmos (the well at vdd).
     def current(self, vg, vs, vd):
         return drain_current(self, *(np.asarray(v, dtype=float) for v in (vg, vs, vd)))
-
-    def inversion(self, vg, vs, vd):
-        return float(inversion(self, vg, vs, vd))
-
-    def gate_cap(self, current):
-        points = np.log10([p[0] for p in self.cgg])
-        caps = [p[1] for p in self.cgg]
-        return float(np.interp(math.log10(max(current, 1e-30)), points, caps))
-
 
 
 @dataclass
@@ -234,9 +220,6 @@ class Bank:
 
     def current(self, vg, vs, vd):
         return drain_current(self, vg, vs, vd)
-
-    def inversion(self, vg, vs, vd):
-        return inversion(self, vg, vs, vd)
 
     # gate capacitance of one finger at its drain current, held flat beyond the table
     def gate_cap(self, current):
@@ -717,8 +700,9 @@ def evaluate(table, mirrors, loads, role="unit", corners=CORNERS):
             "headroom margin at 2.41 uA": margin,
         }
         if buffered:
+            # the top device of a self-cascode, or the whole of a simple unit
             low = p.dc(RANGE[0])
-            x = p.inp.mid(low["vg"], low["vin"])
+            x = p.inp.mid(low["vg"], low["vin"]) if p.inp.top is not None else 0.0
             row["input drain over its knee at 10 nA"] = ((low["vin"] - x - 4 * p.ut) * 1e3)[:, 0]
             row["loop damping, 10 nA and 1 uA"] = np.minimum(p.damping(RANGE[0]), p.damping(RANGE[-1]))
         else:

@@ -329,3 +329,35 @@ def test_leakage_interpolates_and_holds_flat():
     stack = sizing.Stack(t, [NUNIT], "tt", 1)
     leak = stack.leakage(np.array([[0.025, 0.9, 1.35, 3.0]]))[0] / 4
     assert leak == pytest.approx([0.5e-12, 2e-12, 3e-12, 4e-12])
+
+
+# BUFFERED GATE
+
+FOLLOWER = sizing.Follower("nmos", 1.0, 1.0, 1, 1e-6, 1e-12)
+
+
+def test_follower_lifts_the_input_by_its_own_vgs():
+    t = table()
+    p = Point(t, [Mirror(NUNIT, follower=FOLLOWER)], [PUNIT], "tt")
+    vg = p.gate(1e-7)
+    lift = float(p.lift(vg)[0, 0])
+    follower = t.finger("nmos", "tt", 1.0, 1.0)
+    assert lift > 0.3
+    assert follower.current(float(vg[0, 0]) + lift, float(vg[0, 0]), 1.8) == pytest.approx(1e-6, rel=1e-6)
+
+
+def test_more_input_capacitance_damps_more():
+    t = table()
+    small = Point(t, [Mirror(NUNIT, follower=FOLLOWER)], [PUNIT], "tt").damping(1e-6)[0]
+    large = Point(t, [Mirror(NUNIT, follower=sizing.Follower("nmos", 1.0, 1.0, 1, 1e-6, 4e-12))],
+                  [PUNIT], "tt").damping(1e-6)[0]
+    assert large / small == pytest.approx(2.0, rel=0.05)
+
+
+def test_buffered_mirror_has_its_own_budgets():
+    rows = sizing.evaluate(table(), [Mirror(NUNIT, follower=FOLLOWER)], [PUNIT])[0]
+    names = [b.name for b in rows]
+    assert "loop damping, 10 nA and 1 uA" in names
+    assert "input drain over its knee at 10 nA" in names
+    assert "off current of a unit, share of its least current" not in names
+    assert budget(rows, "input drain over its knee at 10 nA").met
