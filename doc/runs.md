@@ -49,9 +49,12 @@ The whole CI script (`taskset -c 0,1 bash .ci/run`) was run on a clean clone wit
 | d19e575 | 1 min 23 s (pytest 62 tests in 5.8 s, spec check 61 s) |
 | 8e894c3 | 2 min 26 s (both configurations and `make lvs-kit`; pytest 128 passed and 7 listed misses in 15.32 s) |
 | 1e87aef | 2 min 36 s (both configurations and `make lvs-kit`; pytest 139 passed and 7 listed misses in 17.20 s) |
+| 7e632c0 | 4 min 53 s on 2026-12-20 (both configurations and `make lvs-kit`; pytest 255 passed and 15 listed misses in 188.72 s; two fit runs of the sizing tables ran on four other cores meanwhile) |
 
-Of that time, pytest took 10 to 12 s and the virtual environment with its packages under 30 s. The
-remainder is more than the 157 s of the sign-off run timed alone, and it was not split further.
+Up to 1e87aef, pytest took 10 to 12 s and the virtual environment with its packages under 30 s, and
+the remainder is more than the 157 s of the sign-off run timed alone; it was not split further. From
+7e632c0 on, pytest runs the sizing model against ngspice and the range-end probe, which load the
+kits' models in their own decks, and takes about 3 minutes of the total.
 
 ## Time step of the step benches
 

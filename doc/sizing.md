@@ -3,10 +3,11 @@
 The unit mirrors stay self-cascodes on both kits, and the twiddle's 12:17 mirror is passive on both
 kits, with its inputs pulled out of PMOS diodes. No follower made from the project's devices keeps
 the PMOS input device saturated at 10 nA at 125 C, so the buffered gate of the architecture, section
-2.1, is not used (the design review table, row P3). The passive twiddle stays inside the Monte Carlo
-and settling rows on the schematic of both kits, but it misses the 1.4 % mismatch budget on both,
-and on SG13G2 it misses the weight row at the hot corners. Every budget that no candidate meets is
-listed in section 6, and the rows it endangers stand in signoff/pending.
+2.1, is not used (the design review table, row P3). On the schematic of both kits the passive twiddle
+stays inside the Monte Carlo row, and inside the settling row in the step form that signoff runs,
+but it misses the 1.4 % mismatch budget on both, and on SG13G2 it misses the weight row at the hot
+corners. Every budget that no candidate meets is listed in section 7, and the rows it endangers
+stand in signoff/pending.
 
 The sizes come from `sutmirrorlib/sizing.py`, a numpy model of the mirrors fitted to ngspice runs
 of single fingers, and the topologies from the two topology notes ("SKY130 topology study" and
@@ -45,7 +46,10 @@ mid node of a self-cascode, the diode voltage and the next cell's diode are solv
 The parameters of every finger come from `tests/cases/sizing/fit.py`, which runs
 `tests/cases/sizing/fit_sky130.sp` or `fit_sg13g2.sp` at tt, ss and ff at the temperatures of the
 corners, fits the DC terms with a Levenberg-Marquardt search in numpy, and writes
-`tests/cases/sizing/params_KIT.toml`. Only the tables are committed, never the sweeps.
+`tests/cases/sizing/params_KIT.toml`. Only the tables are committed, never the sweeps. The committed
+tables come from the fit runs of 2026-12-19 (ngspice-45). A fresh `fit.py --kit sky130` and
+`fit.py --kit sg13g2` on a clean clone on 2026-12-20 wrote both tables again byte for byte, apart
+from the date in their run line, in 616 s and 490 s (159 s and 29 s of ngspice).
 
 - **DC.** Transfer curves at vds = 0.05 V, vdd/2 and vdd and with the source 0.2 and 0.4 V above
   the bulk, from 0.1 nA to 2 uA a finger, and gds/I of the output curves from 0.15 V up at the gate
@@ -125,9 +129,9 @@ weight. The largest differences are:
 | SG13G2 | unit_nmirror | 1.015 | 0.9127 |
 | SG13G2 | unit_pmirror | 0.535 | 0.5235 |
 
-The step needed the next cell's diode. Without it the model gave 0.298 us for the SG13G2 PMOS
-against 0.524 us, because that diode's swing of about 0.1 V pulls a few nA through the output's drain
-capacitance, more than the 0.9 nA band.
+The step needs the next cell's diode. An earlier form of the model without it gave 0.298 us for the
+SG13G2 PMOS against 0.524 us (a scratch run during this work, not kept), because that diode's swing
+of about 0.1 V pulls a few nA through the output's drain capacitance, more than the 0.9 nA band.
 
 Headroom margin at 2.41 uA of the SG13G2 study's cells, NMOS (f) and PMOS (c), against the headroom
 bench of the SG13G2 unit-mirror study (ngspice). The test holds each corner to 30 mV.
@@ -197,8 +201,10 @@ on both kits before any sizing. Its findings set the rest of this step:
 
 ### 5.1 SKY130
 
-The model's picks for both unit mirrors keep the self-cascode and beat the drawn sizes on every budget
-the model judges, so both cells are now drawn at the picks. The NMOS moves from bottom 2/8 um and top
+The model's picks for both unit mirrors keep the self-cascode. They beat the sizes drawn before on
+gate area, on the range and settling budgets and, for the NMOS, on mismatch, and they pay with
+headroom (117 mV down to 28 mV) and, for the PMOS, with a larger error at 1 uA that stays inside its
+allocation. Both cells are now drawn at the picks. The NMOS moves from bottom 2/8 um and top
 2/1 um (nf 5) to bottom 1/15 um and top 1/0.75 um (nf 4). The PMOS keeps its bottom of 6/3 um and
 drops its top from nf 5 to nf 1 (6/0.75 um).
 
@@ -215,8 +221,8 @@ drops its top from nf 5 to nf 1 (6/0.75 um).
 
 The "was" columns are the model run of 2026-12-19 on the sizes of candidate (c) of the SKY130
 unit-mirror study, and the "drawn" columns the model run of 2026-12-20 on the new sizes, each cell
-with the other as drawn at the same time. The headroom margin belongs to the pair, so both cells show the same figure. The picks
-still miss two budgets: the hot low end (0.9093 and 0.652 %, against a model that overstates the
+with the other as drawn at the same time. The headroom margin belongs to the pair, so both cells
+show the same figure. The picks still miss two budgets: the hot low end (0.9093 and 0.652 %, against a model that overstates the
 SKY130 hot end, section 3) and the mismatch budget (1.663 and 1.938 %). The mismatch budget is the
 twiddle's and has no row for a unit mirror. The headroom margin shrinks to 28 mV, and no ngspice run
 has checked that figure for these sizes.
@@ -285,7 +291,7 @@ those figures decide the topology below.
 
 | cell | SKY130 | SG13G2 |
 |---|---|---|
-| unit mirrors | self-cascode, every unit row met (topology run, candidate c) | self-cascode; the range rows stay open |
+| unit mirrors | self-cascode, every unit row met (topology run, candidate c), now drawn at the model's picks (section 5.1) | self-cascode; the range rows stay open |
 | twiddle 12:17 | passive, self-cascode units of 2/2.5 and 2.4/0.15 um (candidate m) | passive, simple units of 0.5/8 um (candidate A) |
 | ibias port | none | none |
 
