@@ -44,8 +44,9 @@ the block; low where only cost, tooling or files are affected.
        input node, unless the sizing model shows a passive option within both rows.
      - ``sutmirrorlib/sizing.py`` prints t x sigma^2 for every node it sizes
        (``tests/test_sizing.py``); the topology runs ``study/topology_sky130/Makefile`` and
-       ``study/topology_sg13g2/Makefile`` give passive twiddles within both rows on the schematic
-       (1.47e-9 s and 1.03e-9 s), so the twiddle stays passive on both kits. Open: twiddle_mc and
+       ``study/topology_sg13g2/Makefile`` give passive twiddles within the Monte Carlo row and,
+       in signoff's step form, the settling row on the schematic (t x sigma^2 of 1.47e-9 s and
+       1.03e-9 s), so the twiddle stays passive on both kits. Open: twiddle_mc and
        twiddle_step benches (step 5)
    * - R3
      - settling budgeted as a time constant allowed 15 to 20 us, where a weak-inversion node

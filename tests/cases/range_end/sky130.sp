@@ -61,8 +61,8 @@ Vnoff VDD noff 0
 set num_threads=1
 
 * 10 nA at 125 C, then 2.41 uA at -40 C where the corner asks for it
-* Every point is solved twice: at ngspice's default gmin, as signoff runs its benches, and at
-* 1e-15. The default 1 pS is stamped on every finger's junctions, and hundreds of fingers carry
+* Every point is solved twice: at ngspice's default gmin, as signoff ran its benches before its
+* configurations set gmin, and at 1e-15, as they set it now. The default 1 pS is stamped on every finger's junctions, and hundreds of fingers carry
 * a share of a 10 nA signal.
 let points = 1 + {COLD}
 let k = 0

@@ -105,7 +105,7 @@ pre_osdi {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 set num_threads=1
 
 * DC POINTS
-* gmin is lowered for the model comparison because the default 1 pS is stamped on every finger's
+* gmin as the signoff configurations set it: the default 1 pS is stamped on every finger's
 * junctions, a visible share of 10 nA in the 17:12 mirrors.
 option gmin=1e-15
 foreach point 10n 100n 1u
@@ -158,8 +158,6 @@ foreach point 10n 100n 1u
 end
 
 * STEPS
-* back to the default gmin, as the step benches run under signoff
-option gmin=1e-12
 tran 20n 31.005u 0 20n
 
 let io_n = i(vsn_out)
