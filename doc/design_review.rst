@@ -131,10 +131,11 @@ the block; low where only cost, tooling or files are affected.
      - high
      - NMOS follower (20/1 um keeps the node at 1.13 to 1.45 V), its VGS in the headroom budget,
        and real drivers on every input.
-     - ``study/second_review/case1_headroom.sp`` (the probe run); ``benches/pmirror_dc.sp`` and
-       ``benches/nmirror_dc.sp`` drive the DUT from the complementary unit mirror. Open:
-       ``benches/nmirror_step.sp`` and ``benches/pmirror_step.sp`` still feed the DUT pin from an
-       ideal PULSE source (a repair of step 1, not taken yet); twiddle and butterfly benches
+     - ``study/second_review/case1_headroom.sp`` (the probe run); ``benches/pmirror_dc.sp``,
+       ``benches/nmirror_dc.sp``, ``benches/nmirror_step.sp`` and ``benches/pmirror_step.sp`` drive
+       the DUT from the complementary unit mirror, with the ideal source at the driver's input,
+       in both signoff configurations; ``tests/test_benches.py`` holds the step benches to two
+       lags in series (driver and DUT) by hand calculation. Open: twiddle and butterfly benches
        (step 5). The follower is not used: see P3
    * - S2
      - rows judged at 1 uA or as a share of full scale pass a wire that is 58 % wrong at 24 nA

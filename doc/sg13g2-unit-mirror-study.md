@@ -40,9 +40,24 @@ RC netlists. Errors are in %, settling in us.
 | nmirror_gain_err_range | 2.2508 | 3.65687 | 7.68161 | 1.83173 | 65.4144 |
 | pmirror_gain_err_range | 0.353513 | 0.245091 | 8.77653 | 0.547677 | 13.3135 |
 
-The drawn cells are 1821.7 um2 (unit_nmirror) and 375.24 um2 (unit_pmirror) in that run. Note that its
-step benches, like the study's, put an ideal PULSE source on the DUT input pin (the design review
-table, row S1, open).
+The drawn cells are 1821.7 um2 (unit_nmirror) and 375.24 um2 (unit_pmirror) in that run. Its step
+benches, like the study's, put an ideal PULSE source on the DUT input pin (the design review table,
+row S1).
+
+Since 2026-12-20 the step benches drive the DUT through the complementary unit mirror, and the ideal
+step sits at the driver's input. The settling time still counts from that step's midpoint, so it
+holds the driver's delay too. The signoff run of 2026-12-20 (`signoff run
+signoff/butterfly_sg13g2.toml`, extracted RC netlists) gave, in us:
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| nmirror_settle | 1.43104 | 1.21989 | 1.85425 | 1.18273 | 1.71142 |
+| pmirror_settle | 1.41579 | 1.20837 | 1.8417 | 1.17153 | 1.68287 |
+| NMOS, from the DUT input's midpoint (settle_pin_us) | 1.33974 | 1.14706 | 1.73275 | 1.10788 | 1.58984 |
+| PMOS, from the DUT input's midpoint (settle_pin_us) | 1.00272 | 0.859131 | 1.30102 | 0.833408 | 1.22734 |
+
+Both rows hold at every corner with the driver. The PMOS figure doubles because its driver is the
+slow NMOS unit mirror. The DC rows did not move.
 
 The decks, the driver and the tables are in `study/sg13g2_unit_mirror/`. Running `make` there runs
 everything again (about 20 s on two cores) and writes `results.txt` and `probe.txt`. Every figure below
@@ -424,13 +439,15 @@ Run:
 - Extracted runs E and F with `signoff sim`, for (e) and (f).
 - The signoff run of the SG13G2 unit mirrors on the drawn cells, with DRC, LVS, extraction and the
   kit's KLayout LVS.
+- The signoff run of 2026-12-20, with the step benches driven through the complementary unit mirror
+  (section 1).
 
 Not run:
 
 - Extraction of (a), (b) and (d).
 - Monte Carlo. The sigmas are Pelgrom estimates only.
 - The operating-point hand calculation of the SKY130 unit-mirror study, section 5, on SG13G2.
-- Settling for steps to and from 1 uA, and steps from a real driver instead of the ideal source on
-  the DUT pin (the design review table, row S1).
+- Settling for steps to and from 1 uA. The study's own step decks keep the ideal source on the DUT
+  pin.
 - Any topology other than the self-cascode, such as the buffered-gate mirror of the architecture,
   section 2.1, which holds an NMOS input near VGS = 0 saturated.

@@ -246,6 +246,19 @@ first slice's signoff run, at the default gmin). The NMOS row is longer because 
 15 um long. The NMOS gain error at 1 uA at ss_cold, -0.536691 %, is over the 0.5 % allocation and
 inside the 1 % row.
 
+Those settling figures come from step benches with the ideal step on the DUT pin. Since the repair
+of the step benches (the design review table, row S1) the DUT is driven through the complementary
+unit mirror and the time still counts from the ideal step's midpoint, so the driver's delay is
+included. The signoff run of 2026-12-20 with the driven benches (`signoff run
+signoff/butterfly_sky130.toml`) gave, in us:
+
+| row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| nmirror_settle | 3.10702 | 2.83796 | 3.57584 | 2.77574 | 3.51945 |
+| pmirror_settle | 3.05989 | 2.77576 | 3.51147 | 2.71765 | 3.45672 |
+
+Both rows still hold at every corner, with 1.42 us to spare at ss_hot. The gain rows did not move.
+
 ### 5.2 SG13G2
 
 The cells stay at their drawn sizes, NMOS (f) and PMOS (c) of the SG13G2 unit-mirror study. No size
