@@ -11,8 +11,17 @@ from sutmirrorlib.mos import draw_mos
 
 SCRIPT = Path(__file__).with_name("peer_pcell.py")
 PIN = 2                 # pin purpose, left out of the comparison
+PIN_KEY = 1             # GDS property naming the terminal of a pin-function shape of the peer
 CORE = ("Activ", "GatPoly", "Cont", "Metal1")
 KINDS = ("nmos", "pmos")
+
+# layers the SG13_dev MOS code hands to its pin function, per terminal
+PIN_LAYERS = {
+    "S": {(8, 0), (8, 2)},
+    "D": {(8, 0), (8, 2)},
+    "G": {(5, 0), (5, 2)},
+    "B": {(40, 0)},     # Substrate
+}
 
 
 class PeerError(RuntimeError):
@@ -59,22 +68,45 @@ def draw_peer(cases_path, out):
         out.unlink()
     env = dict(os.environ, KLAYOUT_PATH=str(kit_klayout))
     run = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"cases={cases_path}",
-                          "-rd", f"out={out}"], env=env, capture_output=True, text=True, timeout=300)
+                          "-rd", f"out={out}", "-rd", f"pin_key={PIN_KEY}"],
+                         env=env, capture_output=True, text=True, timeout=300)
     if run.returncode != 0 or not out.exists():
         raise PeerError(f"klayout made no peer GDS (exit {run.returncode}): {run.stderr.strip()[-800:]}")
     return out
 
 
 # COMPARISON
-def drawn_layers(layout, cell):
+def pin_shape(shape, key):
+    return key in PIN_LAYERS.get(shape.property(PIN_KEY), ())
+
+
+# The pmos pin function draws S, D and G on top of the device's own shapes, so a pin shape is
+# skipped as a shape. Subtracting its area would cut the drawn copy as well.
+def without_pins(cell, li, key):
+    region = kdb.Region()
+    shapes = cell.begin_shapes_rec(li)
+    while not shapes.at_end():
+        shape = shapes.shape()
+        if shape.polygon is not None and not pin_shape(shape, key):
+            region.insert(shape.polygon.transformed(shapes.trans()))
+        shapes.next()
+    return region
+
+
+# pin shapes are left out on the peer side only
+def drawn_layers(layout, cell, peer=False):
     out = {}
     for li in layout.layer_indexes():
         info = layout.get_info(li)
         if info.datatype == PIN:
             continue
-        region = kdb.Region(cell.begin_shapes_rec(li))   # text labels are not polygons
+        key = (info.layer, info.datatype)
+        if peer:
+            region = without_pins(cell, li, key)
+        else:
+            region = kdb.Region(cell.begin_shapes_rec(li))   # text labels are not polygons
         if not region.is_empty():
-            out[(info.layer, info.datatype)] = region.merged()
+            out[key] = region.merged()
     return out
 
 
@@ -87,7 +119,7 @@ def layer_name(key):
 
 # XOR area per layer in um2, over every drawing layer of either side
 def compare_cells(peer_layout, peer_cell, our_layout, our_cell):
-    peer = drawn_layers(peer_layout, peer_cell)
+    peer = drawn_layers(peer_layout, peer_cell, peer=True)
     missing = [n for n in CORE if sg13g2.LAYERS[n] not in peer]
     if missing:
         raise PeerError(f"peer cell {peer_cell.name} draws no {', '.join(missing)}")

@@ -1,5 +1,5 @@
-# Run as: klayout -zz -r peer_pcell.py -rd cases=CASES.toml -rd out=PEER.gds, with KLAYOUT_PATH set
-# to the kit's klayout folder so that the SG13_dev library is loaded.
+# Run as: klayout -zz -r peer_pcell.py -rd cases=CASES.toml -rd out=PEER.gds -rd pin_key=N, with
+# KLAYOUT_PATH set to the kit's klayout folder so that the SG13_dev library is loaded.
 import sys
 import tomllib
 
@@ -11,7 +11,33 @@ if lib is None:
     sys.exit(2)
 with open(cases, "rb") as f:   # noqa: F821 (set by -rd)
     table = tomllib.load(f)
+key = int(pin_key)   # noqa: F821
 
+
+# PIN LABELS
+# The kit's pin function (MkPin) writes no label unless asked, and the pmos code calls it on
+# drawing purposes. Each shape it draws for a named terminal gets that name as property pin_key
+# in the GDS, so the comparison can leave out exactly those shapes. The function is reached
+# through the PCell's own module, which holds it by name.
+def labelled(pin_function):
+    def pin(self, term, *args, **kwargs):
+        first = len(self.getShapes())
+        pin_function(self, term, *args, **kwargs)
+        if term:
+            for shape in self.getShapes()[first:]:
+                shape.getShape().set_property(key, term)
+    return pin
+
+
+for kind in ("nmos", "pmos"):
+    declaration = lib.layout().pcell_declaration(kind)
+    code = getattr(getattr(declaration, "_impl", None), "genLayout", None)
+    if code is None or "MkPin" not in code.__globals__:
+        sys.stderr.write(f"error: no pin function MkPin found in the SG13_dev {kind} PCell\n")
+        sys.exit(2)
+    code.__globals__["MkPin"] = labelled(code.__globals__["MkPin"])
+
+# DEVICES
 layout = db.Layout()
 layout.technology_name = "sg13g2"
 for i, case in enumerate(table["case"]):

@@ -62,10 +62,109 @@ def test_core_equals_pcell(index, results):
     assert not diff, f"XOR area per layer, um2: {diff}"
 
 
+# PIN SHAPES OF THE PCELL RUN
+PMOS = next(i for i, c in enumerate(CASE_LIST) if c["kind"] == "pmos")
+
+
+def read_peer(peer_gds, index):
+    layout = kdb.Layout()
+    layout.read(str(peer_gds))
+    return layout, layout.cell(f"case{index}")
+
+
+def pin_shapes(layout, cell):
+    found = []
+    for index in [cell.cell_index(), *cell.called_cells()]:
+        for li in layout.layer_indexes():
+            for shape in layout.cell(index).shapes(li).each():
+                term = shape.property(peer.PIN_KEY)
+                if term is not None:
+                    info = layout.get_info(li)
+                    found.append((term, (info.layer, info.datatype), shape))
+    return found
+
+
+def library_device(index):
+    case = CASE_LIST[index]
+    layout, cell, _ = draw_mos(sg13g2, case["kind"], case["w"], case["l"], case["fingers"],
+                               gate_contact=False)
+    return layout, cell
+
+
+@pytest.mark.parametrize("index", range(len(CASE_LIST)), ids=[case_id(c) for c in CASE_LIST])
+def test_peer_labels_pin_shapes(index, peer_gds):
+    layout, cell = read_peer(peer_gds, index)
+    found = pin_shapes(layout, cell)
+    terms = sorted(term for term, _, _ in found)
+    assert terms == (["B", "D", "G", "S"] if CASE_LIST[index]["kind"] == "pmos" else ["D", "G", "S"])
+    for term, key, _ in found:
+        assert key in peer.PIN_LAYERS[term], (term, key)
+    bulk = [shape for term, key, shape in found if term == "B"]
+    for shape in bulk:
+        assert shape.area() * layout.dbu ** 2 == pytest.approx(0.09)
+
+
+def test_square_added_to_library_device_is_seen(peer_gds):
+    layout, cell = read_peer(peer_gds, PMOS)
+    square = next(shape.box for term, _, shape in pin_shapes(layout, cell) if term == "B")
+    ours, our_cell = library_device(PMOS)
+    our_cell.shapes(ours.layer(40, 0)).insert(square)
+    assert peer.differing(peer.compare_cells(layout, cell, ours, our_cell)) == {"40/0": 0.09}
+
+    ours, our_cell = library_device(PMOS)
+    labelled = our_cell.shapes(ours.layer(40, 0)).insert(square)
+    labelled.set_property(peer.PIN_KEY, "B")
+    assert peer.differing(peer.compare_cells(layout, cell, ours, our_cell)) == {"40/0": 0.09}
+
+
+def test_pin_square_without_label_is_seen(peer_gds):
+    layout, cell = read_peer(peer_gds, PMOS)
+    bulk = next(shape for term, _, shape in pin_shapes(layout, cell) if term == "B")
+    bulk.prop_id = 0
+    ours, our_cell = library_device(PMOS)
+    assert peer.differing(peer.compare_cells(layout, cell, ours, our_cell)) == {"40/0": 0.09}
+
+    layout, cell = read_peer(peer_gds, PMOS)
+    square = next(shape.box for term, _, shape in pin_shapes(layout, cell) if term == "B")
+    cell.shapes(layout.layer(40, 0)).insert(square)
+    assert peer.differing(peer.compare_cells(layout, cell, ours, our_cell)) == {"40/0": 0.09}
+
+
 # CHECK OF THE CHECK
 def peer_layout(kind="nmos", w=2.0, l=1.0, fingers=2):
     layout, cell, _ = draw_mos(sg13g2, kind, w, l, fingers, gate_contact=False)
     return layout, cell
+
+
+# a labelled square off the device, on the peer side only
+@pytest.mark.parametrize("layer, key, term, seen", [
+    ((40, 0), peer.PIN_KEY, "B", {}),
+    ((40, 0), peer.PIN_KEY, "X", {"40/0": 0.09}),
+    ((40, 0), peer.PIN_KEY + 1, "B", {"40/0": 0.09}),
+    ((1, 0), peer.PIN_KEY, "B", {"Activ 1/0": 0.09}),
+    ((8, 0), peer.PIN_KEY, "G", {"Metal1 8/0": 0.09}),
+], ids=["bulk-on-substrate", "foreign-terminal", "other-property", "bulk-on-activ", "gate-on-metal1"])
+def test_pin_label_leaves_out_only_its_own_shapes(layer, key, term, seen):
+    a, ca = peer_layout("pmos")
+    b, cb = peer_layout("pmos")
+    square = ca.shapes(a.layer(*layer)).insert(kdb.Box(-1000, -1000, -700, -700))
+    square.set_property(key, term)
+    assert peer.differing(peer.compare_cells(a, ca, b, cb)) == seen
+
+
+# a left-out pin shape takes no area from a drawn shape under it, and leaves no copy behind
+def test_pin_shape_is_skipped_not_subtracted():
+    a, ca = peer_layout("pmos")
+    b, cb = peer_layout("pmos")
+    box = kdb.Box(-1000, -1000, -700, -700)
+    ca.shapes(a.layer(8, 0)).insert(box)
+    ca.shapes(a.layer(8, 0)).insert(box).set_property(peer.PIN_KEY, "S")
+    cb.shapes(b.layer(8, 0)).insert(box)
+    assert peer.differing(peer.compare_cells(a, ca, b, cb)) == {}
+
+    a, ca = peer_layout("pmos")
+    ca.shapes(a.layer(8, 0)).insert(box).set_property(peer.PIN_KEY, "S")
+    assert peer.differing(peer.compare_cells(a, ca, b, cb)) == {"Metal1 8/0": 0.09}
 
 
 def test_identical_cells_are_empty():

@@ -35,40 +35,30 @@ kind = "pmos"
 w = 4.0
 l = 3.0
 fingers = 1
-miss = "the PCell draws its B pin as a 0.3 um square on the drawing purpose of Substrate, which the library does not draw"
-miss_xor = { "40/0" = 0.09 }
 
 [[case]]
 kind = "pmos"
 w = 4.0
 l = 0.75
 fingers = 5
-miss = "the PCell draws its B pin as a 0.3 um square on the drawing purpose of Substrate, which the library does not draw"
-miss_xor = { "40/0" = 0.09 }
 
 [[case]]
 kind = "pmos"
 w = 0.3
 l = 0.13
 fingers = 2
-miss = "the PCell draws its B pin as a 0.3 um square on the drawing purpose of Substrate, which the library does not draw"
-miss_xor = { "40/0" = 0.09 }
 
 [[case]]
 kind = "pmos"
 w = 6.0
 l = 10.0
 fingers = 4
-miss = "the PCell draws its B pin as a 0.3 um square on the drawing purpose of Substrate, which the library does not draw"
-miss_xor = { "40/0" = 0.09 }
 
 [[case]]
 kind = "pmos"
 w = 0.745
 l = 0.35
 fingers = 1
-miss = "the PCell draws its B pin as a 0.3 um square on the drawing purpose of Substrate, which the library does not draw"
-miss_xor = { "40/0" = 0.09 }
 
 # unit_pmirror sizes, one segment (2 nf fingers)
 [[case]]
@@ -76,16 +66,12 @@ kind = "pmos"
 w = 0.8
 l = 2.0
 fingers = 2
-miss = "the PCell draws its B pin as a 0.3 um square on the drawing purpose of Substrate, which the library does not draw"
-miss_xor = { "40/0" = 0.09 }
 
 [[case]]
 kind = "pmos"
 w = 0.8
 l = 0.5
 fingers = 8
-miss = "the PCell draws its B pin as a 0.3 um square on the drawing purpose of Substrate, which the library does not draw"
-miss_xor = { "40/0" = 0.09 }
 
 # unit_nmirror sizes, one segment (2 nf fingers)
 [[case]]
