@@ -2,9 +2,10 @@ Design review table
 ===================
 
 Every finding of the design review of the architecture (first round, R1 to R12), every case of
-the second review of the plan (S1 to S4), the sign-off fault found in the first slice (T1) and the
-findings of the sizing step's probes (P1 to P4) is listed here with the test or run that covers it. A row is covered only where the named file is in
-this repository and runs in CI or in a study's ``make``. Otherwise it says "open" and names the
+the second review of the plan (S1 to S4), the sign-off fault found in the first slice (T1), the
+findings of the sizing step's probes (P1 to P4) and the decision on the SG13G2 peer XOR's pin
+square (X1) is listed here with the test or run that covers it. A row is covered only where the
+named file is in this repository and runs in CI or in a study's ``make``. Otherwise it says "open" and names the
 step of the build order (the architecture, section 6) that brings the cover.
 
 Severity: high where a signed-off block could miss a specification row unseen, or a row could fail
@@ -106,8 +107,8 @@ the block; low where only cost, tooling or files are affected.
      - XOR of the core device on every drawing layer the PCell draws, labels and pin purposes
        left out, gate contact drawn apart.
      - ``tests/test_peer_xor.py`` with ``sutmirrorlib/peer.py``, over the cases of
-       ``tests/cases/peer_xor.toml``. Every nmos case is empty. Every pmos case differs by the
-       PCell's B pin on Substrate 40/0 (0.09 um2) and is a listed miss in ``signoff/pending``
+       ``tests/cases/peer_xor.toml``. Every case is empty, with the PCell's own pin-function
+       shapes left out on the peer side (see X1)
    * - R10
      - an ideal Verilog-A model checked to 1 % of full scale fails a butterfly at 1.5 % that meets
        its 2 % row
@@ -125,25 +126,6 @@ the block; low where only cost, tooling or files are affected.
      - All eight inputs stepped together, each output's own step, a fixed window.
      - ``tests/test_benches.py`` (a flat output makes the settling measurement fail). Open:
        butterfly_step bench (step 5)
-   * - R13
-     - every pmos case of the SG13G2 peer XOR differs from the SG13_dev PCell by a 0.3 um square
-       (0.09 um2) on Substrate 40/0, which the PCell's pmos code draws through its pin function
-       (MkPin) for terminal B on the drawing purpose
-     - medium
-     - The square is taken as a pin shape, because the pin function draws it for a named terminal
-       whatever purpose it lands on. The peer run gives every shape that the pin function draws
-       the terminal's name as GDS property 1, and the comparison leaves out on the peer side
-       exactly those shapes, one by one and only on a layer the MOS code hands that function for
-       that terminal. The library's side is never filtered.
-     - ``tests/test_peer_xor.py`` with ``sutmirrorlib/peer.py`` and
-       ``sutmirrorlib/peer_pcell.py``: every case of ``tests/cases/peer_xor.toml`` is empty and
-       carries its pin labels (``test_core_equals_pcell``, ``test_peer_labels_pin_shapes``). The
-       square added to the library's device and the square on the peer without its label are
-       both seen (``test_square_added_to_library_device_is_seen``,
-       ``test_pin_square_without_label_is_seen``). A label on another layer, for another
-       terminal or under another property leaves its shape in
-       (``test_pin_label_leaves_out_only_its_own_shapes``), and a pin shape is skipped, not
-       subtracted (``test_pin_shape_is_skipped_not_subtracted``)
    * - S1
      - the plan's PMOS follower puts the twiddle's input node at -0.99 to -1.31 V (SKY130, ss,
        -40 C, 1.60 V), where a real NMOS sink carries nothing; an ideal sink hides it
@@ -224,3 +206,22 @@ the block; low where only cost, tooling or files are affected.
        them into signoff, and the row stands in ``signoff/pending``.
      - ``tests/test_sizing_ngspice.py`` lists the SKY130 hot points of the 12:17 mirror as misses
        with both figures. Open: the netlist writer (step 5)
+   * - X1
+     - every pmos case of the SG13G2 peer XOR differs from the SG13_dev PCell by a 0.3 um square
+       (0.09 um2) on Substrate 40/0, which the PCell's pmos code draws through its pin function
+       (MkPin) for terminal B on the drawing purpose
+     - medium
+     - The square is taken as a pin shape, because the pin function draws it for a named terminal
+       whatever purpose it lands on. The peer run gives every shape that the pin function draws
+       the terminal's name as GDS property 1, and the comparison leaves out on the peer side
+       exactly those shapes, one by one and only on a layer the MOS code hands that function for
+       that terminal. The library's side is never filtered.
+     - ``tests/test_peer_xor.py`` with ``sutmirrorlib/peer.py`` and
+       ``sutmirrorlib/peer_pcell.py``: every case of ``tests/cases/peer_xor.toml`` is empty and
+       carries its pin labels (``test_core_equals_pcell``, ``test_peer_labels_pin_shapes``). The
+       square added to the library's device and the square on the peer without its label are
+       both seen (``test_square_added_to_library_device_is_seen``,
+       ``test_pin_square_without_label_is_seen``). A label on another layer, for another
+       terminal or under another property leaves its shape in
+       (``test_pin_label_leaves_out_only_its_own_shapes``), and a pin shape is skipped, not
+       subtracted (``test_pin_shape_is_skipped_not_subtracted``)
