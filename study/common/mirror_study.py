@@ -21,11 +21,18 @@ def load(path):
     return {name: data[:, j] for j, name in enumerate(header)}, data[:, 0]
 
 
-def settle(t, i, step_mid, initial_at, interpolate=False, final=None):
+# A band under a millionth of the largest current is below what the decks resolve (reltol 1e-4 to
+# 1e-5), so such a step is refused like a zero one.
+MIN_BAND = 1e-6
+
+
+def settle(t, i, step_mid, initial_at, interpolate=False, final=None, hold=0.0):
     """Time from step_mid until i last leaves +-1 % of its own step around the final value.
 
     The final value is the last sample unless one is given. With interpolate the band crossing is
     placed linearly between the last sample outside and the next one, otherwise at the next sample.
+    With hold, the waveform must stay in the band for at least that fraction of the record after
+    step_mid.
     """
     t = np.asarray(t, dtype=float)
     i = np.asarray(i, dtype=float)
@@ -37,12 +44,16 @@ def settle(t, i, step_mid, initial_at, interpolate=False, final=None):
         raise ValueError("time does not increase from sample to sample")
     if t[-1] <= step_mid:
         raise ValueError(f"the record ends at {t[-1]:.4g} s, before the step at {step_mid:.4g} s")
+    if not t[0] <= initial_at <= step_mid:
+        raise ValueError(f"the initial value is read at {initial_at:.4g} s, outside the record before the "
+                         f"step ({t[0]:.4g} to {step_mid:.4g} s)")
 
     fin = i[-1] if final is None else final
     ini = np.interp(initial_at, t, i)
     band = 0.01 * abs(fin - ini)
-    if band == 0:
-        raise ValueError(f"no step: initial and final value are both {fin:.4g}")
+    if not band > MIN_BAND * max(np.max(np.abs(i)), abs(fin)):
+        raise ValueError(f"no step: initial value {ini:.6g}, final value {fin:.6g}, too close to define "
+                         "a 1 % band")
 
     dev = np.abs(i - fin) - band
     out = np.where((dev > 0) & (t > step_mid))[0]
@@ -61,6 +72,13 @@ def settle(t, i, step_mid, initial_at, interpolate=False, final=None):
         tc = t[k] + (t[k + 1] - t[k]) * dev[k] / (dev[k] - dev[k + 1])
     else:
         tc = t[k + 1]
+
+    # The last sample is taken as final, so a waveform still drifting at the end of the record can
+    # look settled. A short hold in the band is refused for that reason.
+    if t[-1] - tc < hold * (t[-1] - step_mid):
+        raise NotSettled(f"the waveform enters the 1 % band ({fin:.4g} +- {band:.3g}) {tc - step_mid:.4g} s "
+                         f"after the step and holds it for {t[-1] - tc:.4g} s, less than {hold:.0%} of the "
+                         f"{t[-1] - step_mid:.4g} s recorded after the step")
     return tc - step_mid, ini, fin, band
 
 

@@ -11,7 +11,7 @@ SHELL := /bin/bash
 .PHONY: all clean pdk
 all: results.txt
 
-results.txt: cap_check.sp case1_headroom.sp case3_core.inc case3_ctl.inc settle.py $(CASE3:=.sp) Makefile | pdk
+results.txt: cap_check.sp case1_headroom.sp case3_core.inc case3_ctl.inc settle.py ../common/mirror_study.py $(CASE3:=.sp) Makefile | pdk
 	rm -rf run && mkdir run
 	@for d in $(DECKS); do sed 's|{PDK_ROOT}|$(PDK_ROOT)|' $$d.sp > run/$$d.sp || exit 1; done
 	cp case3_core.inc case3_ctl.inc run/

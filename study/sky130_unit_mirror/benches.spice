@@ -1,8 +1,9 @@
 * CELLS, SUPPLY AND CONTROL
 .include cells.spice
 Vdd vdd 0 1.8
-* Every gain drive is 10 nA x 10^v(ctl), so v(ctl) from 0 to 2 spans 10 nA to 1 uA.
-Vctl ctl 0 2
+* Every gain drive is 10 nA x 10^(v(ctl)/6), so v(ctl) from 0 to 12 in unit steps gives 13 currents
+* from 10 nA to exactly 1 uA.
+Vctl ctl 0 12
 * termination of unused outputs
 Vterm term 0 0.8
 Vsw vsw 0 0.5
@@ -10,14 +11,14 @@ Vsw vsw 0 0.5
 
 * CANDIDATE (a)
 * gain, NMOS DUT
-Bdn_a pdin_a 0 I=1e-8*pow(10,v(ctl))
+Bdn_a pdin_a 0 I=1e-8*pow(10,v(ctl)/6)
 XPd_a pdin_a pdout_a vdd 0 unit_pmirror_a
 Vni_a pdout_a nin_a 0
 XN_a  nin_a nout_a vdd 0 unit_nmirror_a
 Vno_a pl_a nout_a 0
 XPl_a pl_a term vdd 0 unit_pmirror_a
 * gain, PMOS DUT
-Bdp_a vdd ndin_a I=1e-8*pow(10,v(ctl))
+Bdp_a vdd ndin_a I=1e-8*pow(10,v(ctl)/6)
 XNd_a ndin_a ndout_a vdd 0 unit_nmirror_a
 Vpi_a pin_a ndout_a 0
 XP_a  pin_a pout_a vdd 0 unit_pmirror_a
@@ -42,14 +43,14 @@ XSNl_a snl_a term vdd 0 unit_nmirror_a
 
 * CANDIDATE (b)
 * gain, NMOS DUT
-Bdn_b pdin_b 0 I=1e-8*pow(10,v(ctl))
+Bdn_b pdin_b 0 I=1e-8*pow(10,v(ctl)/6)
 XPd_b pdin_b pdout_b vdd 0 unit_pmirror_b
 Vni_b pdout_b nin_b 0
 XN_b  nin_b nout_b vdd 0 unit_nmirror_b
 Vno_b pl_b nout_b 0
 XPl_b pl_b term vdd 0 unit_pmirror_b
 * gain, PMOS DUT
-Bdp_b vdd ndin_b I=1e-8*pow(10,v(ctl))
+Bdp_b vdd ndin_b I=1e-8*pow(10,v(ctl)/6)
 XNd_b ndin_b ndout_b vdd 0 unit_nmirror_b
 Vpi_b pin_b ndout_b 0
 XP_b  pin_b pout_b vdd 0 unit_pmirror_b
@@ -74,14 +75,14 @@ XSNl_b snl_b term vdd 0 unit_nmirror_b
 
 * CANDIDATE (c)
 * gain, NMOS DUT
-Bdn_c pdin_c 0 I=1e-8*pow(10,v(ctl))
+Bdn_c pdin_c 0 I=1e-8*pow(10,v(ctl)/6)
 XPd_c pdin_c pdout_c vdd 0 unit_pmirror_c
 Vni_c pdout_c nin_c 0
 XN_c  nin_c nout_c vdd 0 unit_nmirror_c
 Vno_c pl_c nout_c 0
 XPl_c pl_c term vdd 0 unit_pmirror_c
 * gain, PMOS DUT
-Bdp_c vdd ndin_c I=1e-8*pow(10,v(ctl))
+Bdp_c vdd ndin_c I=1e-8*pow(10,v(ctl)/6)
 XNd_c ndin_c ndout_c vdd 0 unit_nmirror_c
 Vpi_c pin_c ndout_c 0
 XP_c  pin_c pout_c vdd 0 unit_pmirror_c

@@ -19,24 +19,36 @@ STUDY = Study(folder=HERE, kit="sky130A", kit_files=("sky130A/libs.tech/combined
               avt={"n": 3.6e-3, "p": 6.2e-3})   # A_VT in V um, from the review runs (tt_mm)
 
 
+def top_drive(name, ctl):
+    drive = 1e-8 * 10 ** (np.asarray(ctl, dtype=float) / 6)
+    if len(drive) != 13:
+        raise SystemExit(f"{name}: the gain sweep has {len(drive)} points, not 13")
+    if not abs(drive[-1] / 1e-6 - 1) <= 1e-9:
+        raise SystemExit(f"{name}: the gain sweep ends at {drive[-1] * 1e6:.10g} uA, not 1 uA")
+    return drive[-1]
+
+
 def main():
     STUDY.stage(STUDY.pdk_root())
     version = ngspice_version()
 
-    # three corners in parallel
-    STUDY.simulate(jobs=3)
+    # two decks at a time
+    STUDY.simulate(jobs=2)
 
     # reduce the vectors
     date = datetime.date.today().isoformat()
     rows = []
+    tops = set()
     for name, proc, temp, vdd in CORNERS:
-        dc, _ = load(os.path.join(STUDY.work, f"{name}_dc.txt"))
+        dc, ctl = load(os.path.join(STUDY.work, f"{name}_dc.txt"))
+        tops.add(f"{top_drive(name, ctl) * 1e6:.9f}")
         op, _ = load(os.path.join(STUDY.work, f"{name}_op.txt"))
         hr, vs = load(os.path.join(STUDY.work, f"{name}_hr.txt"))
         tr, t = load(os.path.join(STUDY.work, f"{name}_tr.txt"))
         for c in CANDS:
             gn = dc[f"i(vno_{c})"] / dc[f"i(vni_{c})"] - 1
             gp = dc[f"i(vpo_{c})"] / dc[f"i(vpi_{c})"] - 1
+            iin = {"n": dc[f"i(vni_{c})"][-1], "p": dc[f"i(vpi_{c})"][-1]}
             dvn = dc[f"v(nout_{c})"][-1] - dc[f"v(nin_{c})"][-1]          # Vout - Vin, NMOS, 1 uA
             dvp = dc[f"v(pin_{c})"][-1] - dc[f"v(pout_{c})"][-1]          # VSDout - VSDin, PMOS, 1 uA
             vsgp = vdd - op[f"v(hpin_{c})"][0]
@@ -51,7 +63,7 @@ def main():
                     raise SystemExit(f"{name}, candidate {c}, {pol}mos: {err}")
             for pol, g, dv, st in (("n", gn, dvn, steps["n"]), ("p", gp, dvp, steps["p"])):
                 worst = g[np.argmax(np.abs(g))]
-                rows.append(dict(corner=name, cand=c, pol=pol, g1=100 * g[-1], worst=100 * worst,
+                rows.append(dict(corner=name, cand=c, pol=pol, iin=abs(iin[pol]) * 1e6, g1=100 * g[-1], worst=100 * worst,
                                  dv=dv, settle=st[0] * 1e6, ini=st[1] * 1e9, fin=st[2] * 1e9,
                                  band=st[3] * 1e9, vsgp=vsgp, vgsn=vgsn, knee=vk, slope=100 * slope,
                                  g241=100 * g241, hr=vdd - 0.1 - vsgp - vk))
@@ -61,14 +73,16 @@ def main():
     L.append(f"# SKY130 unit-mirror study, runs um_tt.sp um_ss.sp um_ff.sp ({version}, one thread), {date}")
     L.append("# gain error = Iout/Iin - 1 of the DUT, input from the complementary unit mirror driven by an ideal")
     L.append("# source, output into the complementary unit mirror's input. worst = signed value of largest")
-    L.append("# magnitude over 13 log-spaced drives 10 nA..1 uA. dV = output minus input |VDS| at 1 uA.")
+    L.append("# magnitude over 13 log-spaced drives 10 nA..1 uA (ideal drive 10 nA x 10^(k/6), k = 0..12).")
+    L.append(f"# Top ideal drive {' / '.join(sorted(tops))} uA at every corner. Iin = DUT input current at the top")
+    L.append("# drive, uA, from the driving unit mirror. dV = output minus input |VDS| at 1 uA.")
     L.append("# settle = 1 % settling after an ideal 10 -> 100 nA step (10 ns rise) on the DUT input, from the")
     L.append("# step midpoint; final value at 30 us after the step; band = 1 % of the output's own step.")
     L.append("# Limits: gain error -1..+1 % at 1 uA (allocation 0.5 %, review R4); settle <= 5 us.")
     L.append("")
-    L.append(f"{'corner':8} {'cand':24} {'pol':4} {'err@1uA%':>9} {'worst%':>8} {'dV@1uA':>7} {'settle_us':>9} {'step_nA':>14} {'band_nA':>7}")
+    L.append(f"{'corner':8} {'cand':24} {'pol':4} {'Iin_uA':>7} {'err@1uA%':>9} {'worst%':>8} {'dV@1uA':>7} {'settle_us':>9} {'step_nA':>14} {'band_nA':>7}")
     for r in rows:
-        L.append(f"{r['corner']:8} {r['cand']+' '+CANDS[r['cand']]:24} {r['pol']+'mos':4} {r['g1']:9.3f} {r['worst']:8.3f} "
+        L.append(f"{r['corner']:8} {r['cand']+' '+CANDS[r['cand']]:24} {r['pol']+'mos':4} {r['iin']:7.4f} {r['g1']:9.3f} {r['worst']:8.3f} "
                  f"{r['dv']:7.3f} {r['settle']:9.2f} {r['ini']:6.2f}->{r['fin']:6.2f} {r['band']:7.3f}")
     L.append("")
 

@@ -20,10 +20,11 @@ findings R4 (error allocation) and R5 (headroom at full scale). The benches, the
 
 Every figure below names the run that made it:
 
-- **The study run.** um_tt.sp, um_ss.sp and um_ff.sp, run on 2026-12-19 (the date the machine printed in
-  results.txt) with ngspice-45, one thread per deck and the SKY130 combined models (`sky130.lib.spice`,
-  tt/ss/ff). It simulates the schematic netlists of (a), (b) and (c). Adding (c) left the (a) and (b)
-  figures the same, digit for digit, as in the first run of (a) and (b).
+- **The study run.** `make -C study/sky130_unit_mirror` on 2026-12-20 (the date in results.txt), which
+  runs um_tt.sp, um_ss.sp and um_ff.sp with ngspice-45, one thread per deck and the SKY130 combined
+  models (`sky130.lib.spice`, tt/ss/ff). It simulates the schematic netlists of (a), (b) and (c). Its
+  settling, headroom and area figures are the same, digit for digit, as in the run of 2026-12-19, whose
+  gain sweep stopped short of 1 uA (section 2).
 - **The (c) probe run.** um_probe.sp on 2026-12-19 (`make probe.txt`, output in probe.txt). It gives the
   operating point of the (c) NMOS mirror at tt, 27 C, 1 uA for the hand calculation of section 5.
 - **The (b) probe.** A second small deck, run on 2026-12-19, behind the device sensitivities and the
@@ -58,15 +59,23 @@ The corners are set in the locked file signoff/butterfly_sky130.limits.toml:
 ## 2. Benches (study/sky130_unit_mirror/benches.spice)
 
 - **Gain.** The DUT input is fed by the complementary unit mirror of the same candidate, which an ideal
-  source of 10 nA x 10^v(ctl) drives. The DUT output goes into the input of the complementary unit mirror
-  (the next cell). Iin and Iout are the DUT's own terminal currents, read on 0 V sources. The drive takes
-  13 log-spaced values from 10 nA to 1 uA. The "1 uA" figure is the top point, and "worst" is the signed
-  value of largest magnitude over the 13 drives.
-- **Caveat on the gain sweep.** The decks sweep with `dc vctl 0 2 0.1666666667`. Twelve such steps land
-  just past 2, so ngspice stops at vctl = 1.833 and writes 12 points. Every "1 uA" figure of the study run
-  (err@1uA, dV@1uA) is therefore taken at 0.68 uA, and "worst" covers 12 currents from 10 nA to 0.68 uA.
-  The signoff benches step their 13 currents in a loop and end at exactly 1 uA, so the figures of the
-  signoff runs in section 4.2 are not affected. The study decks have not been corrected or re-run yet.
+  source of 10 nA x 10^(v(ctl)/6) drives. The DUT output goes into the input of the complementary unit
+  mirror (the next cell). Iin and Iout are the DUT's own terminal currents, read on 0 V sources. The
+  sweep steps v(ctl) from 0 to 12 in unit steps, so the drive takes 13 log-spaced values from 10 nA to
+  exactly 1 uA, and run_study.py stops if a sweep has another count or another top value. The "1 uA"
+  figure is the top point, and "worst" is the signed value of largest magnitude over the 13 drives. At
+  the top point the DUT's own input current is 0.984 to 1.012 uA, because the driving mirror has its own
+  error (Iin in results.txt).
+- **Correction of the gain sweep.** The run of 2026-12-19 swept with `dc vctl 0 2 0.1666666667` against a
+  drive of 10 nA x 10^v(ctl). Twelve such steps land just past 2, so ngspice stopped at vctl = 1.833, and
+  its "1 uA" figures were taken at 0.68 uA. In the study run at exactly 1 uA, err@1uA and dV moved in
+  every row, and "worst" moved where the top point is the worst (every ss_cold row except the (a) PMOS,
+  and the (b) NMOS at ff_hot). dV is 0.04 to 0.07 V lower at 1 uA than at 0.68 uA, because both input
+  diodes rise with the current. The choice of section 7 does not change. The largest shifts are in (a),
+  whose ff_hot error fell from +1.371 % to +1.014 % (NMOS) and from +1.607 % to +1.190 % (PMOS), and in
+  the (c) NMOS, whose error at 1 uA grew from -0.251 % to -0.331 % at ss_cold and from +0.345 % to
+  +0.376 % at ff_hot. The signoff benches step their 13 currents in a loop and end at exactly 1 uA, so
+  the signoff figures of section 4.2 were never affected.
 - **Settling.** An ideal PWL current on the DUT input steps from 10 nA to 100 nA at 1.00 us with a 10 ns
   rise, and the DUT output goes into the next cell's input. The settling time runs from the step midpoint
   (1.005 us) until the output current last leaves +-1 % of its own step. The final value is taken at
@@ -93,9 +102,9 @@ differ by
 
     dV_n = (VDD - VSG_p) - VGS_n        dV_p = (VDD - VGS_n) - VSG_p   (the same number at one current)
 
-In the study run at 1 uA, dV for (a) and (b) runs from -0.30 V (ss_cold) to +0.43..+0.49 V (ff_hot), which
-matches in magnitude the plan's 0.1 to 0.5 V. For (c), whose input diodes are lower (section 3.4), it runs from -0.21 V
-(ss_cold) to +0.60 V (ff_hot).
+In the study run at 1 uA, dV runs from -0.35 V (a) and -0.33 V (b) at ss_cold to +0.37 V (a) and +0.43 V (b)
+at ff_hot, which matches in magnitude the plan's 0.1 to 0.5 V. For (c), whose input diodes are lower
+(section 3.4), it runs from -0.25 V (ss_cold) to +0.54 V (ff_hot).
 
 **Stacked 4-diode cascode (not built).** Its input is two diodes in series, and the cascode device's diode
 also carries body effect, so the input needs at least 2 VGS. At ss_cold and 2.41 uA the study run gives
@@ -119,10 +128,10 @@ longer L helps less than expected on this kit. The (b) probe (nfet, tt, 27 C, 1 
 The first column agrees with the plan's 3 %/V at L = 8 um (the architecture, section 2.2). With
 S_a = 3.5 %/V the error at 1 uA is:
 
-- ss_cold: -0.30 V x 3.5 %/V = -1.06 %
-- ff_hot: +0.43 V x 3.5 %/V = +1.5 %
+- ss_cold: -0.35 V x 3.5 %/V = -1.22 %
+- ff_hot: +0.37 V x 3.5 %/V = +1.28 %
 
-Both fail the 0.5 % allocation, and ff_hot also fails the 1 % row. At 10 nA the PMOS diode is low, so dV_n
+Both fail the 0.5 % allocation and the 1 % row. At 10 nA the PMOS diode is low, so dV_n
 is about 0.6..0.7 V and S_a is larger because of weak-inversion DIBL. We expect several per cent there.
 
 The sizes are 2 x (4/16) per NMOS device and 2 x (8/8) per PMOS device.
@@ -148,7 +157,7 @@ The top device's source transconductance I/U_T divides the top device's own sens
 For the NMOS, with m = 40, S_1 = 3.2 %/V and S_3 = 16.5 %/V from the (b) probe above:
 
 - A = 1/(0.025 + 0.0008) = 39, so S_b = 0.43 %/V.
-- The error at 1 uA is -0.28 V x 0.43 %/V = -0.12 % at ss_cold and +0.49 V x 0.43 %/V = +0.21 % at ff_hot.
+- The error at 1 uA is -0.33 V x 0.43 %/V = -0.14 % at ss_cold and +0.43 V x 0.43 %/V = +0.18 % at ff_hot.
 
 This error sits inside the 0.5 % allocation. V_x = U_T ln 41 is 75 / 96 / 127 mV at -40 / 27 / 125 C. The
 (b) probe measured 90 / 115 / 154 mV at 100 nA, ss, so the devices are in moderate inversion.
@@ -192,8 +201,8 @@ total gate area is 208 um2 for the NMOS ((b) 224) and 324 um2 for the PMOS ((b) 
 
 **Equations.** The composite acts as one device of W/L about S_1 m/(1+m), so doubling S_1 lowers the input
 diode voltage. The study run at 2.41 uA, tt, gives VGS_n 0.684 V against 0.747 V for (b), and VSG_p
-1.095 V against 1.154 V. This widens the drain difference dV of section 3.1. At 1 uA it is +0.184 V at tt
-and +0.596 V at ff_hot, against +0.095 V and +0.489 V for (b).
+1.095 V against 1.154 V. This widens the drain difference dV of section 3.1. At 1 uA it is +0.139 V at tt
+and +0.541 V at ff_hot, against +0.043 V and +0.426 V for (b).
 
 The error per volt is S_3/A from section 3.3. At 1 uA the devices are in moderate inversion, where the
 weak-inversion A = 1/(1/m + U_T S_1) is too large. The operating-point form of section 5 gives the error
@@ -204,11 +213,13 @@ directly:
 The (c) probe run (tt, 27 C, 1 uA) gives gds3/I = 18.5 %/V for the 2/1 top device,
 A = (gm3 + gmb3 + gds3 + gds1)/gds1 = 20.5 and g_out/I = 0.90 %/V. For comparison, the (b) probe gave
 16.5 %/V for the 20/2 top of (b), measured as a drain step from 0.7 to 0.9 V. At tt this predicts
-+0.184 V x 0.90 %/V = +0.17 %, against +0.154 % in the study run.
++0.139 V x 0.90 %/V = +0.125 %, against +0.133 % in the study run. The study run's tt point at 1 uA
+gives the same dV and error as the (c) probe run (0.139 V, 0.1329 %, section 5), which is the same
+circuit.
 
-The shorter top device and the wider dV raise the NMOS error against (b). In the study run it is +0.345 %
-against +0.181 % at ff_hot, and -0.251 % against -0.219 % at ss_cold. It stays inside the 0.5 % allocation
-at 1 uA. The measured error over dV ranges from 0.58 %/V (ff_hot) to 1.21 %/V (ss_cold), so the tt figure
+The shorter top device and the wider dV raise the NMOS error against (b). In the study run it is +0.376 %
+against +0.196 % at ff_hot, and -0.331 % against -0.273 % at ss_cold. It stays inside the 0.5 % allocation
+at 1 uA. The measured error over dV ranges from 0.70 %/V (ff_hot) to 1.35 %/V (ss_cold), so the tt figure
 predicts the other corners only to within a factor of about 1.5.
 
 The (c) probe run gives V_x = 111 mV (input side) and 112 mV (output side) at tt, 1 uA, against U_T ln 41 = 96 mV.
@@ -268,42 +279,42 @@ total gate area, and the top device must grow with the bottom one to keep m (sec
 
 ## 4. ngspice results
 
-### 4.1 Schematic (the study run: um_tt.sp, um_ss.sp, um_ff.sp, 2026-12-19)
+### 4.1 Schematic (the study run, `make -C study/sky130_unit_mirror`, 2026-12-20)
 
 Gain error and settling. err@1uA and worst (10 nA..1 uA) are in %, dV is taken at 1 uA and settle is in us.
 
 | corner | cand | pol | err@1uA | worst | dV | settle |
 |---|---|---|---|---|---|---|
-| tt | a simple | n | +0.240 | +5.120 | +0.058 | 3.07 |
-| tt | a simple | p | +0.257 | +5.003 | +0.059 | 2.99 |
-| tt | b self-cascode | n | +0.054 | +0.147 | +0.095 | 2.52 |
-| tt | b self-cascode | p | +0.005 | +0.022 | +0.095 | 2.74 |
-| tt | c resized | n | +0.154 | +0.361 | +0.184 | 2.51 |
-| tt | c resized | p | +0.008 | +0.037 | +0.184 | 2.91 |
-| ss_cold | a simple | n | -1.595 | -1.595 | -0.303 | 2.65 |
-| ss_cold | a simple | p | -1.546 | -1.546 | -0.303 | 2.61 |
-| ss_cold | b self-cascode | n | -0.219 | -0.219 | -0.284 | 2.19 |
-| ss_cold | b self-cascode | p | -0.020 | -0.020 | -0.283 | 2.39 |
-| ss_cold | c resized | n | -0.251 | -0.251 | -0.208 | 2.19 |
-| ss_cold | c resized | p | -0.014 | -0.014 | -0.208 | 2.58 |
-| ss_hot | a simple | n | +0.099 | +4.544 | +0.031 | 3.82 |
-| ss_hot | a simple | p | +0.115 | +4.542 | +0.031 | 3.33 |
-| ss_hot | b self-cascode | n | +0.030 | +0.092 | +0.080 | 2.99 |
-| ss_hot | b self-cascode | p | +0.004 | +0.035 | +0.080 | 3.07 |
-| ss_hot | c resized | n | +0.134 | +0.326 | +0.187 | 2.98 |
-| ss_hot | c resized | p | +0.009 | +0.045 | +0.187 | 3.23 |
-| ff_cold | a simple | n | +0.497 | +5.895 | +0.096 | 2.62 |
-| ff_cold | a simple | p | +0.490 | +5.568 | +0.096 | 2.60 |
-| ff_cold | b self-cascode | n | +0.094 | +0.249 | +0.123 | 2.16 |
-| ff_cold | b self-cascode | p | +0.008 | +0.015 | +0.123 | 2.37 |
-| ff_cold | c resized | n | +0.185 | +0.408 | +0.199 | 2.16 |
-| ff_cold | c resized | p | +0.012 | +0.031 | +0.199 | 2.55 |
-| ff_hot | a simple | n | +1.371 | +7.755 | +0.431 | 3.80 |
-| ff_hot | a simple | p | +1.607 | +7.678 | +0.432 | 3.32 |
-| ff_hot | b self-cascode | n | +0.181 | +0.181 | +0.489 | 2.97 |
-| ff_hot | b self-cascode | p | +0.021 | +0.051 | +0.489 | 3.04 |
-| ff_hot | c resized | n | +0.345 | +0.441 | +0.596 | 2.96 |
-| ff_hot | c resized | p | +0.027 | +0.090 | +0.596 | 3.19 |
+| tt | a simple | n | +0.019 | +5.120 | +0.005 | 3.07 |
+| tt | a simple | p | +0.020 | +5.003 | +0.005 | 2.99 |
+| tt | b self-cascode | n | +0.028 | +0.147 | +0.043 | 2.52 |
+| tt | b self-cascode | p | +0.002 | +0.022 | +0.043 | 2.74 |
+| tt | c resized | n | +0.133 | +0.361 | +0.139 | 2.51 |
+| tt | c resized | p | +0.007 | +0.037 | +0.139 | 2.91 |
+| ss_cold | a simple | n | -1.611 | -1.611 | -0.348 | 2.65 |
+| ss_cold | a simple | p | -1.533 | -1.546 | -0.348 | 2.61 |
+| ss_cold | b self-cascode | n | -0.273 | -0.273 | -0.327 | 2.19 |
+| ss_cold | b self-cascode | p | -0.028 | -0.028 | -0.327 | 2.39 |
+| ss_cold | c resized | n | -0.331 | -0.331 | -0.245 | 2.19 |
+| ss_cold | c resized | p | -0.019 | -0.019 | -0.245 | 2.58 |
+| ss_hot | a simple | n | -0.098 | +4.544 | -0.034 | 3.82 |
+| ss_hot | a simple | p | -0.112 | +4.542 | -0.034 | 3.33 |
+| ss_hot | b self-cascode | n | +0.008 | +0.092 | +0.017 | 2.99 |
+| ss_hot | b self-cascode | p | +0.001 | +0.035 | +0.017 | 3.07 |
+| ss_hot | c resized | n | +0.113 | +0.326 | +0.131 | 2.98 |
+| ss_hot | c resized | p | +0.007 | +0.045 | +0.131 | 3.23 |
+| ff_cold | a simple | n | +0.230 | +5.895 | +0.052 | 2.62 |
+| ff_cold | a simple | p | +0.227 | +5.568 | +0.052 | 2.60 |
+| ff_cold | b self-cascode | n | +0.066 | +0.249 | +0.080 | 2.16 |
+| ff_cold | b self-cascode | p | +0.006 | +0.015 | +0.080 | 2.37 |
+| ff_cold | c resized | n | +0.168 | +0.408 | +0.162 | 2.16 |
+| ff_cold | c resized | p | +0.011 | +0.031 | +0.162 | 2.55 |
+| ff_hot | a simple | n | +1.014 | +7.755 | +0.367 | 3.80 |
+| ff_hot | a simple | p | +1.190 | +7.678 | +0.367 | 3.32 |
+| ff_hot | b self-cascode | n | +0.196 | +0.196 | +0.426 | 2.97 |
+| ff_hot | b self-cascode | p | +0.021 | +0.051 | +0.426 | 3.04 |
+| ff_hot | c resized | n | +0.376 | +0.441 | +0.541 | 2.96 |
+| ff_hot | c resized | p | +0.026 | +0.090 | +0.540 | 3.19 |
 
 Headroom at 2.41 uA. VSG_p, VGS_n, VDS_n,min and the margin are in V, with margin =
 VDD - 0.1 V - VSG_p - VDS_n,min. err@2.41uA is in %, and the slope is the NMOS output sensitivity at
@@ -342,16 +353,16 @@ Cell area (active gate area):
 
 | cell | measured (study run) | hand |
 |---|---|---|
-| (a) NMOS, error | -1.60 % / +1.37 % | -1.06 % / +1.5 % (section 3.2) |
-| (b) NMOS, error over dV | 0.37..0.77 %/V | 0.43 %/V (section 3.3) |
-| (c) NMOS, error over dV | 0.58..1.21 %/V | 0.90 %/V (tt operating point, section 5) |
+| (a) NMOS, error | -1.61 % / +1.01 % | -1.22 % / +1.28 % (section 3.2) |
+| (b) NMOS, error over dV | 0.46..0.83 %/V | 0.43 %/V (section 3.3) |
+| (c) NMOS, error over dV | 0.70..1.35 %/V | 0.90 %/V (tt operating point, section 5) |
 
-The (b) figure is highest at ss_cold, where V_x is smallest and the devices sit deepest in moderate
-inversion.
+The (b) figure is highest at the cold corners (0.82 to 0.83 %/V at ff_cold and ss_cold), where V_x is smallest
+and the devices sit deepest in moderate inversion.
 
 **(c) against (b).** In the schematic (c) holds every row at every corner. Its NMOS error is larger than
-(b)'s. The worst at 1 uA is +0.345 % at ff_hot, against (b)'s -0.219 % at ss_cold, and the worst over the
-range is +0.441 % against +0.249 %. Its headroom margin at ss_cold is 123 mV against 52 mV, because both
+(b)'s. The worst at 1 uA is +0.376 % at ff_hot, against (b)'s -0.273 % at ss_cold, and the worst over the
+range is +0.441 % against -0.273 %. Its headroom margin at ss_cold is 123 mV against 52 mV, because both
 input diodes are lower. Its NMOS error at 2.41 uA into the PMOS diode at ss_cold is -0.563 %, past the
 0.5 % allocation. That figure is not a signoff row, since the signoff rows are at 1 uA and over
 10 nA..1 uA. Schematic settling is within 0.2 us of (b)'s.
@@ -474,8 +485,8 @@ The margins of (c) are the limit minus the worst figure over the five corners:
 
 | row | limit | worst, extracted (signoff run of the resized cells) | margin | worst, schematic (study run) |
 |---|---|---|---|---|
-| nmirror_gain_err | +-1 % | -0.380 % (ss_cold) | 0.620 % (0.120 % to the 0.5 % allocation) | +0.345 % (ff_hot) |
-| pmirror_gain_err | +-1 % | -0.104 % (ss_cold) | 0.896 % (0.396 % to the allocation) | +0.027 % (ff_hot) |
+| nmirror_gain_err | +-1 % | -0.380 % (ss_cold) | 0.620 % (0.120 % to the 0.5 % allocation) | +0.376 % (ff_hot) |
+| pmirror_gain_err | +-1 % | -0.104 % (ss_cold) | 0.896 % (0.396 % to the allocation) | +0.026 % (ff_hot) |
 | nmirror_gain_err_range | +-1 % | +0.697 % (ff_hot) | 0.303 % (0.197 % past the 0.5 % allocation) | +0.441 % (ff_hot) |
 | pmirror_gain_err_range | +-1 % | +0.310 % (ff_hot) | 0.690 % (0.190 % to the allocation) | +0.090 % (ff_hot) |
 | nmirror_settle | <= 5 us | 3.455 us (ss_hot) | 1.545 us (31 %) | 2.98 us (ss_hot) |
@@ -490,7 +501,7 @@ What (c) spends:
   upper bounds at 27 C (section 3.6). That is 3.8 and 6.1 times the 0.5 % systematic allocation. It is
   below (b)'s 2.68 % and 3.26 % because the bottom devices of (c) are larger. No Monte Carlo backs these
   numbers.
-- **Systematic error.** The NMOS error is larger than (b)'s in the schematic (+0.345 % against +0.181 % at
+- **Systematic error.** The NMOS error is larger than (b)'s in the schematic (+0.376 % against +0.196 % at
   ff_hot, 1 uA). Extracted, the NMOS worst over 10 nA..1 uA is 0.697 %, inside the 1 % row but past the
   0.5 % per-stage allocation of finding R4. The NMOS schematic error at 2.41 uA, ss_cold (-0.563 %), is
   also past the allocation.
