@@ -117,14 +117,15 @@ The benches follow the SKY130 study's benches, with these differences:
 - **Gain.** The DUT input is fed by the complementary unit mirror of the same candidate, driven by an
   ideal source of 10 nA x 10^(v(ctl)/6). The sweep steps v(ctl) from 0 to 12 in unit steps, so it has
   13 points and ends at exactly 1 uA. run_study.py stops if a sweep has another count. The SKY130
-  study's decks stop at 12 points (the SKY130 unit-mirror study, section 2).
+  study's decks use the same sweep since 2026-12-20 (the SKY130 unit-mirror study, section 2).
 - **Termination.** Unused outputs go to VDD/2, as in the signoff benches.
 - **Settling.** An ideal PULSE current from 10 nA to 100 nA with 10 ns edges at 1 us is placed on the
-  DUT input pin, and the DUT output goes into the next cell's input. This is the form of
-  benches/nmirror_step.sp and pmirror_step.sp (ideal source on the pin, time step 20 ns, initial
-  value at 0.9 us, final value at 31.005 us), so the figures are comparable with the signoff step
-  rows. The specification's definition of drivers does not allow the ideal source on the pin (the
-  design review table, row S1). The crossing of the 1 % band is interpolated linearly, as `meas` does
+  DUT input pin, and the DUT output goes into the next cell's input. This was the form of
+  benches/nmirror_step.sp and pmirror_step.sp until 2026-12-20 (ideal source on the pin, time step
+  20 ns, initial value at 0.9 us, final value at 31.005 us), so the figures are comparable with the
+  signoff step rows of 2026-12-19. The specification's definition of drivers does not allow the ideal
+  source on the pin (the design review table, row S1), and the signoff benches now drive the DUT
+  through the complementary unit mirror (section 1). The crossing of the 1 % band is interpolated linearly, as `meas` does
   there.
 - **Headroom.** VDS_n,min is the lowest output voltage from which Iout stays within 1 % of the
   saturation line fitted over 0.6..0.9 V, at 2.41 uA. The window is lower than SKY130's 0.6..1.0 V
