@@ -125,8 +125,8 @@ The benches follow the SKY130 study's benches, with these differences:
   20 ns, initial value at 0.9 us, final value at 31.005 us), so the figures are comparable with the
   signoff step rows of 2026-12-19. The specification's definition of drivers does not allow the ideal
   source on the pin (the design review table, row S1), and the signoff benches now drive the DUT
-  through the complementary unit mirror (section 1). The crossing of the 1 % band is interpolated linearly, as `meas` does
-  there.
+  through the complementary unit mirror (the opening of this note). The crossing of the 1 % band is
+  interpolated linearly, as `meas` does there.
 - **Headroom.** VDS_n,min is the lowest output voltage from which Iout stays within 1 % of the
   saturation line fitted over 0.6..0.9 V, at 2.41 uA. The window is lower than SKY130's 0.6..1.0 V
   because the low supply is 1.08 V.
@@ -441,7 +441,7 @@ Run:
 - The signoff run of the SG13G2 unit mirrors on the drawn cells, with DRC, LVS, extraction and the
   kit's KLayout LVS.
 - The signoff run of 2026-12-20, with the step benches driven through the complementary unit mirror
-  (section 1).
+  (the opening of this note).
 
 Not run:
 
