@@ -372,9 +372,11 @@ input diodes are lower. Its NMOS error at 2.41 uA into the PMOS diode at ss_cold
 These are the extracted RC netlists of the drawn unit_nmirror and unit_pmirror in the project benches
 benches/nmirror_dc.sp, pmirror_dc.sp, nmirror_step.sp and pmirror_step.sp. The gain benches have the
 topology of the study's gain bench (driver, DUT, next cell's input). The step benches, like the study's,
-feed the DUT's input pin from an ideal source, which the specification's definition of drivers does not
-allow (the design review table, row S1). The load's unused output is
-parked at VDD/2 there and at 0.8 V in the study. Gain errors are in % and settling in us, from values.csv
+fed the DUT's input pin from an ideal source, which the specification's definition of drivers does not
+allow (the design review table, row S1). Since 2026-12-20 they drive the DUT through the complementary
+unit mirror, and the cells as now drawn settle within 3.58 us at every corner in that form (the note
+"Sizing model and topology decision", section 5.1). The load's unused output is parked at VDD/2 there
+and at 0.8 V in the study. Gain errors are in % and settling in us, from values.csv
 of that run.
 
 | corner | n err@1uA | n worst 10 nA..1 uA | n settle | p err@1uA | p worst 10 nA..1 uA | p settle |
