@@ -200,7 +200,12 @@ the block; low where only cost, tooling or files are affected.
        cells leave out a drain leakage of 16 to 53 pA a finger at 125 C, which a 12-unit twiddle
        branch of hundreds of fingers carries after extraction
      - medium
-     - None yet in the writer; the sizing model carries the drawn junctions, extraction carries
-       them into signoff, and the row stands in ``signoff/pending``.
-     - ``tests/test_sizing_ngspice.py`` lists the SKY130 hot points of the 12:17 mirror as misses
-       with both figures. Open: the netlist writer (step 5)
+     - The netlist writer gives every SKY130 finger the ad, as, pd and ps of its drawn strips, a
+       strip between two gates split between them as Magic's extraction splits it, and the
+       range-end and reference decks take them as parameters. The shared strips leak far less
+       than the end strip of the sizing model's fit. The 12:17 PMOS at 10 nA, ff_hot moves from
+       0.709215 to 0.709413 with them, and the model's SKY130 hot points still miss.
+     - ``tests/test_junctions.py`` (the writer against the strips read back from the GDS, one
+       finger and a shared pair) and ``tests/test_range_end.py`` (the 12:17 PMOS weight with and
+       without the junctions); ``tests/test_sizing_ngspice.py`` lists the SKY130 hot points as
+       misses with both figures

@@ -41,7 +41,11 @@ class Drawer:
         self.cell.shapes(self.layer(layer_name)).insert(kdb.Text(text, kdb.Trans(x, y)))
 
     def rule(self, name):
-        return um(self.kit.RULES[name][0])
+        return rule(self.kit, name)
+
+
+def rule(kit, name):
+    return um(kit.RULES[name][0])
 
 
 @dataclass
@@ -112,35 +116,48 @@ def ceil_grid(v, grid_dbu=5):
     return -(-v // grid_dbu) * grid_dbu
 
 
+# ROW SPANS
+# Diffusion strips and gates along the row, in database units from x0. An end strip holds its
+# contact column and the diffusion's end rules, an inner strip one contact column between gates.
+def row_spans(kit, x0, strips, gates):
+    assert len(strips) == len(gates) + 1
+    c = rule(kit, "cont_size")
+    cg = rule(kit, "cont_space_gate")
+    end_enc = max(rule(kit, "diff_encl_cont_end"), rule(kit, "diff_encl_cont"))
+    inner = c + 2 * cg
+    outer = ceil_grid(max(cg + c + end_enc, rule(kit, "diff_ext_gate"))) + um(kit.ROW_END_EXTRA)
+    strip_spans, gate_spans = [], []
+    x = x0
+    for i in range(len(strips)):
+        width = outer if i in (0, len(strips) - 1) else inner
+        strip_spans.append((x, x + width))
+        x += width
+        if i < len(gates):
+            length = um(gates[i][1])
+            gate_spans.append((x, x + length))
+            x += length
+    return strip_spans, gate_spans
+
+
 # CORE
 # Diffusion, implant, source and drain contacts with their first conductor, and the gate poly
 # between the diffusion's end caps. The gate contacts come after, in draw_gate_contacts.
 def draw_core(d, kind, w, x0, y0, strips, gates):
-    assert len(strips) == len(gates) + 1
     k = d.kit
     W = um(w)
     c = d.rule("cont_size")
     cg = d.rule("cont_space_gate")
     end_enc = max(d.rule("diff_encl_cont_end"), d.rule("diff_encl_cont"))
-    inner = c + 2 * cg
-    outer = ceil_grid(max(cg + c + end_enc, d.rule("diff_ext_gate"))) + um(k.ROW_END_EXTRA)
-    row = Row(kind=kind, w=W, y1=y0, y2=y0 + W, x1=x0, x2=0)
-    x = x0
+    strip_spans, gate_spans = row_spans(k, x0, strips, gates)
+    row = Row(kind=kind, w=W, y1=y0, y2=y0 + W, x1=x0, x2=strip_spans[-1][1])
     conts = contact_column(d, y0, y0 + W, end_enc)
     for i, net in enumerate(strips):
-        width = outer if i in (0, len(strips) - 1) else inner
-        if i == 0:
-            cx1 = x + width - cg - c
-        else:
-            cx1 = x + cg
+        sx1, sx2 = strip_spans[i]
+        cx1 = sx2 - cg - c if i == 0 else sx1 + cg
         row.strips.append(Strip(net=net, x1=cx1, x2=cx1 + c, cont_y=conts))
-        x += width
-        if i < len(gates):
-            dev, L, gnet, how = gates[i]
-            Ld = um(L)
-            row.gates.append(Gate(device=dev, net=gnet, x1=x, x2=x + Ld, contact=how))
-            x += Ld
-    row.x2 = x
+    for (dev, L, gnet, how), (gx1, gx2) in zip(gates, gate_spans):
+        row.gates.append(Gate(device=dev, net=gnet, x1=gx1, x2=gx2, contact=how))
+    x = row.x2
     dev = k.DEVICES[kind]
     d.box("active", x0, y0, x, y0 + W)
     imp_x = d.rule("imp_encl_diff")

@@ -1,6 +1,49 @@
-def fmt(v):
-    s = f"{v:.4f}".rstrip("0").rstrip(".")
+from sutmirrorlib import mos
+from sutmirrorlib.blocks import mirror
+
+AREA_UNIT = {"": "", "u": "p"}    # area suffix for each length suffix
+
+
+def fmt(v, places=4):
+    s = f"{v:.{places}f}".rstrip("0").rstrip(".")
     return s or "0"
+
+
+# JUNCTIONS
+# A strip between two gates is split evenly between them and an end strip belongs to its one gate,
+# as the row shares them and as Magic's extraction splits them. The half of a rail strip beside a
+# dummy and the row's end strips go to the dummies, which the netlist leaves out. They sit at the
+# bulk potential and leak nothing. Perimeters include the gate edge (permod = 1 in the SKY130
+# models). Values are per finger in um and um2, and the line's m multiplies them.
+def junctions(kit, w, strips, gates, devices):
+    spans, _ = mos.row_spans(kit, 0, strips, gates)
+    width = mos.um(w)
+    sums = {name: {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0} for name in devices}
+    fingers = dict.fromkeys(devices, 0)
+    for i, gate in enumerate(gates):
+        dev = devices.get(gate[0])
+        if dev is None:
+            continue
+        fingers[dev.name] += 1
+        for j in (i, i + 1):
+            if strips[j] == dev.d:
+                side = "d"
+            elif strips[j] == dev.s:
+                side = "s"
+            else:
+                raise ValueError(f"{dev.name}: strip {j} on {strips[j]!r} is neither its drain nor its source")
+            length = spans[j][1] - spans[j][0]
+            sharers = (j > 0) + (j < len(gates))
+            sums[dev.name]["a" + side] += length * width / sharers
+            sums[dev.name]["p" + side] += 2 * (length + width) / sharers
+    dbu = kit.DBU
+    out = {}
+    for name, dev in devices.items():
+        if fingers[name] != dev.m:
+            raise ValueError(f"{name}: the row draws {fingers[name]} fingers, the description {dev.m}")
+        out[name] = {key: value * (dbu * dbu if key[0] == "a" else dbu) / dev.m
+                     for key, value in sums[name].items()}
+    return out
 
 
 # w is the finger width and m the finger count; LVS multiplies by m only, never by nf
@@ -10,9 +53,20 @@ def subckt(desc):
              "* written by sutmirrorlib.netlist from the cell's description; do not edit",
              f".subckt {desc.cell} {' '.join(desc.ports)}"]
     u = kit.NETLIST_UNIT
+    found = {}
+    if kit.NETLIST_JUNCTIONS:
+        strips, gates = mirror.row_plan(desc)
+        w = next(iter(desc.devices.values())).w
+        found = junctions(kit, w, strips, gates, desc.devices)
     for dev in desc.devices.values():
         kd = kit.DEVICES[dev.kind]
-        lines.append(f"{kd['prefix']}{dev.name} {dev.d} {dev.g} {dev.s} {dev.b} {kd['model']} "
-                     f"w={fmt(dev.w)}{u} l={fmt(dev.l)}{u} m={dev.m}")
+        line = (f"{kd['prefix']}{dev.name} {dev.d} {dev.g} {dev.s} {dev.b} {kd['model']} "
+                f"w={fmt(dev.w)}{u} l={fmt(dev.l)}{u} m={dev.m}")
+        if dev.name in found:
+            j = found[dev.name]
+            a, p = AREA_UNIT[u], u
+            line += (f" ad={fmt(j['ad'], 6)}{a} as={fmt(j['as'], 6)}{a}"
+                     f" pd={fmt(j['pd'], 6)}{p} ps={fmt(j['ps'], 6)}{p}")
+        lines.append(line)
     lines.append(f".ends {desc.cell}")
     return "\n".join(lines) + "\n"

@@ -22,20 +22,36 @@ FIGURE = re.compile(r"^([A-Za-z]\w*) =(.*)$")
 
 
 # UNIT SIZES AS DECK PARAMETERS
-def cells(kit):
+# The junctions are taken from the written netlist. Without them, the lines lose their ad, as, pd
+# and ps and the parameters are 0, which the SKY130 models take as no junction.
+JUNCTIONS = ("ad", "as", "pd", "ps")
+JUNCTION_FIELD = re.compile(r" (?:ad|as|pd|ps)=\S+")
+
+
+def cells(kit, junctions=True):
     subckts = []
     params = []
     for cell, side in (("unit_nmirror", "n"), ("unit_pmirror", "p")):
         desc = describe.load_cell(cell, kit)
-        subckts.append(netlist.subckt(desc))
+        text = netlist.subckt(desc)
+        fields = {line.split()[0][1:]: dict(f.split("=", 1) for f in line.split()[6:])
+                  for line in text.splitlines() if line.startswith("X")}
+        subckts.append(text if junctions else JUNCTION_FIELD.sub("", text))
         unit = desc.kit.NETLIST_UNIT
         for size in ("bottom", "top"):
-            found = {(d.w, d.l, d.m) for d in desc.devices.values() if d.size == size}
+            found = {(d.w, d.l, d.m) + tuple(fields[d.name].get(k) for k in JUNCTIONS)
+                     for d in desc.devices.values() if d.size == size}
             if len(found) != 1:
-                pytest.fail(f"{cell} on {kit}: expected one {size} size, found {sorted(found)}")
-            w, l, m = found.pop()
-            params.append(f".param {side}_{size}_w={netlist.fmt(w)}{unit} "
-                          f"{side}_{size}_l={netlist.fmt(l)}{unit} {side}_{size}_m={m}")
+                pytest.fail(f"{cell} on {kit}: expected one {size} size, found {sorted(found, key=str)}")
+            w, l, m, *values = found.pop()
+            line = (f".param {side}_{size}_w={netlist.fmt(w)}{unit} "
+                    f"{side}_{size}_l={netlist.fmt(l)}{unit} {side}_{size}_m={m}")
+            if desc.kit.NETLIST_JUNCTIONS:
+                if None in values:
+                    pytest.fail(f"{cell} on {kit}: the {size} devices carry no junctions")
+                line += "".join(f" {side}_{size}_{k}={v if junctions else 0}"
+                                for k, v in zip(JUNCTIONS, values))
+            params.append(line)
     return "".join(subckts) + "\n".join(params) + "\n"
 
 
@@ -73,14 +89,16 @@ def range_end_names(corner):
             for side in ("p", "n") for figure in RANGE_END_FIGURES]
 
 
-def run_range_end(tmp_path, kit):
+def run_range_end(tmp_path, kit, corners=None, junctions=True):
     result = {}
     for corner, vdd in CORNER_VDD[kit].items():
+        if corners is not None and corner not in corners:
+            continue
         folder = tmp_path / f"range_end_{kit}_{corner}"
-        folder.mkdir()
+        folder.mkdir(parents=True)
         values = {"CORNER": corner, "VDD": f"{vdd:.2f}", "VMID": f"{vdd / 2:.3f}",
                   "COLD": int(corner == COLD_CORNER)}
-        out = run_ngspice(folder, f"{kit}.sp", cells(kit), PDK[kit], folder="range_end",
+        out = run_ngspice(folder, f"{kit}.sp", cells(kit, junctions), PDK[kit], folder="range_end",
                           values=values)
         (folder / "stdout.txt").write_text(out)
         found = figures(out, range_end_names(corner), f"range_end/{kit}.sp at {corner}")

@@ -77,15 +77,15 @@ def test_step_against_ngspice(kit, side, tmp_path_factory):
 _range_end = {}
 
 RANGE_POINTS = [("ss_hot", "ss_hot", 1e-8), ("ff_hot", "ff_hot", 1e-8), ("ss_cold", "ss_cold", 2.41e-6)]
-SKY130_HOT = ("the range-end deck runs the library's netlist, which gives SKY130 fingers no junction "
-              "geometry, while the model carries the drawn junctions and their leakage at 125 C "
-              "(design review table, row P4)")
+SKY130_HOT = ("the model's finger carries the junctions of a row-end strip, whose edge on the field "
+              "leaks most at 125 C, while the cells' fingers share inner strips, which the library's "
+              "netlist gives the range-end deck (design review table, row P4)")
 SG13G2_HOT = "leakage-dominated weight at 10 nA, 125 C: the model's junction and off currents are off by up to half"
 RANGE_MISSES = {
-    ("sky130", "n", "ss_hot"): SKY130_HOT + ": model 0.7706 against 0.7078",
-    ("sky130", "n", "ff_hot"): SKY130_HOT + ": model 0.7802 against 0.7087",
-    ("sky130", "p", "ss_hot"): SKY130_HOT + ": model 0.7445 against 0.7084",
-    ("sky130", "p", "ff_hot"): SKY130_HOT + ": model 0.7555 against 0.7092",
+    ("sky130", "n", "ss_hot"): SKY130_HOT + ": model 0.7706 against 0.7093",
+    ("sky130", "n", "ff_hot"): SKY130_HOT + ": model 0.7802 against 0.7114",
+    ("sky130", "p", "ss_hot"): SKY130_HOT + ": model 0.7445 against 0.7086",
+    ("sky130", "p", "ff_hot"): SKY130_HOT + ": model 0.7555 against 0.7094",
     ("sg13g2", "n", "ss_hot"): SG13G2_HOT + ": model 1.842 against 1.670",
     ("sg13g2", "n", "ff_hot"): SG13G2_HOT + ": model 11.99 against 9.321",
     ("sg13g2", "p", "ss_hot"): SG13G2_HOT + ": model 2.006 against 1.966",

@@ -124,6 +124,7 @@ DEVICES = {
     "pmos": {"model": "sg13_lv_pmos", "prefix": "X", "imp": "pSD", "well": "NWell"},
 }
 NETLIST_UNIT = "u"    # the kit's models take w and l in metres
+NETLIST_JUNCTIONS = False  # the models give each finger two end strips of its own when as is left out
 
 # GUARD RINGS: p+ around NMOS, n+ in the well around PMOS
 RINGS = {

@@ -118,6 +118,7 @@ DEVICES = {
     "pmos": {"model": "sky130_fd_pr__pfet_01v8", "prefix": "X", "imp": "psdm", "well": "nwell"},
 }
 NETLIST_UNIT = ""      # the kit's models take w and l in um
+NETLIST_JUNCTIONS = True   # drawn ad, as, pd and ps, without which the models give no junctions
 
 # GUARD RINGS: p+ around NMOS, n+ in the well around PMOS
 RINGS = {

@@ -1,32 +1,32 @@
 Reference points of the sizing model on sky130A, tt, 27 C
-* The test writes cells.spice beside this deck: the library's unit mirrors and the unit sizes as
-* parameters, so no size is typed here.
+* The test writes cells.spice beside this deck: the library's unit mirrors, and the unit sizes and
+* junctions per finger as parameters, so no size is typed here.
 .lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells.spice
 
 * 17:12 MIRRORS OF THE UNIT
 .subckt pmirror1217 in out VDD VSS
-XMIB xi in VDD VDD sky130_fd_pr__pfet_01v8 w={p_bottom_w} l={p_bottom_l} m={17*p_bottom_m}
-XMIT in in xi VDD sky130_fd_pr__pfet_01v8 w={p_top_w} l={p_top_l} m={17*p_top_m}
-XMOB xo in VDD VDD sky130_fd_pr__pfet_01v8 w={p_bottom_w} l={p_bottom_l} m={12*p_bottom_m}
-XMOT out in xo VDD sky130_fd_pr__pfet_01v8 w={p_top_w} l={p_top_l} m={12*p_top_m}
+XMIB xi in VDD VDD sky130_fd_pr__pfet_01v8 w={p_bottom_w} l={p_bottom_l} m={17*p_bottom_m} ad={p_bottom_ad} as={p_bottom_as} pd={p_bottom_pd} ps={p_bottom_ps}
+XMIT in in xi VDD sky130_fd_pr__pfet_01v8 w={p_top_w} l={p_top_l} m={17*p_top_m} ad={p_top_ad} as={p_top_as} pd={p_top_pd} ps={p_top_ps}
+XMOB xo in VDD VDD sky130_fd_pr__pfet_01v8 w={p_bottom_w} l={p_bottom_l} m={12*p_bottom_m} ad={p_bottom_ad} as={p_bottom_as} pd={p_bottom_pd} ps={p_bottom_ps}
+XMOT out in xo VDD sky130_fd_pr__pfet_01v8 w={p_top_w} l={p_top_l} m={12*p_top_m} ad={p_top_ad} as={p_top_as} pd={p_top_pd} ps={p_top_ps}
 .ends pmirror1217
 
 .subckt nmirror1217 in out VDD VSS
-XMIB xi in VSS VSS sky130_fd_pr__nfet_01v8 w={n_bottom_w} l={n_bottom_l} m={17*n_bottom_m}
-XMIT in in xi VSS sky130_fd_pr__nfet_01v8 w={n_top_w} l={n_top_l} m={17*n_top_m}
-XMOB xo in VSS VSS sky130_fd_pr__nfet_01v8 w={n_bottom_w} l={n_bottom_l} m={12*n_bottom_m}
-XMOT out in xo VSS sky130_fd_pr__nfet_01v8 w={n_top_w} l={n_top_l} m={12*n_top_m}
+XMIB xi in VSS VSS sky130_fd_pr__nfet_01v8 w={n_bottom_w} l={n_bottom_l} m={17*n_bottom_m} ad={n_bottom_ad} as={n_bottom_as} pd={n_bottom_pd} ps={n_bottom_ps}
+XMIT in in xi VSS sky130_fd_pr__nfet_01v8 w={n_top_w} l={n_top_l} m={17*n_top_m} ad={n_top_ad} as={n_top_as} pd={n_top_pd} ps={n_top_ps}
+XMOB xo in VSS VSS sky130_fd_pr__nfet_01v8 w={n_bottom_w} l={n_bottom_l} m={12*n_bottom_m} ad={n_bottom_ad} as={n_bottom_as} pd={n_bottom_pd} ps={n_bottom_ps}
+XMOT out in xo VSS sky130_fd_pr__nfet_01v8 w={n_top_w} l={n_top_l} m={12*n_top_m} ad={n_top_ad} as={n_top_as} pd={n_top_pd} ps={n_top_ps}
 .ends nmirror1217
 
 * STAGE-2 MIRROR WITH A TEST TAP, 1:1:1
 .subckt nmirror_tap in main tap VDD VSS
-XMIB xi in VSS VSS sky130_fd_pr__nfet_01v8 w={n_bottom_w} l={n_bottom_l} m={n_bottom_m}
-XMIT in in xi VSS sky130_fd_pr__nfet_01v8 w={n_top_w} l={n_top_l} m={n_top_m}
-XMOB xo in VSS VSS sky130_fd_pr__nfet_01v8 w={n_bottom_w} l={n_bottom_l} m={n_bottom_m}
-XMOT main in xo VSS sky130_fd_pr__nfet_01v8 w={n_top_w} l={n_top_l} m={n_top_m}
-XMTB xt in VSS VSS sky130_fd_pr__nfet_01v8 w={n_bottom_w} l={n_bottom_l} m={n_bottom_m}
-XMTT tap in xt VSS sky130_fd_pr__nfet_01v8 w={n_top_w} l={n_top_l} m={n_top_m}
+XMIB xi in VSS VSS sky130_fd_pr__nfet_01v8 w={n_bottom_w} l={n_bottom_l} m={n_bottom_m} ad={n_bottom_ad} as={n_bottom_as} pd={n_bottom_pd} ps={n_bottom_ps}
+XMIT in in xi VSS sky130_fd_pr__nfet_01v8 w={n_top_w} l={n_top_l} m={n_top_m} ad={n_top_ad} as={n_top_as} pd={n_top_pd} ps={n_top_ps}
+XMOB xo in VSS VSS sky130_fd_pr__nfet_01v8 w={n_bottom_w} l={n_bottom_l} m={n_bottom_m} ad={n_bottom_ad} as={n_bottom_as} pd={n_bottom_pd} ps={n_bottom_ps}
+XMOT main in xo VSS sky130_fd_pr__nfet_01v8 w={n_top_w} l={n_top_l} m={n_top_m} ad={n_top_ad} as={n_top_as} pd={n_top_pd} ps={n_top_ps}
+XMTB xt in VSS VSS sky130_fd_pr__nfet_01v8 w={n_bottom_w} l={n_bottom_l} m={n_bottom_m} ad={n_bottom_ad} as={n_bottom_as} pd={n_bottom_pd} ps={n_bottom_ps}
+XMTT tap in xt VSS sky130_fd_pr__nfet_01v8 w={n_top_w} l={n_top_l} m={n_top_m} ad={n_top_ad} as={n_top_as} pd={n_top_pd} ps={n_top_ps}
 .ends nmirror_tap
 
 Vdd VDD 0 {VDD}

@@ -7,7 +7,9 @@ This is the first gate of the sizing work (the architecture, section 2.3).
 
 On SKY130 the PMOS 12:17 holds its weight at 10 nA hot within 0.11 % of 0.70711, but only when ngspice's
 default gmin is lowered. At the default, which the project's signoff benches used at the time of the
-probe, the same mirror reads +2.7 to +4.2 %. Both signoff configurations now set gmin to 1e-15 S. On SG13G2 both polarities fail at 10 nA hot by a factor of 2 or more, the PMOS as
+probe, the same mirror reads +2.7 to +4.2 %. Both signoff configurations now set gmin to 1e-15 S.
+With the resized units and the drawn junctions in the netlist, it reads +0.33 % at ff, 125 C. On
+SG13G2 both polarities fail at 10 nA hot by a factor of 2 or more, the PMOS as
 well as the NMOS, because one unit leaks more than the 0.59 nA it carries. Full scale leaves headroom on
 both kits.
 
@@ -56,7 +58,8 @@ PSP model of SG13G2 adds no gmin current, and its two rows differ only in the la
 All figures below are from one run: `.venv/bin/python -m pytest -q -s tests/test_range_end.py
 tests/test_refdecks.py` on 2026-12-19 at 22:30 UTC (system date), ngspice-45 in batch mode on one thread,
 on the working tree on top of b5137ed. The range-end decks took 14.7 s for the three SKY130 corners and
-0.7 s for the three SG13G2 corners.
+0.7 s for the three SG13G2 corners. The SKY130 netlists of this run gave the fingers no junction
+geometry, so the SKY130 models gave them no drain or source junctions.
 
 Voltages are node voltages to ground. The hot points are at 10 nA and 125 C on 1.60, 1.80 and 1.95 V
 (SKY130) or 1.08, 1.20 and 1.32 V (SG13G2). The cold point is at 2.41 uA, ss, -40 C on 1.60 V or 1.08 V.
@@ -134,6 +137,62 @@ Voltages are node voltages to ground. The hot points are at 10 nA and 125 C on 1
 | input mid node (V) | NMOS | 1e-15 | 0.0201721 | 0.00803137 | 0.0036478 | 0.085404 |
 | off current of one unit (nA) | NMOS | 1e-12 | 0.949879 | 3.05214 | 9.29739 | 0.0018618 |
 | off current of one unit (nA) | NMOS | 1e-15 | 0.949879 | 3.05214 | 9.29739 | 0.0018618 |
+
+## SKY130 with the drawn junctions
+
+The library's netlist now gives every SKY130 finger the ad, as, pd and ps of its drawn strips. A
+strip between two gates is split evenly between them, as Magic's extraction splits it, so a finger
+of the unit cells carries half an inner strip on each side: 0.84 um2 and 6.28 um for the 6 um PMOS,
+0.14 um2 and 1.28 um for the 1 um NMOS. The perimeters include the gate edge, as the kit's models
+count them. The half of a rail strip beside a dummy and the row's end strips go to the dummies,
+which sit at the bulk potential and leak nothing.
+
+The run is `.venv/bin/python -m pytest -q -s tests/test_range_end.py` on 2026-12-20, ngspice-45 on
+one thread, on the working tree of the junction change on top of 0fdaba2, with the resized units
+(the note "Sizing model and topology decision", section 5). The three SKY130 corners took 28.2 s.
+The rows are at gmin 1e-15 S, as the signoff configurations set it, and the weights also at the
+default.
+
+| figure | polarity | gmin (S) | ss, 125 C, 10 nA | tt, 125 C, 10 nA | ff, 125 C, 10 nA | ss, -40 C, 2.41 uA |
+|---|---|---|---|---|---|---|
+| weight Iout/Iin | PMOS | 1e-12 | 0.712232 | 0.713795 | 0.715039 | 0.705297 |
+| weight Iout/Iin | PMOS | 1e-15 | 0.708579 | 0.709035 | 0.709413 | 0.705304 |
+| error against 12/17 (%) | PMOS | 1e-15 | 0.382011 | 0.446632 | 0.500168 | -0.0819734 |
+| error against 0.70711 (%) | PMOS | 1e-15 | 0.207733 | 0.272242 | 0.325685 | -0.255446 |
+| driver error (%) | PMOS | 1e-15 | 0.163969 | 0.200287 | 0.226681 | -0.414877 |
+| input node (V) | PMOS | 1e-15 | 1.14206 | 1.3531 | 1.51412 | 0.522381 |
+| output node (V) | PMOS | 1e-15 | 0.379357 | 0.358827 | 0.33838 | 0.834057 |
+| input mid node (V) | PMOS | 1e-15 | 1.52822 | 1.72587 | 1.87348 | 1.52132 |
+| off current of one unit (nA) | PMOS | 1e-15 | 0.00906439 | 0.00967162 | 0.0110504 | 0.000127032 |
+| weight Iout/Iin | NMOS | 1e-12 | 0.724597 | 0.729986 | 0.73459 | 0.704192 |
+| weight Iout/Iin | NMOS | 1e-15 | 0.709314 | 0.710253 | 0.711367 | 0.704212 |
+| error against 12/17 (%) | NMOS | 1e-15 | 0.486104 | 0.619122 | 0.777056 | -0.236615 |
+| error against 0.70711 (%) | NMOS | 1e-15 | 0.311646 | 0.444432 | 0.602092 | -0.409819 |
+| driver error (%) | NMOS | 1e-15 | 0.294605 | 0.361652 | 0.449129 | -0.18111 |
+| input node (V) | NMOS | 1e-15 | 0.23215 | 0.211752 | 0.191487 | 0.655574 |
+| output node (V) | NMOS | 1e-15 | 1.02373 | 1.23475 | 1.39573 | 0.403583 |
+| input mid node (V) | NMOS | 1e-15 | 0.107505 | 0.108348 | 0.108862 | 0.0961299 |
+| off current of one unit (nA) | NMOS | 1e-15 | 0.109639 | 0.120707 | 0.13212 | 2.59792e-05 |
+
+The same test runs the ff deck again with the junction parameters at 0:
+
+| figure at ff, 125 C, 10 nA, gmin 1e-15 S | without junctions | with junctions |
+|---|---|---|
+| PMOS 12:17 weight | 0.709215 | 0.709413 |
+| off current of one PMOS unit (nA) | 0.00208088 | 0.0110504 |
+| off current of one NMOS unit (nA) | 0.0109806 | 0.13212 |
+
+- The junctions raise the off current of a PMOS unit fivefold but move the PMOS weight by only
+  +0.028 %. Both sides leak in proportion to their unit counts, and at 125 C the junction current
+  changes little with the reverse voltage, so the shares of input and output nearly cancel.
+- The PMOS 12:17 stays inside the twiddle's 0.8 % allocation at every hot corner, at +0.33 %
+  against 0.70711 at ff.
+- The NMOS 12:17 moves more, from 0.708681 to 0.711367 at ff (the note "Sizing model and topology
+  decision", section 3, for the figure without junctions), and reads +0.60 % against 0.70711.
+- The sizing model's table gives one 6 / 0.75 um PMOS finger 48.3 pA of junction leakage at ff,
+  125 C and 1.95 V, because its fit drew a row-end strip whose long edge meets the field. The PMOS
+  unit above, with four drain fingers on shared strips, leaks 9.0 pA more with its junctions than
+  without.
 
 ## What the figures say for the sizing
 

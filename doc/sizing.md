@@ -60,7 +60,9 @@ from the date in their run line, in 616 s and 490 s (159 s and 29 s of ngspice).
 - **Junction leakage.** The least bulk current over the gate sweep at each drain voltage. The bulk
   current at VGS = 0 and the full supply is mostly gate-induced drain leakage, and at high current
   it holds impact ionisation, neither of which a mirror's drain carries like a junction. SKY130
-  fingers carry the drawn junction geometry of one strip, because the library's netlist writes none.
+  fingers carry the junctions of a row-end strip (0.29 um by w), more than the half inner strip
+  that the library's netlist and extraction give a finger of the cells (the design review table,
+  row P4).
 - **Mismatch.** 40 fixed seeds of five pairs at three sizes, with the kits' mismatch sections
   (tt_mm for SKY130, mos_tt_mismatch for SG13G2), in weak and strong inversion. A_VT and A_beta are
   per device, so a pair differs by sqrt(2) times the sigma they give.
@@ -105,7 +107,9 @@ kits' models themselves and take their sizes from the cell descriptions
 within 5 % of its own value, so that a factor of 2 or a swapped sign fails by far, and each step
 within 30 % of ngspice's 1 % time. The figures below are from the comparison run,
 `pytest -s tests/test_sizing_ngspice.py` on 2026-12-20 with ngspice-45, the committed tables and the
-cells as drawn after the resize of section 5.
+cells as drawn after the resize of section 5. The same command was run again on 2026-12-20 after the
+SKY130 netlist gained the drawn junctions. The SKY130 steps and hot points below are from that run,
+and the weights at tt did not move in the digits shown.
 
 Weights at tt, output into the next cell's diode. Every one of the 36 agrees within 5 % of its
 weight. The largest differences are:
@@ -124,8 +128,8 @@ weight. The largest differences are:
 
 | kit | cell | model (us) | ngspice (us) |
 |---|---|---|---|
-| SKY130 | unit_nmirror | 2.225 | 1.998 |
-| SKY130 | unit_pmirror | 2.055 | 1.784 |
+| SKY130 | unit_nmirror | 2.225 | 2.018 |
+| SKY130 | unit_pmirror | 2.055 | 1.803 |
 | SG13G2 | unit_nmirror | 1.015 | 0.9127 |
 | SG13G2 | unit_pmirror | 0.535 | 0.5235 |
 
@@ -147,16 +151,18 @@ in the test:
 
 | kit | polarity | ss_hot model / ngspice | ff_hot model / ngspice |
 |---|---|---|---|
-| SKY130 | NMOS | 0.770638 / 0.707805 | 0.780165 / 0.708681 |
-| SKY130 | PMOS | 0.744472 / 0.708436 | 0.75546 / 0.709215 |
+| SKY130 | NMOS | 0.770638 / 0.709314 | 0.780165 / 0.711367 |
+| SKY130 | PMOS | 0.744472 / 0.708579 | 0.75546 / 0.709413 |
 | SG13G2 | NMOS | 1.84204 / 1.66981 | 11.9906 / 9.32069 |
 | SG13G2 | PMOS | 2.00584 / 1.96595 | 4.19034 / 2.73061 |
 
-- **SKY130.** The model carries the leakage of the drawn drain junctions, which is 16 to 53 pA a
-  finger at 125 C. The library's netlist writes no junction geometry for SKY130, so the schematic
-  decks, the topology runs and signoff's schematic runs have none (the design review table, row P4).
-  Extraction adds it, and the twiddle's branch of 12 units has hundreds of fingers. The SKY130 hot
-  figures of every schematic run therefore leave out a term that the model says is large.
+- **SKY130.** The model carries the junctions of a row-end strip, 16 to 53 pA a finger at 125 C.
+  The library's netlist now gives every finger its drawn strips, as extraction does, and a finger
+  of the cells shares inner strips, of which only the ends meet the field. These leak far less, so
+  the junctions move the ngspice weights by 0.02 to 0.38 % and the model's hot figures stay high
+  (the note "Range-end probe of the 12:17 mirror", section "SKY130 with the drawn junctions"). The
+  miss now lies in the strip geometry of the fit. The topology runs keep their own cells, which
+  have no junctions.
 - **SG13G2.** Both sides leak, and the weight is set by the leakage. The model is 2 to 53 % off
   there, so its hot figures on this kit are a guide to the sign and size, not a judge.
 
@@ -331,7 +337,6 @@ has no ibias port.
 | twiddle weight at the hot corners | SG13G2 | +5.607 % (ss_hot), +8.549 % (ff_hot), candidate A (topology run) | twiddle_weight_err, butterfly_sum_err, butterfly_diff_err, butterfly_wire_err_range |
 | twiddle mismatch, 1.4 % | both | 1.857 % (SKY130, m), 1.999 % (SG13G2, A) (topology runs) | twiddle_mc_sigma, whose 40 samples put sigma within about 11 % |
 | twiddle settling with the input driven through the unit NMOS mirror | SKY130 | 5.123 us at ff_hot (m), 3.894 us in the signoff form (topology run) | twiddle_settle once the step benches drive their input through a mirror (the design review table, row S1) |
-| SKY130 junction leakage on the schematic | SKY130 | the model's 12:17 PMOS of the drawn unit at 10 nA, ff_hot: 0.75546 against 0.709215 without junctions (comparison run) | twiddle_weight_err after extraction |
 
 These rows stand in signoff/pending with these figures.
 
