@@ -349,7 +349,7 @@ has no ibias port.
 | headroom at ss_hot | SG13G2 | -34 mV on the drawn pair (SG13G2 unit-mirror study); the model's pick that meets it gives up sigma and the hot end | none directly; the butterfly's full scale at ss_hot |
 | twiddle weight at the hot corners | SG13G2 | +5.607 % (ss_hot), +8.549 % (ff_hot), candidate A (topology run) | twiddle_weight_err, butterfly_sum_err, butterfly_diff_err, butterfly_wire_err_range |
 | twiddle mismatch, 1.4 % | both | 1.857 % (SKY130, m), 1.999 % (SG13G2, A) (topology runs) | twiddle_mc_sigma, whose 40 samples put sigma within about 11 % |
-| twiddle settling with the input driven through the unit NMOS mirror | SKY130 | 5.123 us at ff_hot (m), 3.894 us in the signoff form (topology run) | twiddle_settle once the step benches drive their input through a mirror (the design review table, row S1) |
+| twiddle settling with the input driven through the unit NMOS mirror | SKY130 | 5.123 us at ff_hot (m), 3.894 us in the signoff form (topology run) | twiddle_settle, whose bench will drive the input through a mirror as the unit-mirror step benches do since the repair of row S1 of the design review table |
 
 These rows stand in signoff/pending with these figures.
 
