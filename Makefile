@@ -40,6 +40,7 @@ study:
 	$(MAKE) -C study/sg13g2_unit_mirror
 	$(MAKE) -C study/topology_sky130
 	$(MAKE) -C study/topology_sg13g2
+	$(MAKE) -C study/low_current_125c
 
 clean:
 	rm -rf build

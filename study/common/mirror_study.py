@@ -97,6 +97,32 @@ def knee(v, i, fit, slope_at, below_fit_only=False):
     return vk, k / np.polyval([k, c], slope_at)   # knee, slope in 1/V at slope_at
 
 
+def knee_at_load(v, i, v_load):
+    """Lowest output voltage from which Iout stays within 1 % of Iout at v_load, up to v_load.
+
+    v is the output voltage from the device's own rail, rising; the crossing is interpolated.
+    """
+    v = np.asarray(v, dtype=float)
+    i = np.asarray(i, dtype=float)
+    if v.ndim != 1 or v.shape != i.shape or len(v) < 2 or np.any(np.diff(v) <= 0):
+        raise ValueError("the output sweep needs rising voltages, one current each")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(i))):
+        raise ValueError("the output sweep holds a value that is not a number")
+    if not v[0] <= v_load <= v[-1]:
+        raise ValueError(f"the load's voltage {v_load:.4g} V is outside the sweep, {v[0]:.4g} to {v[-1]:.4g} V")
+    ref = np.interp(v_load, v, i)
+    if ref == 0:
+        raise ValueError(f"no output current at the load's voltage, {v_load:.4g} V")
+    dev = np.abs(i / ref - 1) - 0.01
+    below = np.where((dev > 0) & (v < v_load))[0]
+    if not len(below):
+        return v[0]
+    k = below[-1]
+    if v[k + 1] > v_load:
+        raise ValueError(f"Iout is more than 1 % from its value at {v_load:.4g} V within one sweep step of it")
+    return v[k] + (v[k + 1] - v[k]) * dev[k] / (dev[k] - dev[k + 1])
+
+
 def ngspice_version():
     text = subprocess.run(["ngspice", "--version"], capture_output=True, text=True).stdout
     found = re.search(r"ngspice-\d+(?:\.\d+)*", text)
