@@ -113,13 +113,13 @@ def knee_at_load(v, i, v_load):
     ref = np.interp(v_load, v, i)
     if ref == 0:
         raise ValueError(f"no output current at the load's voltage, {v_load:.4g} V")
-    dev = np.abs(i / ref - 1) - 0.01
-    below = np.where((dev > 0) & (v < v_load))[0]
-    if not len(below):
+    keep = v < v_load
+    v = np.append(v[keep], v_load)
+    dev = np.append(np.abs(i[keep] / ref - 1), 0.0) - 0.01
+    out = np.where(dev > 0)[0]
+    if not len(out):
         return v[0]
-    k = below[-1]
-    if v[k + 1] > v_load:
-        raise ValueError(f"Iout is more than 1 % from its value at {v_load:.4g} V within one sweep step of it")
+    k = out[-1]
     return v[k] + (v[k + 1] - v[k]) * dev[k] / (dev[k] - dev[k + 1])
 
 

@@ -177,13 +177,13 @@ class Deck:
         self.lines = []
         self.ibias = ibias
 
-    def cell(self, inst, nodes, cell):
+    def cell(self, inst, nodes, cell, loop="", supply="vdd"):
         """One cell with its own bias feed, a copy of the drawn PMOS mirror from an ideal reference."""
         self.lines += [f"Ib{inst} f{inst} 0 {self.ibias:g}u",
                        f"XF{inst} f{inst} b{inst} vdd 0 lc_feed",
-                       f"X{inst} {nodes} b{inst} vdd 0 {cell}"]
+                       f"X{inst} {nodes} b{inst} {supply} 0{loop} {cell}"]
 
-    def bench(self, tag, pol, source, out="term", dut=None, extra=""):
+    def bench(self, tag, pol, source, out="term", dut=None, loop="", supply=False):
         """DUT driven by the complementary cell and read at its pins, output into the next input or a source."""
         driver, other = ("lc_pmirror", "lc_nmirror") if pol == "n" else ("lc_nmirror", "lc_pmirror")
         dut = dut or other
@@ -196,7 +196,9 @@ class Deck:
             L.append(f"{source[0]}{tag} vdd d{tag} {source[1]}")
             self.cell(f"{tag}D", f"d{tag} dout{tag}", driver)
             L.append(f"V{tag}I in{tag} dout{tag} 0")
-        self.cell(f"{tag}U", f"in{tag} out{tag}{extra}", dut)
+        if supply:
+            L.append(f"V{tag}S vdd s{tag} 0")
+        self.cell(f"{tag}U", f"in{tag} out{tag}", dut, loop, f"s{tag}" if supply else "vdd")
         if out == "term":
             if pol == "n":
                 L.append(f"V{tag}O l{tag} out{tag} 0")
@@ -209,13 +211,15 @@ class Deck:
             L.append(f"V{tag}O out{tag} {out} 0")
 
 
-def head(title, lib, temp, vdd, mismatch=False):
+def head(title, lib, temp, vdd, seed=None):
     L = [f"* Low-current end at 125 C, {title}, {lib}, {temp} C, {vdd} V",
          "* written by study/low_current_125c/harness/lc.py",
-         f".lib {{PDK_ROOT}}/{MODELS}/cornerMOSlv.lib {lib}{'_mismatch' if mismatch else ''}",
+         f".lib {{PDK_ROOT}}/{MODELS}/cornerMOSlv.lib {lib}{'' if seed is None else '_mismatch'}",
          f".lib {{PDK_ROOT}}/{MODELS}/cornerCAP.lib cap_typ"]
-    if mismatch:
-        L.append(f".option seed={SEED}")
+    # The kit draws every instance's mismatch while the deck is parsed, before any control line runs,
+    # so the seed goes into the netlist.
+    if seed is not None:
+        L.append(f".option seed={seed}")
     return L + [OPTIONS, ".include cells.spice", ".include feed.spice"]
 
 
@@ -223,36 +227,37 @@ def control(temp):
     return [".control", "pre_osdi {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", f"option temp={temp}"]
 
 
-def main_deck(name, lib, temp, vdd, ibias):
+def main_deck(name, lib, temp, vdd, ibias, steps=True):
     deck = Deck(ibias)
     L = head("DC, headroom and steps", lib, temp, vdd)
     deck.lines = [f"Vdd vdd 0 {vdd}", f"Vterm term 0 {vdd / 2:g}", "Vctl ctl 0 12", "Vsw vsw 0 0",
                   "Bswp vswp 0 V=v(vdd)-v(vsw)", ""]
     drive = ("B", "I=1e-8*pow(10,v(ctl)/6)")
     deck.lines.append("* DC")
-    deck.bench("n", "n", drive)
-    deck.bench("p", "p", drive)
+    deck.bench("n", "n", drive, supply=True)
+    deck.bench("p", "p", drive, supply=True)
     deck.lines.append("* HEADROOM AT 2.41 UA")
     deck.bench("hn", "n", ("I", "2.41u"), out="vsw")
     deck.bench("hp", "p", ("I", "2.41u"), out="vswp")
-    for j, (a, b) in enumerate(STEPS):
+    for j, (a, b) in enumerate(STEPS if steps else []):
         deck.lines.append(f"* STEP {a} TO {b}")
         for pol in "np":
             deck.bench(f"s{j}{pol}", pol, ("I", f"PULSE({a} {b} 1u 10n 10n 1 2)"))
 
-    dc = "i(vni) i(vno) i(vpi) i(vpo) v(inn) v(outn) v(inp) v(outp)"
-    steps = " ".join(f"i(vs{j}{pol}o)" for j in range(len(STEPS)) for pol in "np")
+    dc = "i(vni) i(vno) i(vpi) i(vpo) v(inn) v(outn) v(inp) v(outp) i(vns) i(vps)"
     ctl = [*control(temp),
            "dc vctl 0 12 1", f"wrdata {name}_dc.txt {dc}",
            f"alter vctl dc={CTL_241}", "op", f"wrdata {name}_op.txt {dc}", "alter vctl dc=12",
-           f"dc vsw 0 {vdd} {KNEE_STEP}", f"wrdata {name}_hr.txt i(vhno) i(vhpo)",
-           "tran 10n 31.005u 0 10n", f"wrdata {name}_tr.txt {steps}", ".endc", ".end"]
-    return L + [""] + deck.lines + [""] + ctl
+           f"dc vsw 0 {vdd} {KNEE_STEP}", f"wrdata {name}_hr.txt i(vhno) i(vhpo)"]
+    if steps:
+        vectors = " ".join(f"i(vs{j}{pol}o)" for j in range(len(STEPS)) for pol in "np")
+        ctl += ["tran 10n 31.005u 0 10n", f"wrdata {name}_tr.txt {vectors}"]
+    return L + [""] + deck.lines + [""] + ctl + [".endc", ".end"]
 
 
-def mc_deck(name, lib, temp, vdd, ibias, samples=SAMPLES):
+def mc_deck(name, lib, temp, vdd, ibias, samples=SAMPLES, seed=SEED):
     deck = Deck(ibias)
-    L = head("Monte Carlo at 100 nA", lib, temp, vdd, mismatch=True)
+    L = head("Monte Carlo at 100 nA", lib, temp, vdd, seed=seed)
     deck.lines = [f"Vdd vdd 0 {vdd}", f"Vterm term 0 {vdd / 2:g}", ""]
     for s in range(samples):
         for pol in "np":
@@ -287,7 +292,7 @@ def loop_deck(name, lib, temp, vdd, ibias, loops):
         deck.lines.append(f"* LOOP {loop['name'].upper()}")
         for j, (label, _) in enumerate(LOOP_INPUTS):
             tag = f"g{k}x{j}"
-            deck.bench(tag, loop["polarity"], ("I", label), dut=loop["cell"], extra=f" lf{tag} lb{tag}")
+            deck.bench(tag, loop["polarity"], ("I", label), dut=loop["cell"], loop=f" lf{tag} lb{tag}")
             deck.lines += [f"L{tag} lb{tag} lf{tag} 1e9", f"C{tag} lf{tag} ac{tag} 1", f"V{tag}A ac{tag} 0 dc 0 ac 1"]
             vectors.append(f"v(lb{tag}) v(lf{tag})")
     ctl = [*control(temp), "ac dec 20 1 1e10"]
@@ -317,6 +322,19 @@ def pdk_root():
         if not os.path.isfile(os.path.join(root, f)):
             raise HarnessError(f"no {KIT} under PDK_ROOT={root} (missing {f})")
     return root
+
+
+def stage(run, cells):
+    shutil.rmtree(run, ignore_errors=True)
+    os.makedirs(run)
+    shutil.copy(cells, os.path.join(run, "cells.spice"))
+    with open(os.path.join(run, "feed.spice"), "w") as f:
+        f.write("* unit_pmirror_c of study/topology_sg13g2/cells.spice, renamed by lc.py\n" + feed_cell() + "\n")
+
+
+def write_deck(run, deck, lines, root):
+    with open(os.path.join(run, deck), "w") as f:
+        f.write("\n".join(lines).replace("{PDK_ROOT}", root) + "\n")
 
 
 def run_decks(run, decks, jobs=JOBS):
@@ -355,6 +373,19 @@ def worst(x):
     """Signed value of largest magnitude, and its index."""
     k = int(np.argmax(np.abs(x)))
     return x[k], k
+
+
+def errors(dc, pol):
+    """Iout/Iin - 1 in % of the DC bench over its sweep."""
+    return 100 * (dc[f"i(v{pol}o)"] / dc[f"i(v{pol}i)"] - 1)
+
+
+def ratios(path, deck, pol, samples=SAMPLES):
+    mc, _ = vectors(path, deck)
+    try:
+        return np.array([mc[f"i(vm{s}{pol}o)"][0] / mc[f"i(vm{s}{pol}i)"][0] for s in range(samples)])
+    except KeyError as err:
+        raise HarnessError(f"{path}: no vector {err}")
 
 
 def step(t, i):
@@ -396,10 +427,13 @@ def read_ac(path):
     """Frequency and the complex loop gain -v(lb)/v(lf) of a wrdata file of v(lb) v(lf)."""
     if not os.path.isfile(path):
         raise HarnessError(f"no loop-gain output {path}")
+    with open(path) as f:
+        header = f.readline().split()
+        body = f.read()
+    if not body.strip():
+        raise HarnessError(f"{path}: no loop-gain samples")
     try:
-        with open(path) as f:
-            header = f.readline().split()
-            data = np.atleast_2d(np.loadtxt(f))
+        data = np.atleast_2d(np.loadtxt(body.splitlines()))
     except ValueError as err:
         raise HarnessError(f"{path}: {err}")
     if len(header) != 5 or data.shape[1] != 5 or data.shape[0] < 2:
@@ -454,11 +488,7 @@ def main(folder="."):
     version = ngspice_version()
 
     run = os.path.join(folder, "run")
-    shutil.rmtree(run, ignore_errors=True)
-    os.makedirs(run)
-    shutil.copy(os.path.join(folder, "cells.spice"), run)
-    with open(os.path.join(run, "feed.spice"), "w") as f:
-        f.write("* unit_pmirror_c of study/topology_sg13g2/cells.spice, renamed by lc.py\n" + feed_cell() + "\n")
+    stage(run, os.path.join(folder, "cells.spice"))
 
     decks = []
     for name, lib, temp, vdd in CORNERS:
@@ -468,21 +498,20 @@ def main(folder="."):
             kinds.append(("loop", loop_deck(name, lib, temp, vdd, ibias, loops)))
         for kind, lines in kinds:
             deck = f"{kind}_{name}.sp"
-            with open(os.path.join(run, deck), "w") as f:
-                f.write("\n".join(lines).replace("{PDK_ROOT}", root) + "\n")
+            write_deck(run, deck, lines, root)
             decks.append(deck)
     run_decks(run, sorted(decks, key=lambda d: not d.startswith("mc")))
 
     R = {}
     for name, lib, temp, vdd in CORNERS:
-        R[name] = measure(run, name, vdd, loops)
+        R[name] = measure(run, name, vdd, ibias, loops)
     lines = report(attempt, R, cells, version, loops)
     with open(os.path.join(folder, "results.txt"), "w") as f:
         f.write("\n".join(lines) + "\n")
     print("\n".join(lines))
 
 
-def measure(run, name, vdd, loops):
+def measure(run, name, vdd, ibias, loops):
     r = {}
     path = lambda suffix: os.path.join(run, f"{name}_{suffix}.txt")     # noqa: E731
     deck = f"lc_{name}.sp"
@@ -495,11 +524,13 @@ def measure(run, name, vdd, loops):
     currents = 1e-8 * 10 ** (ctl / 6)
 
     for pol in "np":
-        err = 100 * (dc[f"i(v{pol}o)"] / dc[f"i(v{pol}i)"] - 1)
+        err = errors(dc, pol)
         w, k = worst(err)
         r[pol, "g1"] = err[-1]
         r[pol, "worst"] = w
         r[pol, "worst_at"] = currents[k] * 1e9
+        own = dc[f"i(v{pol}s)"][-1] - (0 if pol == "n" else dc["i(vpi)"][-1] + dc["i(vpo)"][-1])
+        r[pol, "bias"] = ibias + own * 1e6
         r[pol, "vin10"] = dc[f"v(in{pol})"][0]
         r[pol, "vin241"] = op[f"v(in{pol})"][0]
         # the load's voltage, from the DUT's own rail
@@ -518,10 +549,8 @@ def measure(run, name, vdd, loops):
     r["m_np"] = r["p", "vin241"] - r["n", "knee"] - MARGIN
     r["m_pn"] = vdd - r["n", "vin241"] - r["p", "knee"] - MARGIN
 
-    deck = f"mc_{name}.sp"
-    mc, _ = vectors(path("mc"), deck)
     for pol in "np":
-        ratio = np.array([mc[f"i(vm{s}{pol}o)"][0] / mc[f"i(vm{s}{pol}i)"][0] for s in range(SAMPLES)])
+        ratio = ratios(path("mc"), f"mc_{name}.sp", pol)
         r[pol, "mc_mean"] = np.mean(ratio)
         r[pol, "mc_sigma"] = 100 * np.std(ratio, ddof=1) / np.mean(ratio)
 
@@ -569,6 +598,7 @@ def report(attempt, R, cells, version, loops):
 
     table("DC: error Iout/Iin - 1 in %; range = signed worst over 13 currents 10 nA..1 uA, at the current in nA",
           [("error at 1 uA, %", "g1", "+.3f"), ("range error, %", "worst", "+.3f"), ("range error at, nA", "worst_at", ".1f")])
+    table("BIAS: ibias and the cell's own draw from VDD beyond its signal, at 1 uA, uA", [("bias current, uA", "bias", ".3f")])
 
     L.append("# HEADROOM: input pin voltage to VSS with the real driver; knee at 2.41 uA from the DUT's own rail,")
     L.append("# lowest output voltage with Iout within 1 % of Iout at the load's voltage; margins judged at ss_cold")
