@@ -134,6 +134,11 @@ def test_knee_with_load_outside_the_sweep_fails(v_load):
         lc.knee_at_load(V_SWEEP, 1e-6 * np.ones_like(V_SWEEP), v_load)
 
 
+def test_knee_below_the_sweep_fails():
+    with pytest.raises(ValueError, match="below the sweep"):
+        lc.knee_at_load(V_SWEEP, 1e-6 * (1 + 0.001 * V_SWEEP), 0.6)
+
+
 @pytest.mark.parametrize("v_load", [0.6, 0.6025])
 def test_knee_of_a_curve_with_no_flat_part_is_at_the_load(v_load):
     # 500 %/V: 1 % under I(v_load) 2 mV below it, inside the last sweep step
@@ -238,7 +243,7 @@ def test_error_line_in_a_log_fails(tmp_path):
     (tmp_path / "good.sp").write_text(bad.replace("alter r1 resistance=\n", ""))
     lc.run_decks(tmp_path, ["good.sp"], jobs=1)
     assert (tmp_path / "bad_control_out.txt").is_file()
-    with pytest.raises(lc.HarnessError, match="ngspice error in .*bad.log: Error: no assignment found"):
+    with pytest.raises(lc.HarnessError, match=r"ngspice error in .*bad.log \(.*bad.sp\): Error: no assignment found"):
         lc.run_decks(tmp_path, ["bad.sp"], jobs=1)
 
 

@@ -118,7 +118,8 @@ def knee_at_load(v, i, v_load):
     dev = np.append(np.abs(i[keep] / ref - 1), 0.0) - 0.01
     out = np.where(dev > 0)[0]
     if not len(out):
-        return v[0]
+        raise ValueError(f"Iout is within 1 % of its value at {v_load:.4g} V down to the sweep's start, "
+                         f"{v[0]:.4g} V, so the knee is below the sweep")
     k = out[-1]
     return v[k] + (v[k + 1] - v[k]) * dev[k] / (dev[k] - dev[k + 1])
 

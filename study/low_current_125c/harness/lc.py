@@ -91,6 +91,8 @@ def instances(cells, name, scale=1.0, seen=()):
     out = []
     for line in cells[name][1]:
         words = line.split()
+        if words[0].startswith("."):
+            continue
         if words[0][0].upper() != "X":
             raise HarnessError(f"cells.spice: {name} holds a non-kit element: {line}")
         params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
@@ -307,11 +309,11 @@ def loop_deck(name, lib, temp, vdd, ibias, loops):
 ERROR = re.compile(r"\berror\b", re.I)
 
 
-def check_log(log):
+def check_log(deck, log):
     with open(log) as f:
         bad = [line.strip() for line in f if ERROR.search(line)]
     if bad:
-        raise HarnessError(f"ngspice error in {log}: {bad[0]}")
+        raise HarnessError(f"ngspice error in {log} ({deck}): {bad[0]}")
 
 
 def pdk_root():
@@ -351,7 +353,7 @@ def run_decks(run, decks, jobs=JOBS):
     for deck, log, rc in results:
         if rc != 0:
             raise HarnessError(f"ngspice {os.path.join(run, deck)} returned {rc}, see {log}")
-        check_log(log)
+        check_log(os.path.join(run, deck), log)
 
 
 def vectors(path, deck):
