@@ -34,8 +34,8 @@ T_STEP_MID = 1.005e-6
 T_INITIAL = 0.9e-6
 T_RAMP = 1e-6
 T_START_WINDOW = 40e-6
-START_INPUTS = [("10n", 1e-8), ("1u", 1e-6)]
-LOOP_INPUTS = [("10n", 1e-8), ("100n", 1e-7), ("1u", 1e-6), ("2.41u", 2.41e-6)]
+START_INPUTS = ["10n", "1u"]
+LOOP_INPUTS = ["10n", "100n", "1u", "2.41u"]
 SAMPLES = 40
 SEED = 1
 MC_INPUT = 1e-7
@@ -226,7 +226,8 @@ def head(title, lib, temp, vdd, seed=None):
 
 
 def control(temp):
-    return [".control", "pre_osdi {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", f"option temp={temp}"]
+    return [".control", "pre_osdi {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi", "set num_threads=1",
+            "set wr_singlescale", "set wr_vecnames", "option numdgt=12", f"option temp={temp}"]
 
 
 def main_deck(name, lib, temp, vdd, ibias, steps=True):
@@ -276,10 +277,10 @@ def start_deck(name, lib, temp, vdd, ibias):
     # with uic starts every node at 0 and ramps the supply and the load's parking node.
     deck.lines = [f"Vdd vdd 0 dc {vdd} PWL(0 0 {T_RAMP:g} {vdd})",
                   f"Vterm term 0 dc {vdd / 2:g} PWL(0 0 {T_RAMP:g} {vdd / 2:g})", ""]
-    for label, _ in START_INPUTS:
+    for label in START_INPUTS:
         for pol in "np":
-            deck.bench(f"u{label.replace('.', '')}{pol}", pol, ("I", label))
-    vectors = " ".join(f"i(vu{label.replace('.', '')}{pol}o)" for label, _ in START_INPUTS for pol in "np")
+            deck.bench(f"u{label}{pol}", pol, ("I", label))
+    vectors = " ".join(f"i(vu{label}{pol}o)" for label in START_INPUTS for pol in "np")
     ctl = [*control(temp), "op", f"wrdata {name}_startop.txt {vectors}",
            f"tran 10n {T_RAMP + T_START_WINDOW:g} 0 10n uic", f"wrdata {name}_start.txt {vectors}", ".endc", ".end"]
     return L + [""] + deck.lines + [""] + ctl
@@ -292,9 +293,10 @@ def loop_deck(name, lib, temp, vdd, ibias, loops):
     vectors = []
     for k, loop in enumerate(loops):
         deck.lines.append(f"* LOOP {loop['name'].upper()}")
-        for j, (label, _) in enumerate(LOOP_INPUTS):
+        for j, label in enumerate(LOOP_INPUTS):
             tag = f"g{k}x{j}"
             deck.bench(tag, loop["polarity"], ("I", label), dut=loop["cell"], loop=f" lf{tag} lb{tag}")
+            # 1 GH closes the loop at DC only, 1 F carries the ac source onto lf
             deck.lines += [f"L{tag} lb{tag} lf{tag} 1e9", f"C{tag} lf{tag} ac{tag} 1", f"V{tag}A ac{tag} 0 dc 0 ac 1"]
             vectors.append(f"v(lb{tag}) v(lf{tag})")
     ctl = [*control(temp), "ac dec 20 1 1e10"]
@@ -559,9 +561,9 @@ def measure(run, name, vdd, ibias, loops):
     deck = f"start_{name}.sp"
     sop, _ = vectors(path("startop"), deck)
     st, ts = vectors(path("start"), deck)
-    for label, _ in START_INPUTS:
+    for label in START_INPUTS:
         for pol in "np":
-            key = f"i(vu{label.replace('.', '')}{pol}o)"
+            key = f"i(vu{label}{pol}o)"
             try:
                 r[pol, "start", label] = arrival(ts, st[key], sop[key][0]) * 1e6
             except NotSettled:
@@ -621,7 +623,7 @@ def report(attempt, R, cells, version, loops):
 
     L.append(f"# START-UP: supply 0 -> VDD in {T_RAMP * 1e6:g} us from every node at 0, time in us from the ramp's end")
     L.append(f"# until the output stays within 1 % of its operating point; 'no start' if not within {T_START_WINDOW * 1e6:g} us")
-    for label, _ in START_INPUTS:
+    for label in START_INPUTS:
         for pol, P in pols:
             L.append(row(f"input {label}A {P}", ["no start" if R[c][pol, "start", label] is None
                                                  else f"{R[c][pol, 'start', label]:.2f}" for c in names], ""))
@@ -631,7 +633,7 @@ def report(attempt, R, cells, version, loops):
         L.append("# LOOP GAIN T = -v(lb)/v(lf): unity-gain frequency in MHz / phase margin in deg; with no crossing")
         L.append("# the loop gain at 1 Hz")
         for k, loop in enumerate(loops):
-            for j, (label, _) in enumerate(LOOP_INPUTS):
+            for j, label in enumerate(LOOP_INPUTS):
                 L.append(row(f"{loop['name']} {loop['polarity'].upper()} {label}A",
                              [fmt_loop(R[c]["loop", k, j]) for c in names], ""))
         L.append("")
