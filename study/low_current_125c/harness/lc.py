@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import datetime
 import os
 import re
@@ -483,8 +484,11 @@ def row(label, values, fmt):
     return f"{label:34} " + " ".join(f"{c:>16}" for c in cells)
 
 
-def main(folder="."):
+def main(folder=".", only=None):
     folder = os.path.abspath(folder)
+    corners = [c for c in CORNERS if only is None or c[0] in only]
+    if only is not None and len(corners) != len(set(only)):
+        raise HarnessError(f"unknown corner in {','.join(only)}; the corners are {' '.join(c[0] for c in CORNERS)}")
     attempt, text, cells = read_attempt(folder)
     ibias = float(attempt["ibias_ua"])
     loops = attempt.get("loop", [])
@@ -495,7 +499,7 @@ def main(folder="."):
     stage(run, os.path.join(folder, "cells.spice"))
 
     decks = []
-    for name, lib, temp, vdd in CORNERS:
+    for name, lib, temp, vdd in corners:
         kinds = [("lc", main_deck(name, lib, temp, vdd, ibias)), ("mc", mc_deck(name, lib, temp, vdd, ibias)),
                  ("start", start_deck(name, lib, temp, vdd, ibias))]
         if loops:
@@ -504,13 +508,20 @@ def main(folder="."):
             deck = f"{kind}_{name}.sp"
             write_deck(run, deck, lines, root)
             decks.append(deck)
-    run_decks(run, sorted(decks, key=lambda d: not d.startswith("mc")))
+    # longest decks first
+    run_decks(run, sorted(decks, key=lambda d: ("lc_", "mc_", "loop_", "start_").index(d[:d.index("_") + 1])))
 
     R = {}
-    for name, lib, temp, vdd in CORNERS:
+    for name, lib, temp, vdd in corners:
         R[name] = measure(run, name, vdd, ibias, loops)
     lines = report(attempt, R, cells, version, loops)
-    with open(os.path.join(folder, "results.txt"), "w") as f:
+    # A run over some corners is a scouting run and never replaces results.txt.
+    if only is None:
+        out = os.path.join(folder, "results.txt")
+    else:
+        out = os.path.join(run, "partial.txt")
+        lines[0] += f", corners {' '.join(R)} only"
+    with open(out, "w") as f:
         f.write("\n".join(lines) + "\n")
     print("\n".join(lines))
 
@@ -579,7 +590,7 @@ def measure(run, name, vdd, ibias, loops):
 
 
 def report(attempt, R, cells, version, loops):
-    names = [c[0] for c in CORNERS]
+    names = list(R)
     date = datetime.date.today().isoformat()
     ibias = float(attempt["ibias_ua"])
     pols = (("n", "N"), ("p", "P"))
@@ -665,4 +676,7 @@ def fmt_loop(m):
 
 
 if __name__ == "__main__":
-    main()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corners", help="comma-separated corners of a scouting run, written to run/partial.txt")
+    args = parser.parse_args()
+    main(only=args.corners.split(",") if args.corners else None)
