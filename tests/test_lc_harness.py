@@ -2,6 +2,7 @@ import importlib.util
 import math
 import os
 import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -184,6 +185,12 @@ def test_cell_without_ibias_port_fails(tmp_path):
         lc.read_attempt(attempt(tmp_path, cells=cut))
 
 
+def test_loop_variant_without_lb_fails(tmp_path):
+    cut = lambda text: text.replace("VDD VSS lf lb", "VDD VSS lf")  # noqa: E731
+    with pytest.raises(lc.HarnessError, match="lc_nmirror_follower has ports in out ibias VDD VSS lf,"):
+        lc.read_attempt(attempt(tmp_path, cells=cut))
+
+
 def test_ideal_element_in_a_cell_fails(tmp_path):
     add = lambda text: text.replace("XCX  in    VSS   cap_cmim w=18u l=18u\n.ends lc_nmirror\n",  # noqa: E731
                                     "CX in VSS 0.5p\n.ends lc_nmirror\n")
@@ -194,6 +201,18 @@ def test_ideal_element_in_a_cell_fails(tmp_path):
 def test_garbled_toml_fails(tmp_path):
     with pytest.raises(lc.HarnessError, match="attempt.toml"):
         lc.read_attempt(attempt(tmp_path, toml='name = "x\nibias_ua = 0.5\n'))
+
+
+@pytest.mark.parametrize("root, message", [("", "PDK_ROOT is not set"), ("/nokit", "no ihp-sg13g2 under PDK_ROOT=/nokit")])
+def test_make_without_kit_fails(root, message):
+    r = subprocess.run(["make", "-s", "-C", str(HERE), "pdk", f"PDK_ROOT={root}"], capture_output=True, text=True)
+    assert r.returncode != 0
+    assert message in r.stderr
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(lc.HarnessError, match="unknown corner in tt,ff_warm"):
+        lc.main(attempt(tmp_path), only=["tt", "ff_warm"])
 
 
 # NGSPICE
