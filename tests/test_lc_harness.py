@@ -40,7 +40,8 @@ def test_two_pole_margin_either_side_of_45(tmp_path, pm):
     # pm 45.5: atan(1000) = 89.943 deg, so atan(fu/p2) = 44.557 deg, p2 = 1.0156 MHz and A = 1403.3
     f, T, A = two_pole(pm)
     write_ac(tmp_path / "ac.txt", f, T)
-    fu, margin, t0 = lc.margin(*lc.read_ac(tmp_path / "ac.txt"))
+    fu, margin, t0, more = lc.margin(*lc.read_ac(tmp_path / "ac.txt"))
+    assert more == 0
     assert fu == pytest.approx(1e6, rel=0.005)
     assert margin == pytest.approx(pm, abs=0.1)
     assert (margin > 45) == (pm > 45)
@@ -50,9 +51,19 @@ def test_two_pole_margin_either_side_of_45(tmp_path, pm):
 def test_no_crossing_gives_dc_gain(tmp_path):
     f = np.logspace(0, 10, 201)
     write_ac(tmp_path / "ac.txt", f, 0.5 / (1 + 1j * f / 1e3))
-    fu, margin, t0 = lc.margin(*lc.read_ac(tmp_path / "ac.txt"))
-    assert fu is None and margin is None
+    fu, margin, t0, more = lc.margin(*lc.read_ac(tmp_path / "ac.txt"))
+    assert fu is None and margin is None and more == 0
     assert t0 == pytest.approx(0.5, rel=1e-6)
+
+
+def test_resonance_past_unity_is_counted(tmp_path):
+    # 1e6/f falls through 1 at 1 MHz; a peak of 1/(2 x 0.025) = 20 at 10 MHz lifts |T| from 0.1 to 2 there
+    f = np.logspace(0, 10, 201)
+    s = 1j * f / 1e7
+    write_ac(tmp_path / "ac.txt", f, 1e5 / (1 + 1j * f / 1e1) / (1 + 0.05 * s + s * s))
+    fu, margin, t0, more = lc.margin(*lc.read_ac(tmp_path / "ac.txt"))
+    assert fu == pytest.approx(1.0103e6, rel=0.002)    # 1e6/f over |1 - (f/10 MHz)^2| = 0.9898 there
+    assert more == 1
 
 
 @pytest.mark.parametrize("text", ["", " frequency v(lb) v(lb) v(lf) v(lf)\n",
@@ -297,7 +308,7 @@ def test_loop_gain_against_voltage_injection(tmp_path):
         lc.write_deck(run, "loop_tt.sp", deck, root)
         lc.run_decks(run, ["loop_tt.sp"], jobs=1)
         figures[name] = [lc.margin(*lc.read_ac(run / f"tt_loop0_{j}.txt")) for j in (0, 1)]
-    for (fu, pm, t0), (fu_v, pm_v, t0_v), tolerance in zip(figures["inductor"], figures["series"], (0.01, 0.05)):
+    for (fu, pm, t0, _), (fu_v, pm_v, t0_v, _), tolerance in zip(figures["inductor"], figures["series"], (0.01, 0.05)):
         assert fu is not None and fu_v is not None
         assert fu == pytest.approx(fu_v, rel=tolerance)
         assert pm == pytest.approx(pm_v, abs=1)

@@ -455,16 +455,17 @@ def read_ac(path):
 
 
 def margin(f, T):
-    """Unity-gain frequency and phase margin at the first fall of |T| through 1, or None and T at the lowest frequency."""
+    """Unity-gain frequency and phase margin at the first fall of |T| through 1, T at the lowest frequency,
+    and the number of later falls through 1; frequency and margin are None with no fall."""
     mag = np.log10(np.abs(T))
     phase = np.degrees(np.unwrap(np.angle(T)))
     down = np.where((mag[:-1] >= 0) & (mag[1:] < 0))[0]
     if not len(down):
-        return None, None, T[0].real
+        return None, None, T[0].real, 0
     k = down[0]
     x = mag[k] / (mag[k] - mag[k + 1])
     lf = np.log10(f[k]) + x * (np.log10(f[k + 1]) - np.log10(f[k]))
-    return 10 ** lf, 180 + phase[k] + x * (phase[k + 1] - phase[k]), T[0].real
+    return 10 ** lf, 180 + phase[k] + x * (phase[k + 1] - phase[k]), T[0].real, len(down) - 1
 
 
 # COST
@@ -641,8 +642,8 @@ def report(attempt, R, cells, version, loops):
     L.append("")
 
     if loops:
-        L.append("# LOOP GAIN T = -v(lb)/v(lf): unity-gain frequency in MHz / phase margin in deg; with no crossing")
-        L.append("# the loop gain at 1 Hz")
+        L.append("# LOOP GAIN T = -v(lb)/v(lf): unity-gain frequency in MHz / phase margin in deg at the first fall of")
+        L.append("# |T| through 1, +k when |T| falls through 1 k more times above it; with no fall T0, the loop gain at 1 Hz")
         for k, loop in enumerate(loops):
             for j, label in enumerate(LOOP_INPUTS):
                 L.append(row(f"{loop['name']} {loop['polarity'].upper()} {label}A",
@@ -671,8 +672,10 @@ def fmt_step(s):
 
 
 def fmt_loop(m):
-    fu, pm, t0 = m
-    return f"T0 {t0:.3g}" if fu is None else f"{fu / 1e6:.4g}/{pm:.1f}"
+    fu, pm, t0, more = m
+    if fu is None:
+        return f"T0 {t0:.3g}"
+    return f"{fu / 1e6:.4g}/{pm:.1f}" + (f" +{more}" if more else "")
 
 
 if __name__ == "__main__":
