@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from sutmirrorlib import kitmismatch, kits
+
 K_OVER_Q = 8.617333262e-5
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 DEVICE_KEYS = ("kind", "corner", "temp", "vdd", "w", "l", "i0", "vt", "n", "dn", "sigma", "lam", "theta",
@@ -71,6 +73,20 @@ class Finger:
 class Mismatch:
     avt: float          # V um, one device: a pair differs by sqrt(2) times this
     abeta: float        # fraction um, one device
+    width: float = None     # um, drawn once per finger whatever its area
+    length: float = None    # um, likewise
+    source: str = ""
+
+
+# sigma(I)/I of one device of `fingers` fingers of w/l in parallel or in series. The kit's width
+# and length draws are independent per finger, so their terms fall as 1/fingers, not with the area.
+# The gains are d ln I / d ln w and d ln l of one finger at its bias.
+def unit_sigma(mismatch, gm_over_i, w, l, fingers, width_gain=1.0, length_gain=1.0):
+    if mismatch.width is None or mismatch.length is None:
+        raise SizingError("the mismatch has no width and length terms: read them from the kit first")
+    pelgrom = ((gm_over_i * mismatch.avt) ** 2 + mismatch.abeta ** 2) / (w * l * fingers)
+    drawn = ((width_gain * mismatch.width / w) ** 2 + (length_gain * mismatch.length / l) ** 2) / fingers
+    return np.sqrt(pelgrom + drawn)
 
 
 @dataclass
@@ -79,6 +95,7 @@ class Table:
     run: str
     fingers: dict = field(default_factory=dict)     # (kind, corner, w, l) -> Finger
     mismatch: dict = field(default_factory=dict)    # kind -> Mismatch
+    gains: dict = field(default_factory=dict)       # (kind, w, l) -> (log current, width gain, length gain)
     source: str = ""
     cap_grid: tuple = None
     leak_grid: dict = field(default_factory=dict)
@@ -91,6 +108,30 @@ class Table:
 
     def sizes(self, kind):
         return sorted({(k[2], k[3]) for k in self.fingers if k[0] == kind})
+
+    # d ln I / d ln w and d ln l of one finger at its drain current, held flat beyond the table
+    def geometry_gains(self, kind, w, l, current):
+        m = self.mismatch[kind]
+        current = np.asarray(current, dtype=float)
+        if m.width is None or m.length is None:
+            raise SizingError(f"{self.source}: the {kind} mismatch has no width and length terms: "
+                              "read them from the kit first")
+        if m.width == 0.0 and m.length == 0.0:
+            return np.ones_like(current), np.ones_like(current)
+        key = (kind, round(w, 4), round(l, 4))
+        if key not in self.gains:
+            raise SizingError(f"{self.source}: no sensitivity for {kind} w={w} l={l}, which the kit's "
+                              "width and length terms need")
+        log_i, width, length = self.gains[key]
+        x = np.log(np.maximum(current, 1e-30))
+        return np.interp(x, log_i, width), np.interp(x, log_i, length)
+
+    def attach_geometry(self, geometry):
+        for kind, (width, length, source) in geometry.items():
+            if not (math.isfinite(width) and math.isfinite(length)) or width < 0 or length < 0:
+                raise SizingError(f"{kind}: width and length sigma must be finite and not negative")
+            m = self.mismatch[kind]
+            m.width, m.length, m.source = width, length, source
 
 
 def _number(entry, key, where):
@@ -121,6 +162,23 @@ def _pairs(entry, key, where, columns, positive):
     return tuple(pairs)
 
 
+# [current, gain] pairs, rising in current from above 0; a gain may take either sign
+def _signed_pairs(entry, key, where):
+    raw = entry.get(key)
+    if not isinstance(raw, list) or len(raw) < 2:
+        raise SizingError(f"{where}: {key!r} needs at least two [ampere, gain] pairs")
+    pairs = []
+    for p in raw:
+        if not (isinstance(p, list) and len(p) == 2
+                and all(isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x) for x in p)):
+            raise SizingError(f"{where}: {key!r} entry {p!r} is not an [ampere, gain] pair of numbers")
+        pairs.append((float(p[0]), float(p[1])))
+    xs = [p[0] for p in pairs]
+    if xs[0] <= 0 or any(b <= a for a, b in zip(xs, xs[1:])):
+        raise SizingError(f"{where}: {key!r} must rise in current from above 0")
+    return pairs
+
+
 def parse_table(text, source="<text>"):
     try:
         data = tomllib.loads(text)
@@ -144,6 +202,26 @@ def parse_table(text, source="<text>"):
         if avt <= 0 or abeta < 0:
             raise SizingError(f"{where}: mismatch coefficients must be positive")
         table.mismatch[kind] = Mismatch(avt, abeta)
+
+    gains = data.get("sensitivity", [])
+    if not isinstance(gains, list):
+        raise SizingError(f"{source}: 'sensitivity' must be a list of tables")
+    for i, entry in enumerate(gains):
+        where = f"{source}: sensitivity {i + 1}"
+        if not isinstance(entry, dict) or entry.get("kind") not in ("nmos", "pmos"):
+            raise SizingError(f"{where}: kind must be nmos or pmos")
+        unknown = set(entry) - {"kind", "w", "l", "width", "length"}
+        if unknown:
+            raise SizingError(f"{where}: unknown keys {sorted(unknown)}")
+        w, l = _number(entry, "w", where), _number(entry, "l", where)
+        curves = [_signed_pairs(entry, k, where) for k in ("width", "length")]
+        if [p[0] for p in curves[0]] != [p[0] for p in curves[1]]:
+            raise SizingError(f"{where}: 'width' and 'length' must use the same currents")
+        key = (entry["kind"], round(w, 4), round(l, 4))
+        if key in table.gains:
+            raise SizingError(f"{where}: {entry['kind']} w={w} l={l} given twice")
+        table.gains[key] = (np.log([p[0] for p in curves[0]]), np.array([p[1] for p in curves[0]]),
+                            np.array([p[1] for p in curves[1]]))
 
     devices = data.get("device")
     if not isinstance(devices, list) or not devices:
@@ -193,11 +271,27 @@ def parse_table(text, source="<text>"):
     return table
 
 
-def load_table(path):
+# A table of a kit the library knows takes that kit's width and length sigma from its mismatch
+# models; any other table must be given them with attach_geometry.
+def load_table(path, pdk_root=None):
     path = Path(path)
     if not path.is_file():
         raise SizingError(f"no parameter table at {path}")
-    return parse_table(path.read_text(), source=str(path))
+    table = parse_table(path.read_text(), source=str(path))
+    if table.kit in kits.KITS:
+        table.attach_geometry(read_kit_geometry(table.kit, pdk_root))
+    return table
+
+
+def read_kit_geometry(kit, pdk_root=None):
+    out = {}
+    for kind in ("nmos", "pmos"):
+        try:
+            g = kitmismatch.read_geometry_sigma(kit, kind, pdk_root)
+        except kitmismatch.KitMismatchError as e:
+            raise SizingError(str(e)) from None
+        out[kind] = (g.width, g.length, g.source)
+    return out
 
 
 # PARAMETER BANKS
@@ -413,6 +507,7 @@ class Point:
         self.vdd = self.inp.vdd
         self.ut = self.inp.bottom.ut
         self.units = units
+        self.table = table
         self.mismatch = table.mismatch[first.unit.kind]
         fo = first.follower
         self.follower = Bank([table.finger(fo.kind, corner, fo.w, fo.l)]) if fo else None
@@ -477,9 +572,12 @@ class Point:
         x = self.inp.mid(vg, vin)
         b, h = self.inp.bottom, 1e-4
         gm_over_i = (np.log(b.current(vg + h, 0.0, x)) - np.log(b.current(vg - h, 0.0, x))) / (2 * h)
-        area = np.array([u.w * u.lb * u.mb for u in self.units])[:, None]
-        unit = np.hypot(gm_over_i * self.mismatch.avt, self.mismatch.abeta) / np.sqrt(area)
-        return (unit * math.sqrt(1.0 / self.mirror.n_in + 1.0 / self.mirror.n_out))[:, 0]
+        per_finger = b.current(vg, 0.0, x)
+        unit = np.empty(len(self.units))
+        for r, u in enumerate(self.units):
+            width_gain, length_gain = self.table.geometry_gains(u.kind, u.w, u.lb, per_finger[r, 0])
+            unit[r] = unit_sigma(self.mismatch, gm_over_i[r, 0], u.w, u.lb, u.mb, width_gain, length_gain)
+        return unit * math.sqrt(1.0 / self.mirror.n_in + 1.0 / self.mirror.n_out)
 
     # capacitance of the node that integrates the input current
     def slow_cap(self, vg):
@@ -883,6 +981,9 @@ def main(argv=None):
             unit, load, role, counts = punit, nunit, "twiddle", (17, 12, 4)
         print(f"{a.cell} on {a.kit}, {table.run}")
         print(f"load: the diode of {load.label()}")
+        m = table.mismatch[unit.kind]
+        print(f"{unit.kind} width and length sigma of one finger: {m.width * 1e3:g} nm, {m.length * 1e3:g} nm "
+              f"({m.source})")
         if a.pick:
             ranked = pick(table, unit.kind, load, role, a.topology, *counts, follower=follower)
             fits = sum(feasible(r) for _, r in ranked)

@@ -40,8 +40,13 @@ def table_text(devices=None, head='kit = "synthetic"\nrun = "hand-written test t
     return "\n".join(parts)
 
 
-def table(**over):
-    return sizing.parse_table(table_text(**over), "synthetic")
+NO_GEOMETRY = {"nmos": (0.0, 0.0, "none"), "pmos": (0.0, 0.0, "none")}
+
+
+def table(geometry=NO_GEOMETRY, **over):
+    t = sizing.parse_table(table_text(**over), "synthetic")
+    t.attach_geometry(geometry)
+    return t
 
 
 NUNIT = Unit("nmos", 1.0, 4.0, 4)

@@ -131,3 +131,13 @@ RINGS = {
     "ptap": {"imp": "pSD", "well": None},
     "ntap": {"imp": None, "well": "NWell"},
 }
+
+# MISMATCH MODELS
+# Files under PDK_ROOT. The device subcircuits of mos_*_mismatch draw w and l once per instance
+# from the named parameters, whatever the instance's m.
+MISMATCH = {
+    "models": "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mod_mismatch.lib",
+    "values": "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib",
+    "nmos": {"w": "sg13g2_lv_nmos_dw_mm", "l": "sg13g2_lv_nmos_dl_mm"},
+    "pmos": {"w": "sg13g2_lv_pmos_dw_mm", "l": "sg13g2_lv_pmos_dl_mm"},
+}

@@ -125,3 +125,13 @@ RINGS = {
     "ptap": {"imp": "psdm", "well": None},
     "ntap": {"imp": "nsdm", "well": "nwell"},
 }
+
+# MISMATCH MODELS
+# File under PDK_ROOT. The fet subcircuits of tt_mm draw only a threshold term, so no width or
+# length parameters are named.
+MISMATCH = {
+    "models": "sky130A/libs.tech/combined/continuous/models_fet.spice",
+    "values": None,
+    "nmos": {},
+    "pmos": {},
+}

@@ -16,6 +16,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[2]))
 
+from sutmirrorlib.kitmismatch import KitMismatchError, read_geometry_sigma  # noqa: E402
 from sutmirrorlib.sizing import Finger, SizingError, ekv_f, load_table, thermal_voltage  # noqa: E402
 
 # KITS AND CORNERS
@@ -25,6 +26,7 @@ class Kit:
     folder: str
     files: tuple
     supply: dict          # process -> vdd
+    finger: dict = None   # polarity -> device line of the sensitivity deck
 
 
 KITS = {
@@ -32,7 +34,9 @@ KITS = {
                   {"tt": 1.8, "ss": 1.60, "ff": 1.95}),
     "sg13g2": Kit("ihp-sg13g2", ("ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
                                  "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"),
-                  {"tt": 1.2, "ss": 1.08, "ff": 1.32}),
+                  {"tt": 1.2, "ss": 1.08, "ff": 1.32},
+                  {"n": "X{name} d g s{name} 0 sg13_lv_nmos w={w:.6g}u l={l:.6g}u ng=1 m=1",
+                   "p": "X{name} dp gp s{name} vdd sg13_lv_pmos w={w:.6g}u l={l:.6g}u ng=1 m=1"}),
 }
 CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ss_hot": ("ss", 125),
            "ff_cold": ("ff", -40), "ff_hot": ("ff", 125)}
@@ -46,6 +50,8 @@ CDD_AT = 1e-8
 AC_FREQ = 1e6
 GATE_STEP = 0.025
 SEEDS = range(1, 41)
+SENS_STEP = 1e-3                 # relative change of w and l in the sensitivity deck
+SENS_POINTS = (1e-10, 1e-9, 1e-8, 1e-7, 1e-6)      # per-finger drain current, A
 IJD_FLOOR = 1e-18
 JOBS = 2
 
@@ -66,9 +72,24 @@ def split_decks(text):
         if line.strip().lower() == ".end":
             decks.append("\n".join(lines) + "\n")
             lines = []
-    if len(decks) != 2:
-        raise FitError(f"expected a fit deck and a mismatch deck, found {len(decks)} decks")
-    return decks
+    if len(decks) not in (2, 3):
+        raise FitError(f"expected a fit deck, a mismatch deck and an optional sensitivity deck, "
+                       f"found {len(decks)} decks")
+    return decks + [None] * (3 - len(decks))
+
+
+def sensitivity_lines(kit, sizes):
+    devices, saves = [], []
+    for name, (w, l) in sorted(sizes.items()):
+        for tag, ww, ll in (("o", w, l), ("w", w * (1 + SENS_STEP), l), ("l", w, l * (1 + SENS_STEP))):
+            label = f"{name}{tag}"
+            if name[0] == "n":
+                devices.append(f"Vs{label} s{label} 0 0")
+            else:
+                devices.append(f"Vs{label} vdd s{label} 0")
+            devices.append(kit.finger[name[0]].format(name=label, w=ww, l=ll))
+            saves.append(f"i(vs{label})")
+    return "\n".join(devices), " ".join(saves)
 
 
 def instances(deck):
@@ -387,9 +408,54 @@ def fit_one(corner, kind, name, w, l, vdd, dc_blocks, ac_blocks, op_blocks, gate
                 gds_sim=gds_sim, gds_model=gds_model)
 
 
-# MISMATCH
+# SENSITIVITY
+# d ln I / d ln w and d ln l at fixed gate, drain and source voltages, against the gate voltage of
+# the mismatch deck, for every size of the fit deck.
 
-def mismatch(folders, sizes, vdd):
+def sensitivity(folder, sizes):
+    block = read_blocks(folder / "sens_dc.txt")
+    if len(block) != 1:
+        raise FitError(f"{folder.name}: expected one sensitivity block, found {len(block)}")
+    block = block[0]
+    gate = block[1][:, 0]
+    out = {}
+    step = math.log1p(SENS_STEP)
+    for name, (w, l) in sorted(sizes.items()):
+        drawn, wide, long = (np.abs(column(block, f"i(vs{name}{tag})")) for tag in "owl")
+        with np.errstate(divide="ignore", invalid="ignore"):
+            gains = (np.log(wide / drawn) / step, np.log(long / drawn) / step)
+        kind = "nmos" if name[0] == "n" else "pmos"
+        out[(kind, w, l)] = dict(gate=gate, current=drawn, width=gains[0], length=gains[1])
+    return out
+
+
+# Gains at the per-finger currents of the table, read at the gate voltage of each current. Below the
+# least current of the sweep (a leaky finger at vgs = 0) and above its greatest (a long finger at
+# vgs = vdd) the gain is held at the end of the sweep.
+def gains_at_points(entry):
+    current = entry["current"]
+    start = int(np.argmin(current))
+    rising = [start]
+    for k in range(start + 1, len(current)):
+        if current[k] > current[rising[-1]] and np.isfinite(entry["width"][k]) and np.isfinite(entry["length"][k]):
+            rising.append(k)
+    if len(rising) < 10 or current[rising[0]] <= 0:
+        raise FitError("sensitivity sweep does not rise")
+    log_i = np.log(current[rising])
+    rows = []
+    for target in SENS_POINTS:
+        x = math.log(target)
+        rows.append((target, float(np.interp(x, log_i, entry["width"][rising])),
+                     float(np.interp(x, log_i, entry["length"][rising]))))
+    held = [t for t in SENS_POINTS if not log_i[0] <= math.log(t) <= log_i[-1]]
+    return rows, held
+
+
+# MISMATCH
+# The kit's own width and length draws (sigma_w, sigma_l) do not scale with 1/sqrt(WL), so their
+# share, through the sensitivities above, is taken out before the Pelgrom regression.
+
+def mismatch(folders, sizes, vdd, geometry=None, gains=None):
     diffs, means, gate = {}, {}, None
     for folder in folders:
         block = read_blocks(folder / "mm_dc.txt")
@@ -408,7 +474,9 @@ def mismatch(folders, sizes, vdd):
             means.setdefault(key, []).append(0.5 * (ia + ib))
     out = {}
     for kind in ("n", "p"):
-        x, y, per_size = [], [], []
+        x, y, wt, per_size = [], [], [], []
+        full = "nmos" if kind == "n" else "pmos"
+        sigma_w, sigma_l = geometry[full] if geometry else (0.0, 0.0)
         for key in sorted(k for k in diffs if k[0] == kind):
             w, l = sizes[key + "1a"]
             d = np.array(diffs[key])
@@ -417,19 +485,27 @@ def mismatch(folders, sizes, vdd):
                 gm_i = np.gradient(np.log(np.maximum(mean, 1e-30)), gate)
                 # one device's sigma: a pair's difference carries two draws
                 var = np.var(d, axis=0, ddof=1) / 2
-            use = (mean >= LOW) & (mean <= 1e-4) & np.isfinite(var) & np.isfinite(gm_i)
+            drawn = np.zeros_like(var)
+            if sigma_w or sigma_l:
+                entry = gains.get((full, w, l)) if gains else None
+                if entry is None or not np.allclose(entry["gate"], gate):
+                    raise FitError(f"no sensitivity on the mismatch deck's gate sweep for {full} {w}/{l}")
+                drawn = (entry["width"] * sigma_w / w) ** 2 + (entry["length"] * sigma_l / l) ** 2
+            use = (mean >= LOW) & (mean <= 1e-4) & np.isfinite(var) & np.isfinite(gm_i) & np.isfinite(drawn)
             weak = use & (gm_i >= 0.8 * gm_i[use].max())
             strong = use & (gm_i <= 1.5 * gm_i[use].min())
             for sel in (weak, strong):
-                x.append((gm_i[sel] ** 2)); y.append(var[sel] * w * l)
+                x.append((gm_i[sel] ** 2)); y.append((var[sel] - drawn[sel]) * w * l)
+                # relative weights on the measured variance, so that the weak-inversion points do
+                # not swamp the strong ones and a difference near 0 gets no undue weight
+                wt.append(1.0 / (var[sel] * w * l))
             per_size.append(dict(w=w, l=l, pairs=d.shape[0],
                                  weak_avt=float(np.sqrt(np.mean(var[weak] / gm_i[weak] ** 2) * w * l)),
                                  weak_gm_i=float(np.mean(gm_i[weak])),
                                  strong_sigma=float(np.sqrt(np.mean(var[strong]))),
+                                 strong_drawn=float(np.sqrt(np.mean(drawn[strong]))),
                                  strong_gm_i=float(np.mean(gm_i[strong]))))
-        x, y = np.concatenate(x), np.concatenate(y)
-        # relative weights, so that the weak-inversion points do not swamp the strong ones
-        wt = 1.0 / y
+        x, y, wt = np.concatenate(x), np.concatenate(y), np.concatenate(wt)
         a = np.stack([x, np.ones_like(x)], axis=1) * wt[:, None]
         (avt2, abeta2), *_ = np.linalg.lstsq(a, y * wt, rcond=None)
         out["nmos" if kind == "n" else "pmos"] = dict(avt2=float(avt2), abeta2=float(abeta2), sizes=per_size)
@@ -442,7 +518,20 @@ def fmt(v):
     return f"{v:.6g}"
 
 
-def write_table(path, kit, run, results, mism, dropped):
+# The run line and the device entries of a committed table, for --mismatch-only. The entries are
+# kept as text, so that the table's device fits stay byte for byte those of their own run.
+def kept_devices(path):
+    if not path.is_file():
+        sys.exit(f"fit.py: --mismatch-only needs the committed table {path}")
+    text = path.read_text()
+    run = re.search(r'^run = "([^"]*)"$', text, re.M)
+    start = re.search(r"^# fit: ", text, re.M)
+    if not run or not start:
+        sys.exit(f"fit.py: {path.name} has no run line or no device entries")
+    return run.group(1).split("; mismatch and sensitivity")[0], text[start.start():]
+
+
+def write_table(path, kit, run, results, mism, dropped, gains=None, geometry=None, held=None, devices=None):
     lines = [f"# Written by tests/cases/sizing/fit.py: {run}.",
              "# Fit quality is the largest |ln(I_model / I_ngspice)| over the fitted points from",
              f"# {LOW:g} A to {HIGH:g} A, in %. Mismatch coefficients are for one device, so two",
@@ -456,7 +545,19 @@ def write_table(path, kit, run, results, mism, dropped):
                   f"abeta_pct_um = {fmt(math.sqrt(max(m['abeta2'], 0)) * 1e2)}"]
         if m["abeta2"] < 0:
             lines.append(f"# the regression gave A_beta^2 = {m['abeta2']:.3g} um^2, below zero, written as 0")
+        if geometry and any(geometry[kind]):
+            lines.append(f"# regressed after taking out the kit's width and length sigma of "
+                         f"{geometry[kind][0] * 1e3:g} and {geometry[kind][1] * 1e3:g} nm")
         lines.append("")
+    if gains:
+        lines += ["# d ln I / d ln w and d ln l of one finger at fixed voltages against its drain current,",
+                  f"# tt, vds = vdd/2, from a {SENS_STEP:g} change of w and l", ""]
+    for (kind, w, l), rows in sorted((gains or {}).items()):
+        if held and held[(kind, w, l)]:
+            lines.append("# held at the end of the sweep at " + ", ".join(f"{t:g}" for t in held[(kind, w, l)]) + " A")
+        lines += ["[[sensitivity]]", f'kind = "{kind}"', f"w = {w}", f"l = {l}",
+                  "width = [" + ", ".join(f"[{fmt(i)}, {fmt(s)}]" for i, s, _ in rows) + "]",
+                  "length = [" + ", ".join(f"[{fmt(i)}, {fmt(s)}]" for i, _, s in rows) + "]", ""]
     for r in results:
         note = (f"# fit: ln I {r['worst']:.2f} % worst, {r['median']:.2f} % median over {r['points']} points; "
                 f"gds/I {r['worst_gds']:.1f} % worst")
@@ -475,7 +576,10 @@ def write_table(path, kit, run, results, mism, dropped):
                   f"theta = {fmt(r['theta'])}",
                   f"cgg = [{cgg}]", f"cdd = {fmt(r['cdd'])}",
                   "ijd = [" + ", ".join(f"[{fmt(v)}, {fmt(a)}]" for v, a in r["ijd"]) + "]", ""]
-    path.write_text("\n".join(lines))
+    text = "\n".join(lines)
+    if devices is not None:
+        text += "\n" + devices
+    path.write_text(text)
 
 
 # REPORT
@@ -508,6 +612,10 @@ def report(kit, results, mism, drawn):
             print(f"  {r['kind']} {r['w']}/{r['l']} {r['corner']:8s} i0 {r['i0']:.4e} vt {r['vt']:.4f}"
                   f" n {r['n']:.4f} sigma {r['sigma']:.4g} lam {r['lam']:.4g} cdd {r['cdd']:.3e}"
                   f" ijd {r['ijd_sim']:.3e} worst {r['worst']:.2f} %")
+    report_mismatch(mism)
+
+
+def report_mismatch(mism):
     print("\nmismatch, one device")
     for kind, m in mism.items():
         print(f"  {kind}: A_VT {math.sqrt(max(m['avt2'], 0)) * 1e3:.3f} mV um, "
@@ -515,7 +623,7 @@ def report(kit, results, mism, drawn):
         for s in m["sizes"]:
             print(f"    {s['w']}/{s['l']} ({s['pairs']} pairs): weak inversion A_VT {s['weak_avt'] * 1e3:.3f} mV um"
                   f" at gm/I {s['weak_gm_i']:.1f}/V, strong sigma(I) {s['strong_sigma'] * 100:.3f} %"
-                  f" at gm/I {s['strong_gm_i']:.2f}/V")
+                  f" ({s['strong_drawn'] * 100:.3f} % of it from w and l) at gm/I {s['strong_gm_i']:.2f}/V")
 
 
 DRAWN = {"sky130": {("nmos", 2.0, 8.0), ("nmos", 2.0, 1.0), ("pmos", 6.0, 3.0), ("pmos", 6.0, 0.75)},
@@ -530,6 +638,9 @@ def main():
     parser.add_argument("--kit", required=True, choices=sorted(KITS))
     parser.add_argument("--keep", action="store_true", help="keep the scratch folder and print its path")
     parser.add_argument("--refit", help="fit again from the outputs of a kept scratch folder")
+    parser.add_argument("--mismatch-only", action="store_true",
+                        help="run and fit only the mismatch and sensitivity decks, keeping the device "
+                             "entries of the committed table as they are")
     args = parser.parse_args()
     kit = KITS[args.kit]
     started = time.time()
@@ -543,10 +654,21 @@ def main():
     version = ngspice_version()
     date = subprocess.run(["date", "+%Y-%m-%d"], capture_output=True, text=True).stdout.strip()
     deck_name = f"fit_{args.kit}.sp"
-    fit_deck, mm_deck = split_decks((HERE / deck_name).read_text())
+    fit_deck, mm_deck, sens_deck = split_decks((HERE / deck_name).read_text())
     sizes = instances(fit_deck)
     mm_sizes = instances(mm_deck)
+    try:
+        geometry = {kind: tuple(getattr(read_geometry_sigma(args.kit, kind), k) for k in ("width", "length"))
+                    for kind in ("nmos", "pmos")}
+    except KitMismatchError as e:
+        sys.exit(f"fit.py: {e}")
+    if any(any(g) for g in geometry.values()) and sens_deck is None:
+        sys.exit(f"fit.py: the kit draws width and length offsets, and {deck_name} has no sensitivity deck")
 
+    out = HERE / f"params_{args.kit}.toml"
+    kept = None
+    if args.mismatch_only:
+        kept = kept_devices(out)
     scratch = Path(args.refit) if args.refit else Path(tempfile.mkdtemp(prefix=f"sizing-fit-{args.kit}-"))
     if args.refit and not scratch.is_dir():
         sys.exit(f"fit.py: no scratch folder {scratch}")
@@ -562,6 +684,8 @@ def main():
                 "VSTEP": f"{vdd / 40:g}", "TEMPS": " ".join(str(t) for t in temps),
                 "VGLIST": " ".join(f"{v:g}" for v in gate_list(vdd))}))
             folders[process] = folder
+        if args.mismatch_only:
+            folders = {}
         mm_folders = []
         vdd = kit.supply["tt"]
         for seed in SEEDS:
@@ -570,9 +694,17 @@ def main():
             (folder / "run.sp").write_text(fill(mm_deck, {
                 "PDK_ROOT": pdk, "SEED": str(seed), "VDD": f"{vdd:g}", "VHALF": f"{vdd / 2:g}"}))
             mm_folders.append(folder)
+        sens_folder = None
+        if sens_deck is not None:
+            sens_folder = scratch / "sens"
+            sens_folder.mkdir(exist_ok=bool(args.refit))
+            devices, saves = sensitivity_lines(kit, sizes)
+            (sens_folder / "run.sp").write_text(fill(sens_deck, {
+                "PDK_ROOT": pdk, "VDD": f"{vdd:g}", "VHALF": f"{vdd / 2:g}", "STEP": f"{SENS_STEP:g}",
+                "DEVICES": devices, "SAVES": saves}))
 
         if not args.refit:
-            run_all(list(folders.values()) + mm_folders)
+            run_all(list(folders.values()) + mm_folders + ([sens_folder] if sens_folder else []))
         simulated = time.time()
 
         results = []
@@ -581,7 +713,11 @@ def main():
             results += fit_process(folder, sorted(sizes), sizes, kit.supply[process], corners)
         order = {c: k for k, c in enumerate(CORNERS)}
         results.sort(key=lambda r: (r["kind"], order[r["corner"]], r["w"], r["l"]))
-        mism = mismatch(mm_folders, mm_sizes, kit.supply["tt"])
+        sens = sensitivity(sens_folder, sizes) if sens_folder else None
+        mism = mismatch(mm_folders, mm_sizes, kit.supply["tt"], geometry, sens)
+        gains, held = {}, {}
+        for key, entry in (sens or {}).items():
+            gains[key], held[key] = gains_at_points(entry)
     except FitError as e:
         sys.exit(f"fit.py: {e} (scratch kept at {scratch})")
     if not args.keep and not args.refit:
@@ -593,13 +729,17 @@ def main():
     if args.kit == "sky130":
         dropped.append("No L = 30 um entries: the SKY130 model bins end at L = 20.2 um.")
     run = f"fit run of {date}, {version}, tests/cases/sizing/fit.py on {deck_name}"
-    out = HERE / f"params_{args.kit}.toml"
-    write_table(out, args.kit, run, results, mism, dropped)
+    if kept:
+        run = f"{kept[0]}; mismatch and sensitivity from the run of {date}, {version}, fit.py --mismatch-only"
+    write_table(out, args.kit, run, results, mism, dropped, gains, geometry, held, kept[1] if kept else None)
     try:
         load_table(out)
     except SizingError as e:
         sys.exit(f"fit.py: the written table does not load: {e}")
-    report(args.kit, results, mism, DRAWN[args.kit])
+    if not kept:
+        report(args.kit, results, mism, DRAWN[args.kit])
+    else:
+        report_mismatch(mism)
     print(f"\n{run}: ngspice {simulated - started:.0f} s, total {time.time() - started:.0f} s, wrote {out.name}")
 
 

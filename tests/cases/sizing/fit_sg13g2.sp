@@ -460,3 +460,31 @@ dc vgb 0 {VDD} 0.01
 wrdata mm_dc.txt i(vsn11a) i(vsn11b) i(vsn12a) i(vsn12b) i(vsn13a) i(vsn13b) i(vsn14a) i(vsn14b) i(vsn15a) i(vsn15b) i(vsn21a) i(vsn21b) i(vsn22a) i(vsn22b) i(vsn23a) i(vsn23b) i(vsn24a) i(vsn24b) i(vsn25a) i(vsn25b) i(vsn31a) i(vsn31b) i(vsn32a) i(vsn32b) i(vsn33a) i(vsn33b) i(vsn34a) i(vsn34b) i(vsn35a) i(vsn35b) i(vsp11a) i(vsp11b) i(vsp12a) i(vsp12b) i(vsp13a) i(vsp13b) i(vsp14a) i(vsp14b) i(vsp15a) i(vsp15b) i(vsp21a) i(vsp21b) i(vsp22a) i(vsp22b) i(vsp23a) i(vsp23b) i(vsp24a) i(vsp24b) i(vsp25a) i(vsp25b) i(vsp31a) i(vsp31b) i(vsp32a) i(vsp32b) i(vsp33a) i(vsp33b) i(vsp34a) i(vsp34b) i(vsp35a) i(vsp35b)
 .endc
 .end
+
+* SG13G2 width and length sensitivity, tt without mismatch, {VDD} V
+.lib {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+
+* BIAS, as the mismatch deck
+Vdd vdd 0 {VDD}
+Vgb g 0 0
+Vds d 0 {VHALF}
+Egp gp vdd g 0 -1
+Edp dp vdd d 0 -1
+
+* FINGERS
+* Every size of the fit deck as drawn (o), widened (w) and lengthened (l) by a factor 1 + {STEP}.
+* fit.py writes these lines.
+{DEVICES}
+
+.control
+* The PSP model is an OSDI library and must be loaded before the circuit is parsed.
+pre_osdi {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+pre_osdi {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+dc vgb 0 {VDD} 0.01
+wrdata sens_dc.txt {SAVES}
+.endc
+.end
