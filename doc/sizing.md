@@ -36,7 +36,7 @@ mid node of a self-cascode, the diode voltage and the next cell's diode are solv
 |---|---|
 | copy error | input diode solved at each current, output into the complementary unit's diode, drain leakage of both sides included |
 | 1 % settling | ideal step on the input pin, the diode node integrated over its own voltage, then the next cell's diode on a 5 ns grid, whose swing charges the output's drain capacitance (the form of the signoff step benches) |
-| mismatch | sigma(I)/I = sqrt((gm/I A_VT)^2 + A_beta^2) / sqrt(W L) of one bottom device of the unit, ratio sigma = that times sqrt(1/m + 1/n) |
+| mismatch | sigma(I)/I of the unit's bottom device of k fingers, sqrt(((gm/I A_VT)^2 + A_beta^2) / (W L k) + ((S_W sigma_W / W)^2 + (S_L sigma_L / L)^2) / k), ratio sigma = that times sqrt(1/m + 1/n) (section 3.2) |
 | headroom | VSG of the PMOS diode at 2.41 uA plus the NMOS output's knee (1 % below its value at the load's voltage) |
 | off current | one unit at VGS = 0 with its drain at VDD |
 | buffered gate | optional follower from the table (`--follower`): lift of the input drain, input node capacitance, and the damping of the loop, zeta = sqrt(w_gate / w_in) / 2 |
@@ -65,7 +65,13 @@ from the date in their run line, in 616 s and 490 s (159 s and 29 s of ngspice).
   row P4).
 - **Mismatch.** 40 fixed seeds of five pairs at three sizes, with the kits' mismatch sections
   (tt_mm for SKY130, mos_tt_mismatch for SG13G2), in weak and strong inversion. A_VT and A_beta are
-  per device, so a pair differs by sqrt(2) times the sigma they give.
+  per device, so a pair differs by sqrt(2) times the sigma they give. On SG13G2 the share of the
+  kit's width and length draws is taken out of each point's variance before the regression
+  (section 3.2).
+- **Sensitivity.** On SG13G2 a third deck in `fit_sg13g2.sp` runs every size drawn, 0.1 % wider and
+  0.1 % longer at tt and vds = vdd/2. The table holds d ln I / d ln w and d ln l of each size at
+  0.1 nA to 1 uA a finger. `fit.py --mismatch-only` runs only the mismatch and sensitivity decks
+  and keeps the device entries of the committed table as they are.
 - **gmin.** 1e-15 S, as the signoff configurations now set it (the design review table, row P1).
 - **Grid.** SKY130 w of 1, 2 and 6 um and l of 0.5 to 15 um (its model bins end at 20.2 um);
   SG13G2 w of 0.3, 0.8 and 2 um and l of 0.13 to 30 um. The model picks only from this grid.
@@ -82,7 +88,7 @@ section 2.3, and the same for both kits.
 | error at 1 uA | the same allocation | the binding row's point |
 | 1 % settling, 10 to 100 nA | 3.45 us (6.9 tau of 0.5 us, one stage) | as the signoff step bench |
 | tau at 100 nA | 0.5 us, printed | C/gm of the node |
-| sigma of the ratio at 100 nA | 1.4 % | one bottom device a unit |
+| sigma of the ratio at 100 nA | 1.4 % | one bottom device a unit, with the kit's width and length terms |
 | t_settle x sigma^2 | 2e-9 s | the two above |
 | headroom margin at 2.41 uA | >= 0 V at every corner | VDD - 0.1 V - VSG_p - knee of the NMOS output |
 | off current of a unit | 1.5 % of the least current a unit carries (10 nA / units of the input) | VGS = 0, drain at VDD |
@@ -178,18 +184,78 @@ of the model. gds/I at 1 uA of the drawn sizes is within 68 % of ngspice on SKY1
 on SG13G2, and the off current at ff_hot within 5 % for every drawn size but the SKY130 pfets, whose
 channel leaks femtoamperes (the report of the fit runs).
 
-Mismatch coefficients from 40 seeds of five pairs at three sizes each (per device, at tt):
+Mismatch coefficients from 40 seeds of five pairs at three sizes each (per device, at tt). The
+SKY130 rows are from the fit run of 2026-12-19, the SG13G2 rows from `fit.py --kit sg13g2
+--mismatch-only` on 2026-12-20, which took the kit's width and length terms out first:
 
-| kit | device | A_VT (mV um) | A_beta (% um) |
-|---|---|---|---|
-| SKY130 | nfet_01v8 | 3.972 | 0.30 |
-| SKY130 | pfet_01v8 | 5.727 | 0.55 |
-| SG13G2 | sg13_lv_nmos | 3.912 | 1.00 |
-| SG13G2 | sg13_lv_pmos | 2.111 | 0.55 |
+| kit | device | A_VT (mV um) | A_beta (% um) | kit's own values (mV um, % um) |
+|---|---|---|---|---|
+| SKY130 | nfet_01v8 | 3.972 | 0.30 | threshold term only |
+| SKY130 | pfet_01v8 | 5.727 | 0.55 | threshold term only |
+| SG13G2 | sg13_lv_nmos | 3.915 | 0.566 (1.00 before) | 3.9, 0.5 |
+| SG13G2 | sg13_lv_pmos | 2.111 | 0.299 (0.55 before) | 2.2, 0.33 |
 
 The SKY130 kit draws threshold mismatch only, with a factor that depends on the geometry, so its
 A_beta is what the model's shape leaves and the nfet's A_VT moves from 5.12 to 3.37 mV um over the
-three sizes. The SG13G2 kit also draws width and length offsets, which do not scale with 1/sqrt(WL).
+three sizes. On SG13G2 the fit's A_beta had taken up the width and length draws at the fitted sizes.
+With them taken out, A_VT lands within 4 % and A_beta within 13 % of the kit's own delvto and
+factuo coefficients (sg13g2_moslv_mismatch.lib), which the regression never reads.
+
+### 3.2 Width and length terms
+
+The SG13G2 mismatch models draw the width and length of every instance once, beside the threshold
+and mobility terms that scale with 1/sqrt(m W L). The draws do not shrink with area, and an instance
+with m > 1 takes one draw for all its fingers. The model reads the two sigmas from the kit files
+(`sutmirrorlib/kitmismatch.py`, file names in the kit tables `sutmirrorlib/kits/`) and gives every
+finger its own draw, as the drawn layout has:
+
+    sigma(I)/I = sqrt( ((gm/I A_VT)^2 + A_beta^2) / (W L k) + ((S_W sigma_W / W)^2 + (S_L sigma_L / L)^2) / k )
+
+for k fingers of W/L in parallel, or in series with L the length of one finger. S_W and S_L are
+d ln I / d ln W and d ln L of one finger at its own current, from the fit's sensitivity deck.
+
+| kit | device | sigma_W (nm) | sigma_L (nm) | source |
+|---|---|---|---|---|
+| SG13G2 | sg13_lv_nmos | 4 | 2 | sg13g2_lv_nmos_dw_mm, _dl_mm in sg13g2_moslv_mismatch.lib, drawn by agauss on w and l in sg13g2_moslv_mod_mismatch.lib |
+| SG13G2 | sg13_lv_pmos | 4 | 2 | sg13g2_lv_pmos_dw_mm, _dl_mm, the same files |
+| SKY130 | nfet_01v8 | 0 | 0 | combined/continuous/models_fet.spice: the subcircuit draws only sw_mm_vth0 |
+| SKY130 | pfet_01v8 | 0 | 0 | the same file |
+
+The reader fails on a missing file, parameter or subcircuit, on a value it cannot parse, and on a
+draw of w or l in a form it does not know. It returns 0 only where it has found the subcircuit and
+no draw on w or l, as on SKY130. SKY130's sw_activecd and sw_polycd vary w and l in its mc corner,
+once for the whole die, which is process spread and not mismatch.
+
+PSP's gains are not 1. Over the fitted sizes with l of 2 um and up, S_W is 0.86 to 1.10 for the lv
+PMOS and 0.52 to 1.30 for the lv NMOS, and S_L is -0.81 to -1.02 (PMOS) and -0.20 to -0.96 (NMOS).
+The 0.15 um PMOS, below the table's widths, reaches S_W = 1.41 at 5.9 nA and falls to 0.96 at 1 uA.
+At l = 0.13 um the NMOS has S_L of +2.1 to +4.2 (reverse short-channel effect), so a minimum-length
+NMOS finger moves by up to 6 % of its current per sigma of length. The model uses PSP's gains, and
+the Monte Carlo below agrees with them.
+
+`tests/test_sizing_mc.py` checks the model against a Monte Carlo of one-finger mirrors
+(`tests/cases/sizing/mc_narrow_sg13g2.sp`, tt with mos_tt_mismatch, seed 1, 200 pairs of each set,
+outputs saturated). 0.15 um is outside the fitted table, so for that set gm/I and the gains come from
+nominal diodes in the same deck (mm_ok=0). The figures are the ratio sigma of a 1:1 pair, from
+`pytest -s tests/test_sizing_mc.py` on 2026-12-20 with ngspice-45:
+
+| device | current | Monte Carlo (%) | model (%) | model without the terms (%) |
+|---|---|---|---|---|
+| sg13_lv_pmos 0.3/15 um | 5.9 nA | 3.262 | 3.264 | 2.705 |
+| sg13_lv_pmos 0.3/15 um | 100 nA | 1.940 | 1.919 | 0.902 |
+| sg13_lv_pmos 0.3/15 um | 1 uA | 1.687 | 1.681 | 0.359 |
+| sg13_lv_nmos 0.3/15 um | 5.9 nA | 6.433 | 6.448 | 6.340 |
+| sg13_lv_nmos 0.3/15 um | 100 nA | 3.200 | 3.247 | 2.825 |
+| sg13_lv_nmos 0.3/15 um | 1 uA | 2.214 | 2.094 | 1.002 |
+| sg13_lv_pmos 0.15/8 um | 5.9 nA | 7.864 | 7.473 | 5.266 |
+| sg13_lv_pmos 0.15/8 um | 100 nA | 4.681 | 4.555 | 1.749 |
+| sg13_lv_pmos 0.15/8 um | 1 uA | 3.649 | 3.659 | 0.625 |
+
+The sample sigma of 200 pairs scatters by 5.0 % of itself, so the test allows 15 %. Every point
+with the terms is inside, and at 1 uA the model without them is 55 to 83 % low. The test also runs
+10 nA. With unit gains the 0.3/15 um PMOS at 1 uA reads 1.920 %, 13.8 % over the Monte Carlo and
+inside the band, so these 200 pairs do not separate PSP's 0.87 from 1 there. That check stays in the
+test as a listed miss.
 
 ## 4. Range ends
 
@@ -272,8 +338,14 @@ of the model's grid meets every budget, and the picks were not drawn:
 
 | cell | model's pick | what it gains | why it is not drawn |
 |---|---|---|---|
-| unit_nmirror | w 0.8 um, bottom l 30, top l 0.9 (nf 30), 364.8 um2 of gate | sigma 1.369 %, 1 uA error 0.4993 %, headroom +1.8 mV | 1 % settling 6.25 us at ss_hot, over the 5 us row, and a row about twice as long |
-| unit_pmirror | w 0.8 um, bottom l 0.9, top l 0.5 (nf 6), 25 um2 of gate | headroom +24 mV at ss_hot | ratio sigma 5.934 % against 3.648 %, and a hot low end of 43.92 % against 25.48 % |
+| unit_nmirror | w 0.3 um, bottom l 30, top l 4 (nf 4), 110.4 um2 of gate | sigma 1.651 % against 2.881 %, a hot low end of 46.37 % against 87.13 %, settling 3.02 us | headroom -93 mV at ss_hot |
+| unit_pmirror | w 0.8 um, bottom l 0.9, top l 0.5 (nf 6), 25 um2 of gate | headroom +24 mV at ss_hot | ratio sigma 5.932 % against 3.653 %, and a hot low end of 43.92 % against 25.48 % |
+
+These are the picks of `python -m sutmirrorlib.sizing --kit sg13g2 --cell CELL --pick` on
+2026-12-20 with the width and length terms. The NMOS pick before the terms (the model run of
+2026-12-19) was w 0.8 um, bottom l 30, top l 0.9 (nf 30), 364.8 um2 of gate, which met the sigma
+budget at 1.369 %. With the terms it reads 1.408 %, over the 1.4 % budget, and misses four budgets
+(1 % settling 6.25 us at ss_hot among them), so the search now ranks it behind the smaller unit.
 
 The drawn cells as the model sees them:
 
@@ -282,10 +354,16 @@ The drawn cells as the model sees them:
 | error, worst 10 nA..1 uA (%) | 0.5 | 87.13 (ff_hot) | 25.48 (ff_hot) |
 | error at 1 uA (%) | 0.5 | 0.5348 (ff_hot) | 0.4036 (ff_cold) |
 | 1 % settling 10 to 100 nA (us) | 3.45 | 1.33 (ss_hot) | 0.715 (ss_hot) |
-| sigma of the ratio at 100 nA (%) | 1.4 | 2.809 (ff_cold) | 3.648 (ss_cold) |
-| t_settle x sigma^2 (s) | 2e-9 | 6.629e-10 | 5.855e-10 |
+| sigma of the ratio at 100 nA (%) | 1.4 | 2.881 (ff_cold) | 3.653 (ss_cold) |
+| t_settle x sigma^2 (s) | 2e-9 | 6.973e-10 | 5.872e-10 |
 | headroom margin at 2.41 uA (V) | >= 0 | -0.03629 (ss_hot) | -0.03626 (ss_hot) |
 | off current, share of 10 nA (%) | 1.5 | 94.62 (ff_hot) | 13.07 (ff_hot) |
+
+The sigma and t_settle x sigma^2 rows are from `python -m sutmirrorlib.sizing --kit sg13g2 --cell
+unit_nmirror` (and unit_pmirror) on 2026-12-20 with the width and length terms (section 3.2), and
+the other rows did not move. Before the terms the two cells read 2.809 and 3.648 % of sigma and
+6.629e-10 and 5.855e-10 s. The SKY130 figures of section 5.1 do not change, because that kit draws
+no width or length offset and its table was not refitted.
 
 The off-current budget is met by no NMOS of the grid at ff, 125 C, where even the model's pick
 leaks 86.47 % of 10 nA. That is finding R1 on a unit mirror, and it is why the NMOS range row
@@ -302,6 +380,11 @@ with four branches, none meeting every budget (the model run of 2026-12-19):
 | SKY130 | self-cascode | PMOS bottom 1/3 um, top 1/0.5 um, 910 um2 | hot low end 1.812 %, settling 8.565 us, sigma 1.87 % |
 | SG13G2 | simple | PMOS 0.3/8 um, 624 um2 | hot low end 51.85 %, settling 5.91 us, off current 32.71 % |
 | SG13G2 | self-cascode | PMOS bottom 0.3/4 um, top 0.3/0.9 um, 382.2 um2 | hot low end 67.59 %, off current 50.2 % |
+
+With the width and length terms (the model run of 2026-12-20) the two SG13G2 picks stay the same
+and still meet the sigma budget, at 0.9186 % (simple, 0.8824 % before) and 1.278 % (self-cascode,
+1.252 % before), with t_settle x sigma^2 of 3.295e-10 and 3.464e-10 s (3.041e-10 and 3.324e-10 s
+before). The SKY130 picks do not move.
 
 The topology runs sized their passive twiddles with ngspice at units outside the model's grid, and
 those figures decide the topology below.
@@ -348,7 +431,7 @@ has no ibias port.
 | unit range at the hot corners | SG13G2 | NMOS BN +8.575 % at ff_hot with the headroom budget missed; self-cascode +65.801 % (topology run) | nmirror_gain_err_range (open) |
 | headroom at ss_hot | SG13G2 | -34 mV on the drawn pair (SG13G2 unit-mirror study); the model's pick that meets it gives up sigma and the hot end | none directly; the butterfly's full scale at ss_hot |
 | twiddle weight at the hot corners | SG13G2 | +5.607 % (ss_hot), +8.549 % (ff_hot), candidate A (topology run) | twiddle_weight_err, butterfly_sum_err, butterfly_diff_err, butterfly_wire_err_range |
-| twiddle mismatch, 1.4 % | both | 1.857 % (SKY130, m), 1.999 % (SG13G2, A) (topology runs) | twiddle_mc_sigma, whose 40 samples put sigma within about 11 % |
+| twiddle mismatch, 1.4 % | both | 1.857 % (SKY130, m), 1.999 % (SG13G2, A) (topology runs; A's decks give each side one width draw, section 8) | twiddle_mc_sigma, whose 40 samples put sigma within about 11 % |
 | twiddle settling with the input driven through the unit NMOS mirror | SKY130 | 5.123 us at ff_hot (m), 3.894 us in the signoff form (topology run) | twiddle_settle, whose bench will drive the input through a mirror as the unit-mirror step benches do since the repair of row S1 of the design review table |
 
 These rows stand in signoff/pending with these figures.
@@ -356,6 +439,15 @@ These rows stand in signoff/pending with these figures.
 ## 8. What the model leaves out
 
 - The top device of a self-cascode enters the mismatch budget only through the bottom device.
+- The width and length gains are read at tt, 27 C and vds = vdd/2 and used at every corner, as
+  A_VT and A_beta are. Sizes outside the table's grid have no gains, and the model fails on them.
+- The model gives every finger its own width and length draw, as a drawn layout has. A Monte Carlo
+  netlist that writes k fingers as one instance with m=k draws once for all of them, which makes
+  the width term k times larger in variance, and the kit's extraction, which merges k fingers into
+  one device of width k W, makes it k times smaller. Both the library's netlist (m=4 a device) and
+  the topology runs' twiddles (m=17 and m=12) use m. A scratch run on 2026-12-20 (ngspice-45, tt,
+  100 nA, ideal input, 100 samples, not kept) of one branch of SG13G2 candidate A gave a ratio sigma
+  of 1.488 % with m=17 and m=12 and 0.994 % with one instance a finger.
 - Capacitances are read with the source on the bulk, so a top device's gate capacitance is high. At
   100 nA, tt, the diode node of the SKY130 unit mirrors as drawn before the resize is 0.944 pF (PMOS)
   and 0.869 pF (NMOS) in the model, against 0.723 and 0.686 pF in an AC run of the library's netlist
@@ -375,6 +467,10 @@ These rows stand in signoff/pending with these figures.
 | `tests/cases/sizing/params_sky130.toml`, `params_sg13g2.toml` | the fitted tables, written by fit.py |
 | `tests/cases/sizing/ref_sky130.sp`, `ref_sg13g2.sp` | ngspice decks of the weights and steps |
 | `tests/cases/range_end/` | the range-end probe's decks |
+| `sutmirrorlib/kitmismatch.py` | the reader of the kits' width and length sigma |
+| `tests/cases/sizing/mc_narrow_sg13g2.sp` | the Monte Carlo of one-finger mirrors |
 | `tests/test_sizing.py` | the model against hand figures, each budget just past its limit, the readers |
+| `tests/test_sizing_mismatch.py` | the kit reader and the width and length terms against hand figures |
 | `tests/test_sizing_ngspice.py` | the model against ngspice |
+| `tests/test_sizing_mc.py` | the model's ratio sigma against the Monte Carlo |
 | `study/topology_sky130/`, `study/topology_sg13g2/` | the topology runs |
