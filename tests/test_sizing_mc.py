@@ -129,8 +129,10 @@ def model_sigma(tag, current, **options):
 
 
 # 0.15 um is outside the table, so gm/I and the gains come from the deck's nominal diodes
-def narrow_sigma(current, tmp_path_factory, terms=True):
+def narrow_sigma(current, tmp_path_factory, terms=True, unit_gains=False):
     gm_over_i, width_gain, length_gain = points(tmp_path_factory)[("gains", current)]
+    if unit_gains:
+        width_gain, length_gain = 1.0, -1.0
     m = table(terms).mismatch["pmos"]
     _, w, l = SETS["q"]
     return float(sizing.unit_sigma(m, gm_over_i, w, l, 1, width_gain, length_gain)) * math.sqrt(2.0)
@@ -140,9 +142,10 @@ def within(model, measured):
     return abs(model / measured - 1.0) <= TOLERANCE
 
 
-def test_within_catches_factor_of_two():
-    assert within(1.0, 1.1) and within(1.1, 1.0)
-    assert not within(1.0, 1.2) and not within(1.2, 1.0)
+def test_within_just_past_the_band_and_factor_of_two():
+    for sign in (1.0, -1.0):
+        assert within(1.0 + sign * 0.99 * TOLERANCE, 1.0)
+        assert not within(1.0 + sign * 1.01 * TOLERANCE, 1.0)
     assert not within(math.sqrt(2.0), 1.0) and not within(1.0, math.sqrt(2.0))
 
 
@@ -163,7 +166,8 @@ def test_narrow_pmos_against_monte_carlo(current, tmp_path_factory):
     got = narrow_sigma(current, tmp_path_factory)
     gm_over_i, width_gain, length_gain = points(tmp_path_factory)[("gains", current)]
     print(f"pmos 0.15/8 at {current:.4g} A: Monte Carlo {mc * 100:.3f} %, model {got * 100:.3f} %, "
-          f"without the terms {narrow_sigma(current, tmp_path_factory, terms=False) * 100:.3f} % "
+          f"without the terms {narrow_sigma(current, tmp_path_factory, terms=False) * 100:.3f} %, "
+          f"with unit gains {narrow_sigma(current, tmp_path_factory, unit_gains=True) * 100:.3f} % "
           f"(gm/I {gm_over_i:.3f} /V, width gain {width_gain:.3f}, length gain {length_gain:.3f})")
     if current == CURRENTS[0]:
         twiddle = math.sqrt(1 / 17 + 1 / 12) / math.sqrt(2.0)
@@ -181,6 +185,12 @@ def test_model_without_the_terms_misses(tag, tmp_path_factory):
 
 def test_narrow_model_without_the_terms_misses(tmp_path_factory):
     assert not within(narrow_sigma(1e-6, tmp_path_factory, terms=False), measured("q", 1e-6, tmp_path_factory))
+
+
+# At 5.9 nA PSP's d ln I / d ln w of the 0.15 um PMOS is 1.41: the Monte Carlo must tell it from 1
+def test_narrow_width_gain_of_one_misses(tmp_path_factory):
+    current = CURRENTS[0]
+    assert not within(narrow_sigma(current, tmp_path_factory, unit_gains=True), measured("q", current, tmp_path_factory))
 
 
 # PSP's d ln I / d ln w of the 0.3/15 um PMOS is 0.87 at 1 uA, so a gain of 1 overstates the sigma

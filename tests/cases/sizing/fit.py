@@ -623,7 +623,7 @@ def report_mismatch(mism):
         for s in m["sizes"]:
             print(f"    {s['w']}/{s['l']} ({s['pairs']} pairs): weak inversion A_VT {s['weak_avt'] * 1e3:.3f} mV um"
                   f" at gm/I {s['weak_gm_i']:.1f}/V, strong sigma(I) {s['strong_sigma'] * 100:.3f} %"
-                  f" ({s['strong_drawn'] * 100:.3f} % of it from w and l) at gm/I {s['strong_gm_i']:.2f}/V")
+                  f" (w and l alone {s['strong_drawn'] * 100:.3f} %) at gm/I {s['strong_gm_i']:.2f}/V")
 
 
 DRAWN = {"sky130": {("nmos", 2.0, 8.0), ("nmos", 2.0, 1.0), ("pmos", 6.0, 3.0), ("pmos", 6.0, 0.75)},

@@ -230,8 +230,7 @@ PSP's gains are not 1. Over the fitted sizes with l of 2 um and up, S_W is 0.86 
 PMOS and 0.52 to 1.30 for the lv NMOS, and S_L is -0.81 to -1.02 (PMOS) and -0.20 to -0.96 (NMOS).
 The 0.15 um PMOS, below the table's widths, reaches S_W = 1.41 at 5.9 nA and falls to 0.96 at 1 uA.
 At l = 0.13 um the NMOS has S_L of +2.1 to +4.2 (reverse short-channel effect), so a minimum-length
-NMOS finger moves by up to 6 % of its current per sigma of length. The model uses PSP's gains, and
-the Monte Carlo below agrees with them.
+NMOS finger moves by up to 6 % of its current per sigma of length. The model uses PSP's gains.
 
 `tests/test_sizing_mc.py` checks the model against a Monte Carlo of one-finger mirrors
 (`tests/cases/sizing/mc_narrow_sg13g2.sp`, tt with mos_tt_mismatch, seed 1, 200 pairs of each set,
@@ -239,23 +238,24 @@ outputs saturated). 0.15 um is outside the fitted table, so for that set gm/I an
 nominal diodes in the same deck (mm_ok=0). The figures are the ratio sigma of a 1:1 pair, from
 `pytest -s tests/test_sizing_mc.py` on 2026-12-20 with ngspice-45:
 
-| device | current | Monte Carlo (%) | model (%) | model without the terms (%) |
-|---|---|---|---|---|
-| sg13_lv_pmos 0.3/15 um | 5.9 nA | 3.262 | 3.264 | 2.705 |
-| sg13_lv_pmos 0.3/15 um | 100 nA | 1.940 | 1.919 | 0.902 |
-| sg13_lv_pmos 0.3/15 um | 1 uA | 1.687 | 1.681 | 0.359 |
-| sg13_lv_nmos 0.3/15 um | 5.9 nA | 6.433 | 6.448 | 6.340 |
-| sg13_lv_nmos 0.3/15 um | 100 nA | 3.200 | 3.247 | 2.825 |
-| sg13_lv_nmos 0.3/15 um | 1 uA | 2.214 | 2.094 | 1.002 |
-| sg13_lv_pmos 0.15/8 um | 5.9 nA | 7.864 | 7.473 | 5.266 |
-| sg13_lv_pmos 0.15/8 um | 100 nA | 4.681 | 4.555 | 1.749 |
-| sg13_lv_pmos 0.15/8 um | 1 uA | 3.649 | 3.659 | 0.625 |
+| device | current | Monte Carlo (%) | model (%) | model without the terms (%) | model with unit gains (%) |
+|---|---|---|---|---|---|
+| sg13_lv_pmos 0.3/15 um | 5.9 nA | 3.262 | 3.264 | 2.705 | 3.297 |
+| sg13_lv_pmos 0.3/15 um | 100 nA | 1.940 | 1.919 | 0.902 | 2.090 |
+| sg13_lv_pmos 0.3/15 um | 1 uA | 1.687 | 1.681 | 0.359 | 1.920 |
+| sg13_lv_nmos 0.3/15 um | 5.9 nA | 6.433 | 6.448 | 6.340 | 6.614 |
+| sg13_lv_nmos 0.3/15 um | 100 nA | 3.200 | 3.247 | 2.825 | 3.397 |
+| sg13_lv_nmos 0.3/15 um | 1 uA | 2.214 | 2.094 | 1.002 | 2.135 |
+| sg13_lv_pmos 0.15/8 um | 5.9 nA | 7.864 | 7.473 | 5.266 | 6.478 |
+| sg13_lv_pmos 0.15/8 um | 100 nA | 4.681 | 4.555 | 1.749 | 4.157 |
+| sg13_lv_pmos 0.15/8 um | 1 uA | 3.649 | 3.659 | 0.625 | 3.823 |
 
 The sample sigma of 200 pairs scatters by 5.0 % of itself, so the test allows 15 %. Every point
-with the terms is inside, and at 1 uA the model without them is 55 to 83 % low. The test also runs
-10 nA. With unit gains the 0.3/15 um PMOS at 1 uA reads 1.920 %, 13.8 % over the Monte Carlo and
-inside the band, so these 200 pairs do not separate PSP's 0.87 from 1 there. That check stays in the
-test as a listed miss.
+with the terms is inside (the test also runs 10 nA), and at 1 uA the model without them is 55 to
+83 % low. With unit gains the 0.15/8 um PMOS falls 17.6 % under the Monte Carlo at 5.9 nA, outside
+the band, so the Monte Carlo confirms PSP's S_W of 1.41 at that narrow width in weak inversion. For
+the 0.3/15 um PMOS at 1 uA the unit gain reads 13.8 % over, inside the band, so 200 pairs do not
+separate PSP's 0.87 from 1 there. That check stays in the test as a listed miss.
 
 ## 4. Range ends
 
