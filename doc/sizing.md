@@ -49,7 +49,13 @@ corners, fits the DC terms with a Levenberg-Marquardt search in numpy, and write
 `tests/cases/sizing/params_KIT.toml`. Only the tables are committed, never the sweeps. The committed
 tables come from the fit runs of 2026-12-19 (ngspice-45). A fresh `fit.py --kit sky130` and
 `fit.py --kit sg13g2` on a clean clone on 2026-12-20 wrote both tables again byte for byte, apart
-from the date in their run line, in 616 s and 490 s (159 s and 29 s of ngspice).
+from the date in their run line, in 616 s and 490 s (159 s and 29 s of ngspice). The mismatch
+section and the sensitivities of the SG13G2 table are from `fit.py --kit sg13g2 --mismatch-only`
+on 2026-12-20 (14 s), which kept the device entries of the 2026-12-19 run. A full `fit.py --kit
+sg13g2` run the same day, on a machine shared with other ngspice jobs, did not repeat them byte for
+byte: 91 of 240 entries moved, most in the sixth digit, the worst fit (nmos 2/0.13 um at ff_cold)
+by a factor of 10 in i0 with vt and theta moving to match. We have not found the cause, and that
+run's table was not kept.
 
 - **DC.** Transfer curves at vds = 0.05 V, vdd/2 and vdd and with the source 0.2 and 0.4 V above
   the bulk, from 0.1 nA to 2 uA a finger, and gds/I of the output curves from 0.15 V up at the gate
