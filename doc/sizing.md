@@ -479,4 +479,5 @@ These rows stand in signoff/pending with these figures.
 | `tests/test_sizing_mismatch.py` | the kit reader and the width and length terms against hand figures |
 | `tests/test_sizing_ngspice.py` | the model against ngspice |
 | `tests/test_sizing_mc.py` | the model's ratio sigma against the Monte Carlo |
+| `tests/test_sizing_fit.py` | the fit's sensitivity reading and deck split |
 | `study/topology_sky130/`, `study/topology_sg13g2/` | the topology runs |
