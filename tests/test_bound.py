@@ -121,16 +121,33 @@ def test_split_fits_the_budget():
     assert rb.split_fits("sg13g2", 0.72, 0.26)
 
 
+def drawn(kit, pol, knee):
+    return {"kit": kit, "pol": pol, "kind": "drawn", "knee": knee}
+
+
+def test_check_split_refuses_a_share_under_the_drawn_knee(monkeypatch):
+    rows = [drawn("sg13g2", "p", 0.19), drawn("sg13g2", "n", 0.29)]
+    monkeypatch.setattr(rb, "SPLITS", {"sg13g2": {"n": (0.79, 0.19), "p": (0.69, 0.29)}})
+    rb.check_split(rows)
+    for knee_p, knee_n in ((0.1901, 0.29), (0.19, 0.2901), (None, 0.29)):
+        with pytest.raises(SystemExit):
+            rb.check_split([drawn("sg13g2", "p", knee_p), drawn("sg13g2", "n", knee_n)])
+    monkeypatch.setattr(rb, "SPLITS", {"sg13g2": {"n": (0.80, 0.19), "p": (0.69, 0.29)}})
+    with pytest.raises(SystemExit):
+        rb.check_split(rows)
+
+
 # RESULTS FILE
 
 GOOD_HEAD = rb.UNIT_COLUMNS + "\n"
-GOOD_ROW = ("sg13g2 n 0.15/0.13_x8s 0.8810 0.200 0.1290 1.2286 +7.168 -0.001 +0.201 +4.291 +1.000 +7.168 "
+GOOD_ROW = ("sg13g2 n 0.15/0.13_x8s 0.8810 0.200 0.430c 0.1290 1.2286 +7.168 -0.001 +0.201 +4.291 +1.000 +7.168 "
             "5.000 1.893 - - yes no\n")
 
 
 def test_read_units():
     rows = rb.read_units(GOOD_HEAD + GOOD_ROW)
     assert rows[0]["err_plain"] == pytest.approx(7.168)
+    assert rows[0]["knee_eq_V"] == pytest.approx(0.43)
     assert rows[0]["sig_ss"] is None
     assert rows[0]["diode_fit"] == "yes"
 
@@ -202,16 +219,23 @@ def test_stack8_cold_against_second_simulation(tmp_path):
 
 
 # PELGROM BY HAND
-# A 1:1 pair of 2/20 um sg13_lv_nmos at 100 nA, tt: the kit's 3.9 mV um and 0.5 % um over sqrt(40 um2),
-# 4 nm of width and 2 nm of length, with the weak-inversion gm/I of 1/(n U_T), n = 1.3. Moderate
-# inversion lowers gm/I, so the hand figure is an upper bound, and 40 samples leave about 11 % of
-# spread, hence the 1.3 above it.
+# A 1:1 pair of 2/5 um sg13_lv_nmos at 100 nA, tt, where W/L = 0.4 keeps it in weak inversion: the
+# kit's 3.9 mV um and 0.5 % um over sqrt(10 um2), 4 nm of width and 2 nm of length, with the
+# weak-inversion gm/I of 1/(n U_T), n = 1.3. 40 samples leave about 11 % of spread.
 
 def test_pair_sigma_against_pelgrom_by_hand():
-    area = 2 * 20
+    w, l = 2.0, 5.0
+    area = w * l
     unit = np.sqrt((3.9e-3 / np.sqrt(area) / (1.3 * 0.02585)) ** 2 + (0.005 / np.sqrt(area)) ** 2
-                   + (4e-3 / 2) ** 2 + (2e-3 / 20) ** 2)
+                   + (4e-3 / w) ** 2 + (2e-3 / l) ** 2)
     hand = np.sqrt(2) * unit * 100
-    mc = committed()[("sg13g2", "n", "2/20")]["sig_tt"]
+    mc = committed()[("sg13g2", "n", "2/5")]["sig_tt"]
     print(f"hand {hand:.3f} %, Monte Carlo {mc:.3f} %")
-    assert hand / 2 < mc < 1.3 * hand
+    assert mc == pytest.approx(hand, rel=0.3)
+
+
+def test_log_check_refuses_errors_and_the_transient_fallback():
+    rb.check_log("Note: Dynamic gmin stepping completed\nNo. of Data Rows : 1\n", "deck.sp")
+    for line in ("Error: no such vector i(vx)", "Note: Transient op started", "doAnalyses: no convergence"):
+        with pytest.raises(SystemExit):
+            rb.check_log("Note: Starting dynamic gmin stepping\n" + line + "\n", "deck.sp")

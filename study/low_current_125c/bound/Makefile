@@ -2,7 +2,7 @@ PY ?= $(firstword $(wildcard ../../../.venv/bin/python) python3)
 KITS := sg13g2 sky130
 KIT_FILES := ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi \
 	sky130A/libs.tech/combined/sky130.lib.spice
-GENERATED := $(foreach k,$(KITS),$(k)/units.spice $(k)/loads.spice $(k)/benches.spice $(k)/benches_sweep.spice $(k)/benches_off.spice)
+GENERATED := $(foreach k,$(KITS),$(k)/units.spice $(k)/loads.spice $(k)/benches.spice $(k)/benches_sweep.spice $(k)/benches_off.spice $(k)/benches_cascode.spice)
 export PDK_ROOT
 
 all: results.txt

@@ -30,10 +30,11 @@ MARGIN = 0.1             # V, kept from the low supply at every interface
 BUDGET_1217 = 1.4        # %, ratio sigma of the 12:17 mirror
 HOT, COLD = "ff_hot", "ss_cold"
 
-# Diode and compliance shares (V) of each interface, named by the receiving diode's polarity.
-# The NMOS interface is a PMOS output into an NMOS diode.
-SPLITS = {"sg13g2": {"n": (0.72, 0.26), "p": (0.72, 0.26)},
-          "sky130": {"n": (1.10, 0.40), "p": (1.10, 0.40)}}
+# Diode and compliance shares (V) of each interface, named by the receiving diode's polarity, so
+# "n" is a PMOS output into an NMOS diode. The compliance share is the knee of the library's drawn
+# output of the driving polarity, the least of any output here that does not leak.
+SPLITS = {"sg13g2": {"n": (0.79, 0.19), "p": (0.69, 0.29)},
+          "sky130": {"n": (1.34, 0.16), "p": (1.26, 0.24)}}
 TRADE = {"sg13g2": (0.15, 0.20, 0.26, 0.30, 0.35, 0.40, 0.50),
          "sky130": (0.20, 0.30, 0.40, 0.50, 0.60, 0.70)}
 
@@ -126,9 +127,10 @@ def pdk_root():
     return root
 
 
-def stage(root):
-    shutil.rmtree(RUN, ignore_errors=True)
-    os.makedirs(WORK)
+def stage(root, wipe=True):
+    if wipe:
+        shutil.rmtree(RUN, ignore_errors=True)
+    os.makedirs(WORK, exist_ok=True)
     names = []
     for kit_name in decks.KITS:
         for path in sorted(glob.glob(os.path.join(HERE, kit_name, "*"))):
@@ -233,13 +235,21 @@ def figures(kit_name):
                              "ioff": op[f"i(vx_{uid})"][0] * 1e9 if corner == HOT else None}
     _, _, vdd = kit["corners"][COLD]
     dc, vs = load(kit_name, f"{kit_name}_{COLD}_dc")
+    cq, vq = load(kit_name, f"{kit_name}_{COLD}_cascode")
     if abs(vs[0]) > 1e-9 or abs(vs[-1] - vdd) > 1e-6:
         raise SystemExit(f"{kit_name}: the output sweep runs from {vs[0]} to {vs[-1]} V, not 0 to {vdd} V")
+    if abs(vq[-1]) > 1e-9 or abs(vq[0] - vdd) > 1e-6:
+        raise SystemExit(f"{kit_name}: the cascode sweep runs from {vq[0]} to {vq[-1]} V, not {vdd} to 0 V")
     for u in us:
         r, uid = rows[u["id"]], u["id"]
         vf = dc[f"v(f_{uid})"][0]
         r["diode"] = vf if u["pol"] == "n" else vdd - vf
         r["knee"] = output_knee(vs, dc[f"i(vk_{uid})"], FIT[kit_name])
+        # the cascode sweep runs down from the far rail, so its first point is the output at VDD from the rail
+        r["knee_eq"] = output_knee(vq[::-1], cq[f"i(vq_{uid})"][::-1], FIT[kit_name])
+        gate = cq[f"v(qg_{uid})"][0]
+        r["eq_clamped"] = bool(gate >= vdd - 0.01 or gate <= 0.01)
+        r["eq_offset"] = (cq[f"v(qm_{uid})"][0] - cq[f"v(q_{uid})"][0]) * 1e3
         r["err_plain"] = r[HOT]["plain"]
         r["err_worst"] = worst(list(r["err_corner"].values()))
     for corner in kit["mismatch"]:
@@ -249,7 +259,7 @@ def figures(kit_name):
                 continue
             mc, _ = load(kit_name, name)
             for u in part:
-                cur = [mc[f"i(vm_{u['id']}_{s})"][0] for s in range(decks.SAMPLES)]
+                cur = [mc[f"i(v.xs{s}_{u['id']}.vm)"][0] for s in range(decks.SAMPLES)]
                 ratios[u["id"]] = np.array(cur) / decks.I_MC
         for uid, r in ratios.items():
             rows[uid].setdefault("sigma", {})[corner] = sigma_pct(r)
@@ -281,13 +291,15 @@ def sigma_cells(row, corners):
     return out
 
 
-UNIT_COLUMNS = ("kit pol unit diode_V knee_V Ioff_nA Vload_V err_plain err_equal err_10mV err_probe "
+UNIT_COLUMNS = ("kit pol unit diode_V knee_V knee_eq_V Ioff_nA Vload_V err_plain err_equal err_10mV err_probe "
                 "err_tt err_worst sig_tt s1217_tt sig_ss s1217_ss diode_fit knee_fit")
 
 
 def unit_table(all_rows):
     lines = ["# UNITS: diode_V = diode at 2.41 uA ss_cold and knee_V = plain output knee there, both from the",
-             "# rail; Ioff_nA at VGS = 0, VDS = 0.3 V ff_hot; errors at 10 nA in %, 1:1 plain diode mirror at ff_hot:",
+             "# rail; knee_eq_V = knee of the output whose drain a cascode holds on the input's, with an ideal",
+             "# amplifier clamped to the rails (c: clamped at the top of the sweep, the drains are not equal there);",
+             "# Ioff_nA at VGS = 0, VDS = 0.3 V ff_hot; errors at 10 nA in %, 1:1 plain diode mirror at ff_hot:",
              "# err_plain into the library's complementary input (its voltage Vload_V), err_equal with the output",
              "# drain on the input's, err_10mV with it 10 mV further from the rail, err_probe into 0.6 V from",
              "# the rail; err_tt into the complementary input at tt, err_worst the signed largest over the",
@@ -300,6 +312,7 @@ def unit_table(all_rows):
         d_fit, k_fit = fit_flags(row["kit"], row)
         hot, tt = row[HOT], row["tt"]
         cells = [row["kit"], row["pol"], row["label"].replace(" ", "_"), f(row["diode"], ".4f"), f(row["knee"], ".3f"),
+                 f(row["knee_eq"], ".3f") + ("c" if row["eq_clamped"] else ""),
                  f(hot["ioff"], ".4f"), f(hot["vload"], ".4f"), f(hot["plain"], "+.3f"), f(hot["equal"], "+.3f"),
                  f(hot["offset"], "+.3f"), f(hot["probe"], "+.3f"), f(tt["plain"], "+.3f"), f(row["err_worst"], "+.3f"),
                  *sigma_cells(row, ("tt", "ss_cold")), "yes" if d_fit else "no", "yes" if k_fit else "no"]
@@ -321,6 +334,8 @@ def read_units(text):
         if len(cells) != len(names):
             raise BadResults(f"unit row with {len(cells)} fields, expected {len(names)}: {line!r}")
         row = dict(zip(names, cells))
+        if row["knee_eq_V"].endswith("c"):
+            row["knee_eq_V"] = row["knee_eq_V"][:-1]
         for key in names[3:-2]:
             if row[key] == "-":
                 row[key] = None
@@ -352,47 +367,89 @@ def probe_table(rows):
     return lines
 
 
+def least(rows, key):
+    found = [r for r in rows if r[key] is not None]
+    return min(found, key=lambda r: r[key]) if found else None
+
+
+def check_split(rows):
+    """Every compliance share must cover the measured knee of the drawn output it is taken from."""
+    for kit_name, shares in SPLITS.items():
+        for pol, (diode, compliance) in shares.items():
+            if not split_fits(kit_name, diode, compliance):
+                raise SystemExit(f"{kit_name} {pol}: shares {diode} + {compliance} V exceed {budget(kit_name)} V")
+            driver = "p" if pol == "n" else "n"
+            drawn = [r for r in rows if r["kit"] == kit_name and r["pol"] == driver and r["kind"] == "drawn"]
+            if len(drawn) != 1 or drawn[0]["knee"] is None or drawn[0]["knee"] > compliance + 1e-9:
+                raise SystemExit(f"{kit_name} {pol}: the compliance share {compliance} V does not cover the drawn "
+                                 f"{driver}MOS output's knee")
+
+
 def split_tables(rows):
-    lines = ["# SPLIT: the low supply less 0.1 V per interface, shared by the receiving diode at 2.41 uA ss_cold and",
-             "# the driving output's compliance. least_knee = smallest plain knee of the driving polarity among",
-             "# units whose own diode fits its share; eq_cascode = that unit's diode plus the least knee, the",
-             "# compliance of an output held on its input's drain voltage by a cascode.",
-             "kit interface budget_V diode_share compliance_share least_knee by eq_cascode"]
+    check_split(rows)
+    lines = ["# SPLIT: the low supply less 0.1 V per interface (V), shared by the receiving diode at 2.41 uA ss_cold",
+             "# and the driving output's compliance. drawn_knee = knee of the library's drawn output of the driving",
+             "# polarity, which sets the compliance share. plain = least plain knee among the driving units that",
+             "# leak under 1 nA at ff_hot; eq = least knee of an equal-drain cascode output among the driving units",
+             "# whose own diode fits their share. Each is followed by the unit and the diode share it would leave.",
+             "kit interface budget diode_share compliance_share drawn_knee plain unit left eq unit left"]
     for kit_name in SPLITS:
         kr = [r for r in rows if r["kit"] == kit_name and r["kind"] != "drawn"]
         for pol in ("n", "p"):
-            other = "p" if pol == "n" else "n"
+            driver = "p" if pol == "n" else "n"
             d_share, c_share = SPLITS[kit_name][pol]
-            own_share = SPLITS[kit_name][other][0]
-            drivers = [r for r in kr if r["pol"] == other and fits(r["diode"], own_share) and r["knee"] is not None]
-            least = min(drivers, key=lambda r: r["knee"]) if drivers else None
-            eq = None if least is None else least["diode"] + least["knee"]
-            name = f"{'P' if pol == 'n' else 'N'}MOS_out_into_{pol.upper()}MOS_diode"
-            lines.append(" ".join([kit_name, name, f(budget(kit_name), ".2f"), f(d_share, ".2f"), f(c_share, ".2f"),
-                                   f(None if least is None else least["knee"], ".3f"),
-                                   "-" if least is None else least["label"].replace(" ", "_"), f(eq, ".3f")]))
-    lines += ["", "# TRADE: for each compliance share, the receiving unit of least hot error (plain) whose diode fits",
-              "# the rest of the budget, and the error, sigma and diode of that unit.",
-              "kit interface compliance diode_share unit err_plain err_10mV sig_tt s1217_tt diode_V"]
+            drawn = [r for r in rows if r["kit"] == kit_name and r["pol"] == driver and r["kind"] == "drawn"][0]
+            units = [r for r in kr if r["pol"] == driver]
+            plain = least([r for r in units if r[HOT]["ioff"] < 1.0], "knee")
+            eq = least([r for r in units if fits(r["diode"], SPLITS[kit_name][driver][0])], "knee_eq")
+            cells = [kit_name, f"{driver.upper()}MOS_out_into_{pol.upper()}MOS_diode", f(budget(kit_name), ".2f"),
+                     f(d_share, ".2f"), f(c_share, ".2f"), f(drawn["knee"], ".3f")]
+            for best, key in ((plain, "knee"), (eq, "knee_eq")):
+                if best is None:
+                    cells += ["-", "-", "-"]
+                else:
+                    cells += [f(best[key], ".3f"), best["label"].replace(" ", "_"), f(budget(kit_name) - best[key], ".3f")]
+            lines.append(" ".join(cells))
+    lines += ["", "# TRADE: for each compliance share, the receiving unit of least hot error (plain, into the",
+              "# complementary input) whose diode fits the rest of the budget, first of all units, then of those",
+              "# whose 12:17 sigma meets 1.4 % at every Monte Carlo corner run; each with its error, its error with",
+              "# the drains 10 mV apart, its worst 12:17 sigma and its diode.",
+              "kit interface compliance diode_share unit err_plain err_10mV s1217 diode_V "
+              "unit_sigma_ok err_plain err_10mV s1217 diode_V"]
     for kit_name in SPLITS:
         kr = [r for r in rows if r["kit"] == kit_name and r["kind"] != "drawn"]
         for pol in ("n", "p"):
+            units = [r for r in kr if r["pol"] == pol]
+            good = [r for r in units if sigma_ok(r)]
             for c in TRADE[kit_name]:
                 share = round(budget(kit_name) - c, 6)
-                best = best_fitting([r for r in kr if r["pol"] == pol], share)
-                if best is None:
-                    lines.append(f"{kit_name} {pol}mos_diode {c:.2f} {share:.2f} - - - - - -")
-                    continue
-                s = best.get("sigma", {}).get("tt")
-                lines.append(" ".join([kit_name, f"{pol}mos_diode", f"{c:.2f}", f"{share:.2f}",
-                                       best["label"].replace(" ", "_"), f(best["err_plain"], "+.3f"),
-                                       f(best[HOT]["offset"], "+.3f"), f(s, ".3f"),
-                                       f(None if s is None else sigma_1217(s), ".3f"), f(best["diode"], ".3f")]))
+                cells = [kit_name, f"{pol}mos_diode", f"{c:.2f}", f"{share:.2f}"]
+                for best in (best_fitting(units, share), best_fitting(good, share)):
+                    if best is None:
+                        cells += ["-"] * 5
+                        continue
+                    cells += [best["label"].replace(" ", "_"), f(best["err_plain"], "+.3f"),
+                              f(best[HOT]["offset"], "+.3f"), f(worst_1217(best), ".3f"), f(best["diode"], ".3f")]
+                lines.append(" ".join(cells))
     return lines
+
+
+def worst_1217(row):
+    sigmas = list(row.get("sigma", {}).values())
+    return sigma_1217(max(sigmas)) if sigmas else None
+
+
+def sigma_ok(row):
+    s = worst_1217(row)
+    return s is not None and s <= BUDGET_1217
 
 
 def main(argv):
     stamp = os.path.join(RUN, "stamp.txt")
+    if "--only" in argv:
+        pattern = re.compile(argv[argv.index("--only") + 1])
+        simulate([n for n in stage(pdk_root(), wipe=False) if pattern.search(n[1])])
+        return
     if "--report" not in argv:
         names = stage(pdk_root())
         version = ngspice_version()

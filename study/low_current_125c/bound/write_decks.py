@@ -17,6 +17,7 @@ I_MC = 100e-9
 V_OFF = 0.3          # drain of the off-current unit, from its rail
 V_PROBE = 0.6        # fixed output drain of the architecture's probe
 OFFSET = 0.01        # drain offset of the sensitivity output
+AMP_GAIN = 1000      # ideal amplifier of the equal-drain cascode
 SAMPLES = 40
 SEED = 1
 
@@ -31,7 +32,8 @@ KITS = {
         "mismatch": {"tt": "mos_tt_mismatch", "ss_cold": "mos_ss_mismatch"},
         "singles": {"n": ((0.15, 0.3, 0.5, 1, 2), (0.13, 0.5, 1, 2, 5, 10, 20)),
                     "p": ((0.15, 0.3, 0.5, 1, 2), (0.13, 0.5, 1, 2, 4, 8, 15))},
-        "stacks": {"n": ((0.15, 0.3, 0.5, 1), 0.13), "p": ((0.15, 0.5, 1), 0.13)},
+        "stacks": {"n": ((0.15, 0.3, 0.5, 1, 2), 0.13), "p": ((0.15, 0.5, 1), 0.13)},
+        "cascode": {"n": (2, 0.13, 4), "p": (2, 0.13, 8)},
         "mc_chunk": 12000,
         "sweep_step": 0.005,
     },
@@ -48,6 +50,7 @@ KITS = {
         "stacks": {"n": ((0.42,), 0.15), "p": ((0.42,), 0.15)},
         # The kit holds one model per mismatched instance (about 1 MB each), so its Monte Carlo decks
         # are cut into chunks of at most this many instances, and stacks of 16 and 32 are left out.
+        "cascode": {"n": (4, 0.15, 4), "p": (4, 0.15, 8)},
         "mc_chunk": 1300,
         "sweep_step": 0.01,
         "mc_kmax": 8,
@@ -167,7 +170,7 @@ def loads_file(kit_name):
 
 def benches(kit_name, us, sweep, off):
     if sweep:
-        return sweep_benches(us)
+        return sweep_benches(kit_name, us)
     L = [GENERATED, ".include units.spice", ".include loads.spice",
          "Vdd vdd 0 1", "Vhalf half 0 0.5", "Vsw swn 0 0", "Bswp swp 0 V=v(vdd)-v(swn)",
          f"Voff offn 0 {V_OFF}", f"Vpoff vdd offp {V_OFF}",
@@ -197,7 +200,7 @@ def benches(kit_name, us, sweep, off):
     return L
 
 
-def sweep_benches(us):
+def sweep_benches(kit_name, us):
     L = [GENERATED, ".include units.spice", "Vdd vdd 0 1", "Vsw swn 0 0", "Bswp swp 0 V=v(vdd)-v(swn)", OPTIONS, ""]
     for unit in us:
         uid = unit["id"]
@@ -207,6 +210,30 @@ def sweep_benches(us):
         else:
             L += [f"If_{uid} f_{uid} 0 {I_FULL:g}", f"Xf_{uid} f_{uid} k_{uid} vdd 0 m1_{uid}",
                   f"Vk_{uid} k_{uid} swp 0"]
+    return L
+
+
+# The equal-drain output: the unit's drain is held on its input's drain voltage by a wide cascode
+# whose gate an ideal amplifier drives, limited smoothly to the rails as a real one would be.
+# The output is swept down from the far rail and gmin is raised to 1e-12 S, because the inner
+# nodes of an output stack float once the cascode cuts off, and from the near rail the operating
+# point did not converge at -40 C.
+def cascode_benches(kit_name, us):
+    kit = KITS[kit_name]
+    options = OPTIONS.replace("gmin=1e-15", "gmin=1e-12")
+    L = [GENERATED, ".include units.spice", "Vdd vdd 0 1", "Vsw swn 0 0", "Bswp swp 0 V=v(vdd)-v(swn)", options, ""]
+    for unit in us:
+        uid, pol = unit["id"], unit["pol"]
+        w, l, m = kit["cascode"][pol]
+        rail = "0" if pol == "n" else "vdd"
+        amp = (f"Bq_{uid} qg_{uid} 0 V=0.5*v(vdd)*(1+tanh({AMP_GAIN}*(v(q_{uid})-v(qm_{uid}))"
+               f"/(0.5*v(vdd))))")
+        L += [f"Iq_{uid} vdd q_{uid} {I_FULL:g}" if pol == "n" else f"Iq_{uid} q_{uid} 0 {I_FULL:g}",
+              f"Xqi_{uid} q_{uid} q_{uid} {rail} {rail} u_{uid}",
+              f"Xqo_{uid} qm_{uid} q_{uid} {rail} {rail} u_{uid}",
+              device_line(kit_name, f"Qc_{uid}", f"qo_{uid}", f"qg_{uid}", f"qm_{uid}", rail, pol, w, l, m),
+              amp,
+              f"Vq_{uid} swn qo_{uid} 0" if pol == "n" else f"Vq_{uid} qo_{uid} swp 0"]
     return L
 
 
@@ -224,6 +251,14 @@ def dc_vectors(us):
     for unit in us:
         uid = unit["id"]
         vecs += [f"v(f_{uid})", f"i(Vk_{uid})"]
+    return vecs
+
+
+def cascode_vectors(us):
+    vecs = []
+    for unit in us:
+        uid = unit["id"]
+        vecs += [f"i(Vq_{uid})", f"v(qm_{uid})", f"v(q_{uid})", f"v(qg_{uid})"]
     return vecs
 
 
@@ -274,6 +309,18 @@ def sweep_deck(kit_name, us):
     return lines
 
 
+def cascode_deck(kit_name, us):
+    kit = KITS[kit_name]
+    section, temp, vdd = kit["corners"][SWEEP_CORNER]
+    lines = [f"* {kit_name} bound, equal-drain cascode outputs at 2.41 uA swept, corner {SWEEP_CORNER}, {vdd} V, "
+             f"{temp} C", GENERATED,
+             kit["models"].format(PDK_ROOT="{PDK_ROOT}", section=section), ".include benches_cascode.spice"]
+    lines += control_head(kit_name, temp, vdd)[:-1]
+    lines += [f"dc vsw {vdd} 0 -{kit['sweep_step']}",
+              *write_data(f"{kit_name}_{SWEEP_CORNER}_cascode", cascode_vectors(us)), ".endc", ".end"]
+    return lines
+
+
 # MONTE CARLO
 # 1:1 pairs at 100 nA with the output drain on the input's drain voltage, so that only mismatch
 # moves the ratio.
@@ -307,16 +354,15 @@ def mc_deck(kit_name, corner, name, part):
              f".option seed={SEED}", ".include units.spice", "Vdd vdd 0 1", OPTIONS]
     vecs = []
     for unit in part:
-        uid, pol = unit["id"], unit["pol"]
+        uid = unit["id"]
+        if unit["pol"] == "n":
+            body = [f"Im vdd ma {I_MC:g}", f"Xm ma mo vdd 0 m1_{uid}", "Em me 0 ma 0 1", "Vm me mo 0"]
+        else:
+            body = [f"Im ma 0 {I_MC:g}", f"Xm ma mo vdd 0 m1_{uid}", "Em me 0 ma 0 1", "Vm mo me 0"]
+        lines += [f".subckt pair_{uid} vdd", *body, ".ends"]
         for s in range(SAMPLES):
-            n = f"{uid}_{s}"
-            if pol == "n":
-                lines += [f"Im_{n} vdd ma_{n} {I_MC:g}", f"Xm_{n} ma_{n} mo_{n} vdd 0 m1_{uid}",
-                          f"Em_{n} me_{n} 0 ma_{n} 0 1", f"Vm_{n} me_{n} mo_{n} 0"]
-            else:
-                lines += [f"Im_{n} ma_{n} 0 {I_MC:g}", f"Xm_{n} ma_{n} mo_{n} vdd 0 m1_{uid}",
-                          f"Em_{n} me_{n} 0 ma_{n} 0 1", f"Vm_{n} mo_{n} me_{n} 0"]
-            vecs.append(f"i(Vm_{n})")
+            lines.append(f"Xs{s}_{uid} vdd pair_{uid}")
+            vecs.append(f"i(v.xs{s}_{uid}.vm)")
     lines += control_head(kit_name, temp, vdd)[:-1]
     lines += ["op", *write_data(name, vecs), ".endc", ".end"]
     return lines
@@ -349,6 +395,8 @@ def main():
         write(os.path.join(folder, "benches_off.spice"), benches(kit_name, us, False, True))
         write(os.path.join(folder, "benches_sweep.spice"), benches(kit_name, us, True, False))
         write(os.path.join(folder, f"{kit_name}_{SWEEP_CORNER}_sweep.sp"), sweep_deck(kit_name, us))
+        write(os.path.join(folder, "benches_cascode.spice"), cascode_benches(kit_name, us))
+        write(os.path.join(folder, f"{kit_name}_{SWEEP_CORNER}_cascode.sp"), cascode_deck(kit_name, us))
         for corner in KITS[kit_name]["corners"]:
             write(os.path.join(folder, f"{kit_name}_{corner}.sp"), corner_deck(kit_name, corner, us))
         for name, corner, part in mcs:

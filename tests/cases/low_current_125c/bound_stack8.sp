@@ -56,16 +56,18 @@ pre_osdi {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 set num_threads=1
 option temp={TEMP}
 op
-let plain = 100 * (i(Vplain) / 10n - 1)
-let equal = 100 * (i(Vequal) / 10n - 1)
-let probe = 100 * (i(Vprobe) / 10n - 1)
+let plain = 100 * (i(Vplain) / 1e-8 - 1)
+let equal = 100 * (i(Vequal) / 1e-8 - 1)
+let probe = 100 * (i(Vprobe) / 1e-8 - 1)
 let ioff = 1e9 * i(Voff)
+let vload = v(ldp)
+let vfull = v(gf)
 echo "err_plain = $&plain"
 echo "err_equal = $&equal"
 echo "err_probe = $&probe"
 echo "ioff_na = $&ioff"
-echo "vload = $&v(ldp)"
-echo "vdiode_full = $&v(gf)"
+echo "vload = $&vload"
+echo "vdiode_full = $&vfull"
 dc Vsweep 0 {VDD} 0.005
 let iout = -i(Vsweep)
 set wr_singlescale

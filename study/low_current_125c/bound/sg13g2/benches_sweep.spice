@@ -170,6 +170,21 @@ Vk_n_w1_l0p13_k16 swn k_n_w1_l0p13_k16 0
 If_n_w1_l0p13_k32 vdd f_n_w1_l0p13_k32 2.41e-06
 Xf_n_w1_l0p13_k32 f_n_w1_l0p13_k32 k_n_w1_l0p13_k32 vdd 0 m1_n_w1_l0p13_k32
 Vk_n_w1_l0p13_k32 swn k_n_w1_l0p13_k32 0
+If_n_w2_l0p13_k2 vdd f_n_w2_l0p13_k2 2.41e-06
+Xf_n_w2_l0p13_k2 f_n_w2_l0p13_k2 k_n_w2_l0p13_k2 vdd 0 m1_n_w2_l0p13_k2
+Vk_n_w2_l0p13_k2 swn k_n_w2_l0p13_k2 0
+If_n_w2_l0p13_k4 vdd f_n_w2_l0p13_k4 2.41e-06
+Xf_n_w2_l0p13_k4 f_n_w2_l0p13_k4 k_n_w2_l0p13_k4 vdd 0 m1_n_w2_l0p13_k4
+Vk_n_w2_l0p13_k4 swn k_n_w2_l0p13_k4 0
+If_n_w2_l0p13_k8 vdd f_n_w2_l0p13_k8 2.41e-06
+Xf_n_w2_l0p13_k8 f_n_w2_l0p13_k8 k_n_w2_l0p13_k8 vdd 0 m1_n_w2_l0p13_k8
+Vk_n_w2_l0p13_k8 swn k_n_w2_l0p13_k8 0
+If_n_w2_l0p13_k16 vdd f_n_w2_l0p13_k16 2.41e-06
+Xf_n_w2_l0p13_k16 f_n_w2_l0p13_k16 k_n_w2_l0p13_k16 vdd 0 m1_n_w2_l0p13_k16
+Vk_n_w2_l0p13_k16 swn k_n_w2_l0p13_k16 0
+If_n_w2_l0p13_k32 vdd f_n_w2_l0p13_k32 2.41e-06
+Xf_n_w2_l0p13_k32 f_n_w2_l0p13_k32 k_n_w2_l0p13_k32 vdd 0 m1_n_w2_l0p13_k32
+Vk_n_w2_l0p13_k32 swn k_n_w2_l0p13_k32 0
 If_n_drawn vdd f_n_drawn 2.41e-06
 Xf_n_drawn f_n_drawn k_n_drawn vdd 0 m1_n_drawn
 Vk_n_drawn swn k_n_drawn 0

@@ -5,166 +5,52 @@
 .include units.spice
 Vdd vdd 0 1
 .options reltol=1e-5 abstol=1e-15 vntol=1e-9 gmin=1e-15 itl1=1000 klu
-Im_p_w0p42_l0p15_k8_0 ma_p_w0p42_l0p15_k8_0 0 1e-07
-Xm_p_w0p42_l0p15_k8_0 ma_p_w0p42_l0p15_k8_0 mo_p_w0p42_l0p15_k8_0 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_0 me_p_w0p42_l0p15_k8_0 0 ma_p_w0p42_l0p15_k8_0 0 1
-Vm_p_w0p42_l0p15_k8_0 mo_p_w0p42_l0p15_k8_0 me_p_w0p42_l0p15_k8_0 0
-Im_p_w0p42_l0p15_k8_1 ma_p_w0p42_l0p15_k8_1 0 1e-07
-Xm_p_w0p42_l0p15_k8_1 ma_p_w0p42_l0p15_k8_1 mo_p_w0p42_l0p15_k8_1 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_1 me_p_w0p42_l0p15_k8_1 0 ma_p_w0p42_l0p15_k8_1 0 1
-Vm_p_w0p42_l0p15_k8_1 mo_p_w0p42_l0p15_k8_1 me_p_w0p42_l0p15_k8_1 0
-Im_p_w0p42_l0p15_k8_2 ma_p_w0p42_l0p15_k8_2 0 1e-07
-Xm_p_w0p42_l0p15_k8_2 ma_p_w0p42_l0p15_k8_2 mo_p_w0p42_l0p15_k8_2 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_2 me_p_w0p42_l0p15_k8_2 0 ma_p_w0p42_l0p15_k8_2 0 1
-Vm_p_w0p42_l0p15_k8_2 mo_p_w0p42_l0p15_k8_2 me_p_w0p42_l0p15_k8_2 0
-Im_p_w0p42_l0p15_k8_3 ma_p_w0p42_l0p15_k8_3 0 1e-07
-Xm_p_w0p42_l0p15_k8_3 ma_p_w0p42_l0p15_k8_3 mo_p_w0p42_l0p15_k8_3 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_3 me_p_w0p42_l0p15_k8_3 0 ma_p_w0p42_l0p15_k8_3 0 1
-Vm_p_w0p42_l0p15_k8_3 mo_p_w0p42_l0p15_k8_3 me_p_w0p42_l0p15_k8_3 0
-Im_p_w0p42_l0p15_k8_4 ma_p_w0p42_l0p15_k8_4 0 1e-07
-Xm_p_w0p42_l0p15_k8_4 ma_p_w0p42_l0p15_k8_4 mo_p_w0p42_l0p15_k8_4 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_4 me_p_w0p42_l0p15_k8_4 0 ma_p_w0p42_l0p15_k8_4 0 1
-Vm_p_w0p42_l0p15_k8_4 mo_p_w0p42_l0p15_k8_4 me_p_w0p42_l0p15_k8_4 0
-Im_p_w0p42_l0p15_k8_5 ma_p_w0p42_l0p15_k8_5 0 1e-07
-Xm_p_w0p42_l0p15_k8_5 ma_p_w0p42_l0p15_k8_5 mo_p_w0p42_l0p15_k8_5 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_5 me_p_w0p42_l0p15_k8_5 0 ma_p_w0p42_l0p15_k8_5 0 1
-Vm_p_w0p42_l0p15_k8_5 mo_p_w0p42_l0p15_k8_5 me_p_w0p42_l0p15_k8_5 0
-Im_p_w0p42_l0p15_k8_6 ma_p_w0p42_l0p15_k8_6 0 1e-07
-Xm_p_w0p42_l0p15_k8_6 ma_p_w0p42_l0p15_k8_6 mo_p_w0p42_l0p15_k8_6 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_6 me_p_w0p42_l0p15_k8_6 0 ma_p_w0p42_l0p15_k8_6 0 1
-Vm_p_w0p42_l0p15_k8_6 mo_p_w0p42_l0p15_k8_6 me_p_w0p42_l0p15_k8_6 0
-Im_p_w0p42_l0p15_k8_7 ma_p_w0p42_l0p15_k8_7 0 1e-07
-Xm_p_w0p42_l0p15_k8_7 ma_p_w0p42_l0p15_k8_7 mo_p_w0p42_l0p15_k8_7 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_7 me_p_w0p42_l0p15_k8_7 0 ma_p_w0p42_l0p15_k8_7 0 1
-Vm_p_w0p42_l0p15_k8_7 mo_p_w0p42_l0p15_k8_7 me_p_w0p42_l0p15_k8_7 0
-Im_p_w0p42_l0p15_k8_8 ma_p_w0p42_l0p15_k8_8 0 1e-07
-Xm_p_w0p42_l0p15_k8_8 ma_p_w0p42_l0p15_k8_8 mo_p_w0p42_l0p15_k8_8 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_8 me_p_w0p42_l0p15_k8_8 0 ma_p_w0p42_l0p15_k8_8 0 1
-Vm_p_w0p42_l0p15_k8_8 mo_p_w0p42_l0p15_k8_8 me_p_w0p42_l0p15_k8_8 0
-Im_p_w0p42_l0p15_k8_9 ma_p_w0p42_l0p15_k8_9 0 1e-07
-Xm_p_w0p42_l0p15_k8_9 ma_p_w0p42_l0p15_k8_9 mo_p_w0p42_l0p15_k8_9 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_9 me_p_w0p42_l0p15_k8_9 0 ma_p_w0p42_l0p15_k8_9 0 1
-Vm_p_w0p42_l0p15_k8_9 mo_p_w0p42_l0p15_k8_9 me_p_w0p42_l0p15_k8_9 0
-Im_p_w0p42_l0p15_k8_10 ma_p_w0p42_l0p15_k8_10 0 1e-07
-Xm_p_w0p42_l0p15_k8_10 ma_p_w0p42_l0p15_k8_10 mo_p_w0p42_l0p15_k8_10 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_10 me_p_w0p42_l0p15_k8_10 0 ma_p_w0p42_l0p15_k8_10 0 1
-Vm_p_w0p42_l0p15_k8_10 mo_p_w0p42_l0p15_k8_10 me_p_w0p42_l0p15_k8_10 0
-Im_p_w0p42_l0p15_k8_11 ma_p_w0p42_l0p15_k8_11 0 1e-07
-Xm_p_w0p42_l0p15_k8_11 ma_p_w0p42_l0p15_k8_11 mo_p_w0p42_l0p15_k8_11 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_11 me_p_w0p42_l0p15_k8_11 0 ma_p_w0p42_l0p15_k8_11 0 1
-Vm_p_w0p42_l0p15_k8_11 mo_p_w0p42_l0p15_k8_11 me_p_w0p42_l0p15_k8_11 0
-Im_p_w0p42_l0p15_k8_12 ma_p_w0p42_l0p15_k8_12 0 1e-07
-Xm_p_w0p42_l0p15_k8_12 ma_p_w0p42_l0p15_k8_12 mo_p_w0p42_l0p15_k8_12 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_12 me_p_w0p42_l0p15_k8_12 0 ma_p_w0p42_l0p15_k8_12 0 1
-Vm_p_w0p42_l0p15_k8_12 mo_p_w0p42_l0p15_k8_12 me_p_w0p42_l0p15_k8_12 0
-Im_p_w0p42_l0p15_k8_13 ma_p_w0p42_l0p15_k8_13 0 1e-07
-Xm_p_w0p42_l0p15_k8_13 ma_p_w0p42_l0p15_k8_13 mo_p_w0p42_l0p15_k8_13 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_13 me_p_w0p42_l0p15_k8_13 0 ma_p_w0p42_l0p15_k8_13 0 1
-Vm_p_w0p42_l0p15_k8_13 mo_p_w0p42_l0p15_k8_13 me_p_w0p42_l0p15_k8_13 0
-Im_p_w0p42_l0p15_k8_14 ma_p_w0p42_l0p15_k8_14 0 1e-07
-Xm_p_w0p42_l0p15_k8_14 ma_p_w0p42_l0p15_k8_14 mo_p_w0p42_l0p15_k8_14 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_14 me_p_w0p42_l0p15_k8_14 0 ma_p_w0p42_l0p15_k8_14 0 1
-Vm_p_w0p42_l0p15_k8_14 mo_p_w0p42_l0p15_k8_14 me_p_w0p42_l0p15_k8_14 0
-Im_p_w0p42_l0p15_k8_15 ma_p_w0p42_l0p15_k8_15 0 1e-07
-Xm_p_w0p42_l0p15_k8_15 ma_p_w0p42_l0p15_k8_15 mo_p_w0p42_l0p15_k8_15 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_15 me_p_w0p42_l0p15_k8_15 0 ma_p_w0p42_l0p15_k8_15 0 1
-Vm_p_w0p42_l0p15_k8_15 mo_p_w0p42_l0p15_k8_15 me_p_w0p42_l0p15_k8_15 0
-Im_p_w0p42_l0p15_k8_16 ma_p_w0p42_l0p15_k8_16 0 1e-07
-Xm_p_w0p42_l0p15_k8_16 ma_p_w0p42_l0p15_k8_16 mo_p_w0p42_l0p15_k8_16 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_16 me_p_w0p42_l0p15_k8_16 0 ma_p_w0p42_l0p15_k8_16 0 1
-Vm_p_w0p42_l0p15_k8_16 mo_p_w0p42_l0p15_k8_16 me_p_w0p42_l0p15_k8_16 0
-Im_p_w0p42_l0p15_k8_17 ma_p_w0p42_l0p15_k8_17 0 1e-07
-Xm_p_w0p42_l0p15_k8_17 ma_p_w0p42_l0p15_k8_17 mo_p_w0p42_l0p15_k8_17 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_17 me_p_w0p42_l0p15_k8_17 0 ma_p_w0p42_l0p15_k8_17 0 1
-Vm_p_w0p42_l0p15_k8_17 mo_p_w0p42_l0p15_k8_17 me_p_w0p42_l0p15_k8_17 0
-Im_p_w0p42_l0p15_k8_18 ma_p_w0p42_l0p15_k8_18 0 1e-07
-Xm_p_w0p42_l0p15_k8_18 ma_p_w0p42_l0p15_k8_18 mo_p_w0p42_l0p15_k8_18 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_18 me_p_w0p42_l0p15_k8_18 0 ma_p_w0p42_l0p15_k8_18 0 1
-Vm_p_w0p42_l0p15_k8_18 mo_p_w0p42_l0p15_k8_18 me_p_w0p42_l0p15_k8_18 0
-Im_p_w0p42_l0p15_k8_19 ma_p_w0p42_l0p15_k8_19 0 1e-07
-Xm_p_w0p42_l0p15_k8_19 ma_p_w0p42_l0p15_k8_19 mo_p_w0p42_l0p15_k8_19 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_19 me_p_w0p42_l0p15_k8_19 0 ma_p_w0p42_l0p15_k8_19 0 1
-Vm_p_w0p42_l0p15_k8_19 mo_p_w0p42_l0p15_k8_19 me_p_w0p42_l0p15_k8_19 0
-Im_p_w0p42_l0p15_k8_20 ma_p_w0p42_l0p15_k8_20 0 1e-07
-Xm_p_w0p42_l0p15_k8_20 ma_p_w0p42_l0p15_k8_20 mo_p_w0p42_l0p15_k8_20 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_20 me_p_w0p42_l0p15_k8_20 0 ma_p_w0p42_l0p15_k8_20 0 1
-Vm_p_w0p42_l0p15_k8_20 mo_p_w0p42_l0p15_k8_20 me_p_w0p42_l0p15_k8_20 0
-Im_p_w0p42_l0p15_k8_21 ma_p_w0p42_l0p15_k8_21 0 1e-07
-Xm_p_w0p42_l0p15_k8_21 ma_p_w0p42_l0p15_k8_21 mo_p_w0p42_l0p15_k8_21 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_21 me_p_w0p42_l0p15_k8_21 0 ma_p_w0p42_l0p15_k8_21 0 1
-Vm_p_w0p42_l0p15_k8_21 mo_p_w0p42_l0p15_k8_21 me_p_w0p42_l0p15_k8_21 0
-Im_p_w0p42_l0p15_k8_22 ma_p_w0p42_l0p15_k8_22 0 1e-07
-Xm_p_w0p42_l0p15_k8_22 ma_p_w0p42_l0p15_k8_22 mo_p_w0p42_l0p15_k8_22 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_22 me_p_w0p42_l0p15_k8_22 0 ma_p_w0p42_l0p15_k8_22 0 1
-Vm_p_w0p42_l0p15_k8_22 mo_p_w0p42_l0p15_k8_22 me_p_w0p42_l0p15_k8_22 0
-Im_p_w0p42_l0p15_k8_23 ma_p_w0p42_l0p15_k8_23 0 1e-07
-Xm_p_w0p42_l0p15_k8_23 ma_p_w0p42_l0p15_k8_23 mo_p_w0p42_l0p15_k8_23 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_23 me_p_w0p42_l0p15_k8_23 0 ma_p_w0p42_l0p15_k8_23 0 1
-Vm_p_w0p42_l0p15_k8_23 mo_p_w0p42_l0p15_k8_23 me_p_w0p42_l0p15_k8_23 0
-Im_p_w0p42_l0p15_k8_24 ma_p_w0p42_l0p15_k8_24 0 1e-07
-Xm_p_w0p42_l0p15_k8_24 ma_p_w0p42_l0p15_k8_24 mo_p_w0p42_l0p15_k8_24 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_24 me_p_w0p42_l0p15_k8_24 0 ma_p_w0p42_l0p15_k8_24 0 1
-Vm_p_w0p42_l0p15_k8_24 mo_p_w0p42_l0p15_k8_24 me_p_w0p42_l0p15_k8_24 0
-Im_p_w0p42_l0p15_k8_25 ma_p_w0p42_l0p15_k8_25 0 1e-07
-Xm_p_w0p42_l0p15_k8_25 ma_p_w0p42_l0p15_k8_25 mo_p_w0p42_l0p15_k8_25 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_25 me_p_w0p42_l0p15_k8_25 0 ma_p_w0p42_l0p15_k8_25 0 1
-Vm_p_w0p42_l0p15_k8_25 mo_p_w0p42_l0p15_k8_25 me_p_w0p42_l0p15_k8_25 0
-Im_p_w0p42_l0p15_k8_26 ma_p_w0p42_l0p15_k8_26 0 1e-07
-Xm_p_w0p42_l0p15_k8_26 ma_p_w0p42_l0p15_k8_26 mo_p_w0p42_l0p15_k8_26 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_26 me_p_w0p42_l0p15_k8_26 0 ma_p_w0p42_l0p15_k8_26 0 1
-Vm_p_w0p42_l0p15_k8_26 mo_p_w0p42_l0p15_k8_26 me_p_w0p42_l0p15_k8_26 0
-Im_p_w0p42_l0p15_k8_27 ma_p_w0p42_l0p15_k8_27 0 1e-07
-Xm_p_w0p42_l0p15_k8_27 ma_p_w0p42_l0p15_k8_27 mo_p_w0p42_l0p15_k8_27 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_27 me_p_w0p42_l0p15_k8_27 0 ma_p_w0p42_l0p15_k8_27 0 1
-Vm_p_w0p42_l0p15_k8_27 mo_p_w0p42_l0p15_k8_27 me_p_w0p42_l0p15_k8_27 0
-Im_p_w0p42_l0p15_k8_28 ma_p_w0p42_l0p15_k8_28 0 1e-07
-Xm_p_w0p42_l0p15_k8_28 ma_p_w0p42_l0p15_k8_28 mo_p_w0p42_l0p15_k8_28 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_28 me_p_w0p42_l0p15_k8_28 0 ma_p_w0p42_l0p15_k8_28 0 1
-Vm_p_w0p42_l0p15_k8_28 mo_p_w0p42_l0p15_k8_28 me_p_w0p42_l0p15_k8_28 0
-Im_p_w0p42_l0p15_k8_29 ma_p_w0p42_l0p15_k8_29 0 1e-07
-Xm_p_w0p42_l0p15_k8_29 ma_p_w0p42_l0p15_k8_29 mo_p_w0p42_l0p15_k8_29 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_29 me_p_w0p42_l0p15_k8_29 0 ma_p_w0p42_l0p15_k8_29 0 1
-Vm_p_w0p42_l0p15_k8_29 mo_p_w0p42_l0p15_k8_29 me_p_w0p42_l0p15_k8_29 0
-Im_p_w0p42_l0p15_k8_30 ma_p_w0p42_l0p15_k8_30 0 1e-07
-Xm_p_w0p42_l0p15_k8_30 ma_p_w0p42_l0p15_k8_30 mo_p_w0p42_l0p15_k8_30 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_30 me_p_w0p42_l0p15_k8_30 0 ma_p_w0p42_l0p15_k8_30 0 1
-Vm_p_w0p42_l0p15_k8_30 mo_p_w0p42_l0p15_k8_30 me_p_w0p42_l0p15_k8_30 0
-Im_p_w0p42_l0p15_k8_31 ma_p_w0p42_l0p15_k8_31 0 1e-07
-Xm_p_w0p42_l0p15_k8_31 ma_p_w0p42_l0p15_k8_31 mo_p_w0p42_l0p15_k8_31 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_31 me_p_w0p42_l0p15_k8_31 0 ma_p_w0p42_l0p15_k8_31 0 1
-Vm_p_w0p42_l0p15_k8_31 mo_p_w0p42_l0p15_k8_31 me_p_w0p42_l0p15_k8_31 0
-Im_p_w0p42_l0p15_k8_32 ma_p_w0p42_l0p15_k8_32 0 1e-07
-Xm_p_w0p42_l0p15_k8_32 ma_p_w0p42_l0p15_k8_32 mo_p_w0p42_l0p15_k8_32 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_32 me_p_w0p42_l0p15_k8_32 0 ma_p_w0p42_l0p15_k8_32 0 1
-Vm_p_w0p42_l0p15_k8_32 mo_p_w0p42_l0p15_k8_32 me_p_w0p42_l0p15_k8_32 0
-Im_p_w0p42_l0p15_k8_33 ma_p_w0p42_l0p15_k8_33 0 1e-07
-Xm_p_w0p42_l0p15_k8_33 ma_p_w0p42_l0p15_k8_33 mo_p_w0p42_l0p15_k8_33 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_33 me_p_w0p42_l0p15_k8_33 0 ma_p_w0p42_l0p15_k8_33 0 1
-Vm_p_w0p42_l0p15_k8_33 mo_p_w0p42_l0p15_k8_33 me_p_w0p42_l0p15_k8_33 0
-Im_p_w0p42_l0p15_k8_34 ma_p_w0p42_l0p15_k8_34 0 1e-07
-Xm_p_w0p42_l0p15_k8_34 ma_p_w0p42_l0p15_k8_34 mo_p_w0p42_l0p15_k8_34 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_34 me_p_w0p42_l0p15_k8_34 0 ma_p_w0p42_l0p15_k8_34 0 1
-Vm_p_w0p42_l0p15_k8_34 mo_p_w0p42_l0p15_k8_34 me_p_w0p42_l0p15_k8_34 0
-Im_p_w0p42_l0p15_k8_35 ma_p_w0p42_l0p15_k8_35 0 1e-07
-Xm_p_w0p42_l0p15_k8_35 ma_p_w0p42_l0p15_k8_35 mo_p_w0p42_l0p15_k8_35 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_35 me_p_w0p42_l0p15_k8_35 0 ma_p_w0p42_l0p15_k8_35 0 1
-Vm_p_w0p42_l0p15_k8_35 mo_p_w0p42_l0p15_k8_35 me_p_w0p42_l0p15_k8_35 0
-Im_p_w0p42_l0p15_k8_36 ma_p_w0p42_l0p15_k8_36 0 1e-07
-Xm_p_w0p42_l0p15_k8_36 ma_p_w0p42_l0p15_k8_36 mo_p_w0p42_l0p15_k8_36 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_36 me_p_w0p42_l0p15_k8_36 0 ma_p_w0p42_l0p15_k8_36 0 1
-Vm_p_w0p42_l0p15_k8_36 mo_p_w0p42_l0p15_k8_36 me_p_w0p42_l0p15_k8_36 0
-Im_p_w0p42_l0p15_k8_37 ma_p_w0p42_l0p15_k8_37 0 1e-07
-Xm_p_w0p42_l0p15_k8_37 ma_p_w0p42_l0p15_k8_37 mo_p_w0p42_l0p15_k8_37 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_37 me_p_w0p42_l0p15_k8_37 0 ma_p_w0p42_l0p15_k8_37 0 1
-Vm_p_w0p42_l0p15_k8_37 mo_p_w0p42_l0p15_k8_37 me_p_w0p42_l0p15_k8_37 0
-Im_p_w0p42_l0p15_k8_38 ma_p_w0p42_l0p15_k8_38 0 1e-07
-Xm_p_w0p42_l0p15_k8_38 ma_p_w0p42_l0p15_k8_38 mo_p_w0p42_l0p15_k8_38 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_38 me_p_w0p42_l0p15_k8_38 0 ma_p_w0p42_l0p15_k8_38 0 1
-Vm_p_w0p42_l0p15_k8_38 mo_p_w0p42_l0p15_k8_38 me_p_w0p42_l0p15_k8_38 0
-Im_p_w0p42_l0p15_k8_39 ma_p_w0p42_l0p15_k8_39 0 1e-07
-Xm_p_w0p42_l0p15_k8_39 ma_p_w0p42_l0p15_k8_39 mo_p_w0p42_l0p15_k8_39 vdd 0 m1_p_w0p42_l0p15_k8
-Em_p_w0p42_l0p15_k8_39 me_p_w0p42_l0p15_k8_39 0 ma_p_w0p42_l0p15_k8_39 0 1
-Vm_p_w0p42_l0p15_k8_39 mo_p_w0p42_l0p15_k8_39 me_p_w0p42_l0p15_k8_39 0
+.subckt pair_p_w0p42_l0p15_k8 vdd
+Im ma 0 1e-07
+Xm ma mo vdd 0 m1_p_w0p42_l0p15_k8
+Em me 0 ma 0 1
+Vm mo me 0
+.ends
+Xs0_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs1_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs2_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs3_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs4_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs5_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs6_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs7_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs8_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs9_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs10_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs11_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs12_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs13_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs14_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs15_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs16_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs17_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs18_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs19_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs20_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs21_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs22_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs23_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs24_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs25_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs26_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs27_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs28_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs29_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs30_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs31_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs32_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs33_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs34_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs35_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs36_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs37_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs38_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
+Xs39_p_w0p42_l0p15_k8 vdd pair_p_w0p42_l0p15_k8
 .control
 set num_threads=1
 set wr_singlescale
@@ -173,6 +59,6 @@ option numdgt=12
 option temp=27
 alter vdd dc=1.8
 op
-wrdata work/mc_sky130_tt_p5_0.txt i(Vm_p_w0p42_l0p15_k8_0) i(Vm_p_w0p42_l0p15_k8_1) i(Vm_p_w0p42_l0p15_k8_2) i(Vm_p_w0p42_l0p15_k8_3) i(Vm_p_w0p42_l0p15_k8_4) i(Vm_p_w0p42_l0p15_k8_5) i(Vm_p_w0p42_l0p15_k8_6) i(Vm_p_w0p42_l0p15_k8_7) i(Vm_p_w0p42_l0p15_k8_8) i(Vm_p_w0p42_l0p15_k8_9) i(Vm_p_w0p42_l0p15_k8_10) i(Vm_p_w0p42_l0p15_k8_11) i(Vm_p_w0p42_l0p15_k8_12) i(Vm_p_w0p42_l0p15_k8_13) i(Vm_p_w0p42_l0p15_k8_14) i(Vm_p_w0p42_l0p15_k8_15) i(Vm_p_w0p42_l0p15_k8_16) i(Vm_p_w0p42_l0p15_k8_17) i(Vm_p_w0p42_l0p15_k8_18) i(Vm_p_w0p42_l0p15_k8_19) i(Vm_p_w0p42_l0p15_k8_20) i(Vm_p_w0p42_l0p15_k8_21) i(Vm_p_w0p42_l0p15_k8_22) i(Vm_p_w0p42_l0p15_k8_23) i(Vm_p_w0p42_l0p15_k8_24) i(Vm_p_w0p42_l0p15_k8_25) i(Vm_p_w0p42_l0p15_k8_26) i(Vm_p_w0p42_l0p15_k8_27) i(Vm_p_w0p42_l0p15_k8_28) i(Vm_p_w0p42_l0p15_k8_29) i(Vm_p_w0p42_l0p15_k8_30) i(Vm_p_w0p42_l0p15_k8_31) i(Vm_p_w0p42_l0p15_k8_32) i(Vm_p_w0p42_l0p15_k8_33) i(Vm_p_w0p42_l0p15_k8_34) i(Vm_p_w0p42_l0p15_k8_35) i(Vm_p_w0p42_l0p15_k8_36) i(Vm_p_w0p42_l0p15_k8_37) i(Vm_p_w0p42_l0p15_k8_38) i(Vm_p_w0p42_l0p15_k8_39)
+wrdata work/mc_sky130_tt_p5_0.txt i(v.xs0_p_w0p42_l0p15_k8.vm) i(v.xs1_p_w0p42_l0p15_k8.vm) i(v.xs2_p_w0p42_l0p15_k8.vm) i(v.xs3_p_w0p42_l0p15_k8.vm) i(v.xs4_p_w0p42_l0p15_k8.vm) i(v.xs5_p_w0p42_l0p15_k8.vm) i(v.xs6_p_w0p42_l0p15_k8.vm) i(v.xs7_p_w0p42_l0p15_k8.vm) i(v.xs8_p_w0p42_l0p15_k8.vm) i(v.xs9_p_w0p42_l0p15_k8.vm) i(v.xs10_p_w0p42_l0p15_k8.vm) i(v.xs11_p_w0p42_l0p15_k8.vm) i(v.xs12_p_w0p42_l0p15_k8.vm) i(v.xs13_p_w0p42_l0p15_k8.vm) i(v.xs14_p_w0p42_l0p15_k8.vm) i(v.xs15_p_w0p42_l0p15_k8.vm) i(v.xs16_p_w0p42_l0p15_k8.vm) i(v.xs17_p_w0p42_l0p15_k8.vm) i(v.xs18_p_w0p42_l0p15_k8.vm) i(v.xs19_p_w0p42_l0p15_k8.vm) i(v.xs20_p_w0p42_l0p15_k8.vm) i(v.xs21_p_w0p42_l0p15_k8.vm) i(v.xs22_p_w0p42_l0p15_k8.vm) i(v.xs23_p_w0p42_l0p15_k8.vm) i(v.xs24_p_w0p42_l0p15_k8.vm) i(v.xs25_p_w0p42_l0p15_k8.vm) i(v.xs26_p_w0p42_l0p15_k8.vm) i(v.xs27_p_w0p42_l0p15_k8.vm) i(v.xs28_p_w0p42_l0p15_k8.vm) i(v.xs29_p_w0p42_l0p15_k8.vm) i(v.xs30_p_w0p42_l0p15_k8.vm) i(v.xs31_p_w0p42_l0p15_k8.vm) i(v.xs32_p_w0p42_l0p15_k8.vm) i(v.xs33_p_w0p42_l0p15_k8.vm) i(v.xs34_p_w0p42_l0p15_k8.vm) i(v.xs35_p_w0p42_l0p15_k8.vm) i(v.xs36_p_w0p42_l0p15_k8.vm) i(v.xs37_p_w0p42_l0p15_k8.vm) i(v.xs38_p_w0p42_l0p15_k8.vm) i(v.xs39_p_w0p42_l0p15_k8.vm)
 .endc
 .end

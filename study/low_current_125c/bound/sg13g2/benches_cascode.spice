@@ -1,0 +1,679 @@
+* written by write_decks.py; edit that script, not this file
+.include units.spice
+Vdd vdd 0 1
+Vsw swn 0 0
+Bswp swp 0 V=v(vdd)-v(swn)
+.options reltol=1e-5 abstol=1e-15 vntol=1e-9 gmin=1e-12 itl1=1000 klu
+
+Iq_n_w0p15_l0p13 vdd q_n_w0p15_l0p13 2.41e-06
+Xqi_n_w0p15_l0p13 q_n_w0p15_l0p13 q_n_w0p15_l0p13 0 0 u_n_w0p15_l0p13
+Xqo_n_w0p15_l0p13 qm_n_w0p15_l0p13 q_n_w0p15_l0p13 0 0 u_n_w0p15_l0p13
+XQc_n_w0p15_l0p13 qo_n_w0p15_l0p13 qg_n_w0p15_l0p13 qm_n_w0p15_l0p13 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p15_l0p13 qg_n_w0p15_l0p13 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p15_l0p13)-v(qm_n_w0p15_l0p13))/(0.5*v(vdd))))
+Vq_n_w0p15_l0p13 swn qo_n_w0p15_l0p13 0
+Iq_n_w0p15_l0p5 vdd q_n_w0p15_l0p5 2.41e-06
+Xqi_n_w0p15_l0p5 q_n_w0p15_l0p5 q_n_w0p15_l0p5 0 0 u_n_w0p15_l0p5
+Xqo_n_w0p15_l0p5 qm_n_w0p15_l0p5 q_n_w0p15_l0p5 0 0 u_n_w0p15_l0p5
+XQc_n_w0p15_l0p5 qo_n_w0p15_l0p5 qg_n_w0p15_l0p5 qm_n_w0p15_l0p5 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p15_l0p5 qg_n_w0p15_l0p5 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p15_l0p5)-v(qm_n_w0p15_l0p5))/(0.5*v(vdd))))
+Vq_n_w0p15_l0p5 swn qo_n_w0p15_l0p5 0
+Iq_n_w0p15_l1 vdd q_n_w0p15_l1 2.41e-06
+Xqi_n_w0p15_l1 q_n_w0p15_l1 q_n_w0p15_l1 0 0 u_n_w0p15_l1
+Xqo_n_w0p15_l1 qm_n_w0p15_l1 q_n_w0p15_l1 0 0 u_n_w0p15_l1
+XQc_n_w0p15_l1 qo_n_w0p15_l1 qg_n_w0p15_l1 qm_n_w0p15_l1 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p15_l1 qg_n_w0p15_l1 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p15_l1)-v(qm_n_w0p15_l1))/(0.5*v(vdd))))
+Vq_n_w0p15_l1 swn qo_n_w0p15_l1 0
+Iq_n_w0p15_l2 vdd q_n_w0p15_l2 2.41e-06
+Xqi_n_w0p15_l2 q_n_w0p15_l2 q_n_w0p15_l2 0 0 u_n_w0p15_l2
+Xqo_n_w0p15_l2 qm_n_w0p15_l2 q_n_w0p15_l2 0 0 u_n_w0p15_l2
+XQc_n_w0p15_l2 qo_n_w0p15_l2 qg_n_w0p15_l2 qm_n_w0p15_l2 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p15_l2 qg_n_w0p15_l2 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p15_l2)-v(qm_n_w0p15_l2))/(0.5*v(vdd))))
+Vq_n_w0p15_l2 swn qo_n_w0p15_l2 0
+Iq_n_w0p15_l5 vdd q_n_w0p15_l5 2.41e-06
+Xqi_n_w0p15_l5 q_n_w0p15_l5 q_n_w0p15_l5 0 0 u_n_w0p15_l5
+Xqo_n_w0p15_l5 qm_n_w0p15_l5 q_n_w0p15_l5 0 0 u_n_w0p15_l5
+XQc_n_w0p15_l5 qo_n_w0p15_l5 qg_n_w0p15_l5 qm_n_w0p15_l5 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p15_l5 qg_n_w0p15_l5 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p15_l5)-v(qm_n_w0p15_l5))/(0.5*v(vdd))))
+Vq_n_w0p15_l5 swn qo_n_w0p15_l5 0
+Iq_n_w0p15_l10 vdd q_n_w0p15_l10 2.41e-06
+Xqi_n_w0p15_l10 q_n_w0p15_l10 q_n_w0p15_l10 0 0 u_n_w0p15_l10
+Xqo_n_w0p15_l10 qm_n_w0p15_l10 q_n_w0p15_l10 0 0 u_n_w0p15_l10
+XQc_n_w0p15_l10 qo_n_w0p15_l10 qg_n_w0p15_l10 qm_n_w0p15_l10 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p15_l10 qg_n_w0p15_l10 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p15_l10)-v(qm_n_w0p15_l10))/(0.5*v(vdd))))
+Vq_n_w0p15_l10 swn qo_n_w0p15_l10 0
+Iq_n_w0p15_l20 vdd q_n_w0p15_l20 2.41e-06
+Xqi_n_w0p15_l20 q_n_w0p15_l20 q_n_w0p15_l20 0 0 u_n_w0p15_l20
+Xqo_n_w0p15_l20 qm_n_w0p15_l20 q_n_w0p15_l20 0 0 u_n_w0p15_l20
+XQc_n_w0p15_l20 qo_n_w0p15_l20 qg_n_w0p15_l20 qm_n_w0p15_l20 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p15_l20 qg_n_w0p15_l20 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p15_l20)-v(qm_n_w0p15_l20))/(0.5*v(vdd))))
+Vq_n_w0p15_l20 swn qo_n_w0p15_l20 0
+Iq_n_w0p3_l0p13 vdd q_n_w0p3_l0p13 2.41e-06
+Xqi_n_w0p3_l0p13 q_n_w0p3_l0p13 q_n_w0p3_l0p13 0 0 u_n_w0p3_l0p13
+Xqo_n_w0p3_l0p13 qm_n_w0p3_l0p13 q_n_w0p3_l0p13 0 0 u_n_w0p3_l0p13
+XQc_n_w0p3_l0p13 qo_n_w0p3_l0p13 qg_n_w0p3_l0p13 qm_n_w0p3_l0p13 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p3_l0p13 qg_n_w0p3_l0p13 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p3_l0p13)-v(qm_n_w0p3_l0p13))/(0.5*v(vdd))))
+Vq_n_w0p3_l0p13 swn qo_n_w0p3_l0p13 0
+Iq_n_w0p3_l0p5 vdd q_n_w0p3_l0p5 2.41e-06
+Xqi_n_w0p3_l0p5 q_n_w0p3_l0p5 q_n_w0p3_l0p5 0 0 u_n_w0p3_l0p5
+Xqo_n_w0p3_l0p5 qm_n_w0p3_l0p5 q_n_w0p3_l0p5 0 0 u_n_w0p3_l0p5
+XQc_n_w0p3_l0p5 qo_n_w0p3_l0p5 qg_n_w0p3_l0p5 qm_n_w0p3_l0p5 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p3_l0p5 qg_n_w0p3_l0p5 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p3_l0p5)-v(qm_n_w0p3_l0p5))/(0.5*v(vdd))))
+Vq_n_w0p3_l0p5 swn qo_n_w0p3_l0p5 0
+Iq_n_w0p3_l1 vdd q_n_w0p3_l1 2.41e-06
+Xqi_n_w0p3_l1 q_n_w0p3_l1 q_n_w0p3_l1 0 0 u_n_w0p3_l1
+Xqo_n_w0p3_l1 qm_n_w0p3_l1 q_n_w0p3_l1 0 0 u_n_w0p3_l1
+XQc_n_w0p3_l1 qo_n_w0p3_l1 qg_n_w0p3_l1 qm_n_w0p3_l1 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p3_l1 qg_n_w0p3_l1 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p3_l1)-v(qm_n_w0p3_l1))/(0.5*v(vdd))))
+Vq_n_w0p3_l1 swn qo_n_w0p3_l1 0
+Iq_n_w0p3_l2 vdd q_n_w0p3_l2 2.41e-06
+Xqi_n_w0p3_l2 q_n_w0p3_l2 q_n_w0p3_l2 0 0 u_n_w0p3_l2
+Xqo_n_w0p3_l2 qm_n_w0p3_l2 q_n_w0p3_l2 0 0 u_n_w0p3_l2
+XQc_n_w0p3_l2 qo_n_w0p3_l2 qg_n_w0p3_l2 qm_n_w0p3_l2 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p3_l2 qg_n_w0p3_l2 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p3_l2)-v(qm_n_w0p3_l2))/(0.5*v(vdd))))
+Vq_n_w0p3_l2 swn qo_n_w0p3_l2 0
+Iq_n_w0p3_l5 vdd q_n_w0p3_l5 2.41e-06
+Xqi_n_w0p3_l5 q_n_w0p3_l5 q_n_w0p3_l5 0 0 u_n_w0p3_l5
+Xqo_n_w0p3_l5 qm_n_w0p3_l5 q_n_w0p3_l5 0 0 u_n_w0p3_l5
+XQc_n_w0p3_l5 qo_n_w0p3_l5 qg_n_w0p3_l5 qm_n_w0p3_l5 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p3_l5 qg_n_w0p3_l5 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p3_l5)-v(qm_n_w0p3_l5))/(0.5*v(vdd))))
+Vq_n_w0p3_l5 swn qo_n_w0p3_l5 0
+Iq_n_w0p3_l10 vdd q_n_w0p3_l10 2.41e-06
+Xqi_n_w0p3_l10 q_n_w0p3_l10 q_n_w0p3_l10 0 0 u_n_w0p3_l10
+Xqo_n_w0p3_l10 qm_n_w0p3_l10 q_n_w0p3_l10 0 0 u_n_w0p3_l10
+XQc_n_w0p3_l10 qo_n_w0p3_l10 qg_n_w0p3_l10 qm_n_w0p3_l10 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p3_l10 qg_n_w0p3_l10 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p3_l10)-v(qm_n_w0p3_l10))/(0.5*v(vdd))))
+Vq_n_w0p3_l10 swn qo_n_w0p3_l10 0
+Iq_n_w0p3_l20 vdd q_n_w0p3_l20 2.41e-06
+Xqi_n_w0p3_l20 q_n_w0p3_l20 q_n_w0p3_l20 0 0 u_n_w0p3_l20
+Xqo_n_w0p3_l20 qm_n_w0p3_l20 q_n_w0p3_l20 0 0 u_n_w0p3_l20
+XQc_n_w0p3_l20 qo_n_w0p3_l20 qg_n_w0p3_l20 qm_n_w0p3_l20 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p3_l20 qg_n_w0p3_l20 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p3_l20)-v(qm_n_w0p3_l20))/(0.5*v(vdd))))
+Vq_n_w0p3_l20 swn qo_n_w0p3_l20 0
+Iq_n_w0p5_l0p13 vdd q_n_w0p5_l0p13 2.41e-06
+Xqi_n_w0p5_l0p13 q_n_w0p5_l0p13 q_n_w0p5_l0p13 0 0 u_n_w0p5_l0p13
+Xqo_n_w0p5_l0p13 qm_n_w0p5_l0p13 q_n_w0p5_l0p13 0 0 u_n_w0p5_l0p13
+XQc_n_w0p5_l0p13 qo_n_w0p5_l0p13 qg_n_w0p5_l0p13 qm_n_w0p5_l0p13 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p5_l0p13 qg_n_w0p5_l0p13 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p5_l0p13)-v(qm_n_w0p5_l0p13))/(0.5*v(vdd))))
+Vq_n_w0p5_l0p13 swn qo_n_w0p5_l0p13 0
+Iq_n_w0p5_l0p5 vdd q_n_w0p5_l0p5 2.41e-06
+Xqi_n_w0p5_l0p5 q_n_w0p5_l0p5 q_n_w0p5_l0p5 0 0 u_n_w0p5_l0p5
+Xqo_n_w0p5_l0p5 qm_n_w0p5_l0p5 q_n_w0p5_l0p5 0 0 u_n_w0p5_l0p5
+XQc_n_w0p5_l0p5 qo_n_w0p5_l0p5 qg_n_w0p5_l0p5 qm_n_w0p5_l0p5 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p5_l0p5 qg_n_w0p5_l0p5 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p5_l0p5)-v(qm_n_w0p5_l0p5))/(0.5*v(vdd))))
+Vq_n_w0p5_l0p5 swn qo_n_w0p5_l0p5 0
+Iq_n_w0p5_l1 vdd q_n_w0p5_l1 2.41e-06
+Xqi_n_w0p5_l1 q_n_w0p5_l1 q_n_w0p5_l1 0 0 u_n_w0p5_l1
+Xqo_n_w0p5_l1 qm_n_w0p5_l1 q_n_w0p5_l1 0 0 u_n_w0p5_l1
+XQc_n_w0p5_l1 qo_n_w0p5_l1 qg_n_w0p5_l1 qm_n_w0p5_l1 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p5_l1 qg_n_w0p5_l1 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p5_l1)-v(qm_n_w0p5_l1))/(0.5*v(vdd))))
+Vq_n_w0p5_l1 swn qo_n_w0p5_l1 0
+Iq_n_w0p5_l2 vdd q_n_w0p5_l2 2.41e-06
+Xqi_n_w0p5_l2 q_n_w0p5_l2 q_n_w0p5_l2 0 0 u_n_w0p5_l2
+Xqo_n_w0p5_l2 qm_n_w0p5_l2 q_n_w0p5_l2 0 0 u_n_w0p5_l2
+XQc_n_w0p5_l2 qo_n_w0p5_l2 qg_n_w0p5_l2 qm_n_w0p5_l2 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p5_l2 qg_n_w0p5_l2 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p5_l2)-v(qm_n_w0p5_l2))/(0.5*v(vdd))))
+Vq_n_w0p5_l2 swn qo_n_w0p5_l2 0
+Iq_n_w0p5_l5 vdd q_n_w0p5_l5 2.41e-06
+Xqi_n_w0p5_l5 q_n_w0p5_l5 q_n_w0p5_l5 0 0 u_n_w0p5_l5
+Xqo_n_w0p5_l5 qm_n_w0p5_l5 q_n_w0p5_l5 0 0 u_n_w0p5_l5
+XQc_n_w0p5_l5 qo_n_w0p5_l5 qg_n_w0p5_l5 qm_n_w0p5_l5 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p5_l5 qg_n_w0p5_l5 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p5_l5)-v(qm_n_w0p5_l5))/(0.5*v(vdd))))
+Vq_n_w0p5_l5 swn qo_n_w0p5_l5 0
+Iq_n_w0p5_l10 vdd q_n_w0p5_l10 2.41e-06
+Xqi_n_w0p5_l10 q_n_w0p5_l10 q_n_w0p5_l10 0 0 u_n_w0p5_l10
+Xqo_n_w0p5_l10 qm_n_w0p5_l10 q_n_w0p5_l10 0 0 u_n_w0p5_l10
+XQc_n_w0p5_l10 qo_n_w0p5_l10 qg_n_w0p5_l10 qm_n_w0p5_l10 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p5_l10 qg_n_w0p5_l10 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p5_l10)-v(qm_n_w0p5_l10))/(0.5*v(vdd))))
+Vq_n_w0p5_l10 swn qo_n_w0p5_l10 0
+Iq_n_w0p5_l20 vdd q_n_w0p5_l20 2.41e-06
+Xqi_n_w0p5_l20 q_n_w0p5_l20 q_n_w0p5_l20 0 0 u_n_w0p5_l20
+Xqo_n_w0p5_l20 qm_n_w0p5_l20 q_n_w0p5_l20 0 0 u_n_w0p5_l20
+XQc_n_w0p5_l20 qo_n_w0p5_l20 qg_n_w0p5_l20 qm_n_w0p5_l20 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p5_l20 qg_n_w0p5_l20 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p5_l20)-v(qm_n_w0p5_l20))/(0.5*v(vdd))))
+Vq_n_w0p5_l20 swn qo_n_w0p5_l20 0
+Iq_n_w1_l0p13 vdd q_n_w1_l0p13 2.41e-06
+Xqi_n_w1_l0p13 q_n_w1_l0p13 q_n_w1_l0p13 0 0 u_n_w1_l0p13
+Xqo_n_w1_l0p13 qm_n_w1_l0p13 q_n_w1_l0p13 0 0 u_n_w1_l0p13
+XQc_n_w1_l0p13 qo_n_w1_l0p13 qg_n_w1_l0p13 qm_n_w1_l0p13 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w1_l0p13 qg_n_w1_l0p13 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w1_l0p13)-v(qm_n_w1_l0p13))/(0.5*v(vdd))))
+Vq_n_w1_l0p13 swn qo_n_w1_l0p13 0
+Iq_n_w1_l0p5 vdd q_n_w1_l0p5 2.41e-06
+Xqi_n_w1_l0p5 q_n_w1_l0p5 q_n_w1_l0p5 0 0 u_n_w1_l0p5
+Xqo_n_w1_l0p5 qm_n_w1_l0p5 q_n_w1_l0p5 0 0 u_n_w1_l0p5
+XQc_n_w1_l0p5 qo_n_w1_l0p5 qg_n_w1_l0p5 qm_n_w1_l0p5 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w1_l0p5 qg_n_w1_l0p5 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w1_l0p5)-v(qm_n_w1_l0p5))/(0.5*v(vdd))))
+Vq_n_w1_l0p5 swn qo_n_w1_l0p5 0
+Iq_n_w1_l1 vdd q_n_w1_l1 2.41e-06
+Xqi_n_w1_l1 q_n_w1_l1 q_n_w1_l1 0 0 u_n_w1_l1
+Xqo_n_w1_l1 qm_n_w1_l1 q_n_w1_l1 0 0 u_n_w1_l1
+XQc_n_w1_l1 qo_n_w1_l1 qg_n_w1_l1 qm_n_w1_l1 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w1_l1 qg_n_w1_l1 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w1_l1)-v(qm_n_w1_l1))/(0.5*v(vdd))))
+Vq_n_w1_l1 swn qo_n_w1_l1 0
+Iq_n_w1_l2 vdd q_n_w1_l2 2.41e-06
+Xqi_n_w1_l2 q_n_w1_l2 q_n_w1_l2 0 0 u_n_w1_l2
+Xqo_n_w1_l2 qm_n_w1_l2 q_n_w1_l2 0 0 u_n_w1_l2
+XQc_n_w1_l2 qo_n_w1_l2 qg_n_w1_l2 qm_n_w1_l2 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w1_l2 qg_n_w1_l2 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w1_l2)-v(qm_n_w1_l2))/(0.5*v(vdd))))
+Vq_n_w1_l2 swn qo_n_w1_l2 0
+Iq_n_w1_l5 vdd q_n_w1_l5 2.41e-06
+Xqi_n_w1_l5 q_n_w1_l5 q_n_w1_l5 0 0 u_n_w1_l5
+Xqo_n_w1_l5 qm_n_w1_l5 q_n_w1_l5 0 0 u_n_w1_l5
+XQc_n_w1_l5 qo_n_w1_l5 qg_n_w1_l5 qm_n_w1_l5 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w1_l5 qg_n_w1_l5 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w1_l5)-v(qm_n_w1_l5))/(0.5*v(vdd))))
+Vq_n_w1_l5 swn qo_n_w1_l5 0
+Iq_n_w1_l10 vdd q_n_w1_l10 2.41e-06
+Xqi_n_w1_l10 q_n_w1_l10 q_n_w1_l10 0 0 u_n_w1_l10
+Xqo_n_w1_l10 qm_n_w1_l10 q_n_w1_l10 0 0 u_n_w1_l10
+XQc_n_w1_l10 qo_n_w1_l10 qg_n_w1_l10 qm_n_w1_l10 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w1_l10 qg_n_w1_l10 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w1_l10)-v(qm_n_w1_l10))/(0.5*v(vdd))))
+Vq_n_w1_l10 swn qo_n_w1_l10 0
+Iq_n_w1_l20 vdd q_n_w1_l20 2.41e-06
+Xqi_n_w1_l20 q_n_w1_l20 q_n_w1_l20 0 0 u_n_w1_l20
+Xqo_n_w1_l20 qm_n_w1_l20 q_n_w1_l20 0 0 u_n_w1_l20
+XQc_n_w1_l20 qo_n_w1_l20 qg_n_w1_l20 qm_n_w1_l20 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w1_l20 qg_n_w1_l20 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w1_l20)-v(qm_n_w1_l20))/(0.5*v(vdd))))
+Vq_n_w1_l20 swn qo_n_w1_l20 0
+Iq_n_w2_l0p13 vdd q_n_w2_l0p13 2.41e-06
+Xqi_n_w2_l0p13 q_n_w2_l0p13 q_n_w2_l0p13 0 0 u_n_w2_l0p13
+Xqo_n_w2_l0p13 qm_n_w2_l0p13 q_n_w2_l0p13 0 0 u_n_w2_l0p13
+XQc_n_w2_l0p13 qo_n_w2_l0p13 qg_n_w2_l0p13 qm_n_w2_l0p13 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w2_l0p13 qg_n_w2_l0p13 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w2_l0p13)-v(qm_n_w2_l0p13))/(0.5*v(vdd))))
+Vq_n_w2_l0p13 swn qo_n_w2_l0p13 0
+Iq_n_w2_l0p5 vdd q_n_w2_l0p5 2.41e-06
+Xqi_n_w2_l0p5 q_n_w2_l0p5 q_n_w2_l0p5 0 0 u_n_w2_l0p5
+Xqo_n_w2_l0p5 qm_n_w2_l0p5 q_n_w2_l0p5 0 0 u_n_w2_l0p5
+XQc_n_w2_l0p5 qo_n_w2_l0p5 qg_n_w2_l0p5 qm_n_w2_l0p5 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w2_l0p5 qg_n_w2_l0p5 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w2_l0p5)-v(qm_n_w2_l0p5))/(0.5*v(vdd))))
+Vq_n_w2_l0p5 swn qo_n_w2_l0p5 0
+Iq_n_w2_l1 vdd q_n_w2_l1 2.41e-06
+Xqi_n_w2_l1 q_n_w2_l1 q_n_w2_l1 0 0 u_n_w2_l1
+Xqo_n_w2_l1 qm_n_w2_l1 q_n_w2_l1 0 0 u_n_w2_l1
+XQc_n_w2_l1 qo_n_w2_l1 qg_n_w2_l1 qm_n_w2_l1 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w2_l1 qg_n_w2_l1 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w2_l1)-v(qm_n_w2_l1))/(0.5*v(vdd))))
+Vq_n_w2_l1 swn qo_n_w2_l1 0
+Iq_n_w2_l2 vdd q_n_w2_l2 2.41e-06
+Xqi_n_w2_l2 q_n_w2_l2 q_n_w2_l2 0 0 u_n_w2_l2
+Xqo_n_w2_l2 qm_n_w2_l2 q_n_w2_l2 0 0 u_n_w2_l2
+XQc_n_w2_l2 qo_n_w2_l2 qg_n_w2_l2 qm_n_w2_l2 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w2_l2 qg_n_w2_l2 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w2_l2)-v(qm_n_w2_l2))/(0.5*v(vdd))))
+Vq_n_w2_l2 swn qo_n_w2_l2 0
+Iq_n_w2_l5 vdd q_n_w2_l5 2.41e-06
+Xqi_n_w2_l5 q_n_w2_l5 q_n_w2_l5 0 0 u_n_w2_l5
+Xqo_n_w2_l5 qm_n_w2_l5 q_n_w2_l5 0 0 u_n_w2_l5
+XQc_n_w2_l5 qo_n_w2_l5 qg_n_w2_l5 qm_n_w2_l5 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w2_l5 qg_n_w2_l5 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w2_l5)-v(qm_n_w2_l5))/(0.5*v(vdd))))
+Vq_n_w2_l5 swn qo_n_w2_l5 0
+Iq_n_w2_l10 vdd q_n_w2_l10 2.41e-06
+Xqi_n_w2_l10 q_n_w2_l10 q_n_w2_l10 0 0 u_n_w2_l10
+Xqo_n_w2_l10 qm_n_w2_l10 q_n_w2_l10 0 0 u_n_w2_l10
+XQc_n_w2_l10 qo_n_w2_l10 qg_n_w2_l10 qm_n_w2_l10 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w2_l10 qg_n_w2_l10 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w2_l10)-v(qm_n_w2_l10))/(0.5*v(vdd))))
+Vq_n_w2_l10 swn qo_n_w2_l10 0
+Iq_n_w2_l20 vdd q_n_w2_l20 2.41e-06
+Xqi_n_w2_l20 q_n_w2_l20 q_n_w2_l20 0 0 u_n_w2_l20
+Xqo_n_w2_l20 qm_n_w2_l20 q_n_w2_l20 0 0 u_n_w2_l20
+XQc_n_w2_l20 qo_n_w2_l20 qg_n_w2_l20 qm_n_w2_l20 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w2_l20 qg_n_w2_l20 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w2_l20)-v(qm_n_w2_l20))/(0.5*v(vdd))))
+Vq_n_w2_l20 swn qo_n_w2_l20 0
+Iq_n_w0p15_l0p13_k2 vdd q_n_w0p15_l0p13_k2 2.41e-06
+Xqi_n_w0p15_l0p13_k2 q_n_w0p15_l0p13_k2 q_n_w0p15_l0p13_k2 0 0 u_n_w0p15_l0p13_k2
+Xqo_n_w0p15_l0p13_k2 qm_n_w0p15_l0p13_k2 q_n_w0p15_l0p13_k2 0 0 u_n_w0p15_l0p13_k2
+XQc_n_w0p15_l0p13_k2 qo_n_w0p15_l0p13_k2 qg_n_w0p15_l0p13_k2 qm_n_w0p15_l0p13_k2 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p15_l0p13_k2 qg_n_w0p15_l0p13_k2 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p15_l0p13_k2)-v(qm_n_w0p15_l0p13_k2))/(0.5*v(vdd))))
+Vq_n_w0p15_l0p13_k2 swn qo_n_w0p15_l0p13_k2 0
+Iq_n_w0p15_l0p13_k4 vdd q_n_w0p15_l0p13_k4 2.41e-06
+Xqi_n_w0p15_l0p13_k4 q_n_w0p15_l0p13_k4 q_n_w0p15_l0p13_k4 0 0 u_n_w0p15_l0p13_k4
+Xqo_n_w0p15_l0p13_k4 qm_n_w0p15_l0p13_k4 q_n_w0p15_l0p13_k4 0 0 u_n_w0p15_l0p13_k4
+XQc_n_w0p15_l0p13_k4 qo_n_w0p15_l0p13_k4 qg_n_w0p15_l0p13_k4 qm_n_w0p15_l0p13_k4 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p15_l0p13_k4 qg_n_w0p15_l0p13_k4 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p15_l0p13_k4)-v(qm_n_w0p15_l0p13_k4))/(0.5*v(vdd))))
+Vq_n_w0p15_l0p13_k4 swn qo_n_w0p15_l0p13_k4 0
+Iq_n_w0p15_l0p13_k8 vdd q_n_w0p15_l0p13_k8 2.41e-06
+Xqi_n_w0p15_l0p13_k8 q_n_w0p15_l0p13_k8 q_n_w0p15_l0p13_k8 0 0 u_n_w0p15_l0p13_k8
+Xqo_n_w0p15_l0p13_k8 qm_n_w0p15_l0p13_k8 q_n_w0p15_l0p13_k8 0 0 u_n_w0p15_l0p13_k8
+XQc_n_w0p15_l0p13_k8 qo_n_w0p15_l0p13_k8 qg_n_w0p15_l0p13_k8 qm_n_w0p15_l0p13_k8 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p15_l0p13_k8 qg_n_w0p15_l0p13_k8 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p15_l0p13_k8)-v(qm_n_w0p15_l0p13_k8))/(0.5*v(vdd))))
+Vq_n_w0p15_l0p13_k8 swn qo_n_w0p15_l0p13_k8 0
+Iq_n_w0p15_l0p13_k16 vdd q_n_w0p15_l0p13_k16 2.41e-06
+Xqi_n_w0p15_l0p13_k16 q_n_w0p15_l0p13_k16 q_n_w0p15_l0p13_k16 0 0 u_n_w0p15_l0p13_k16
+Xqo_n_w0p15_l0p13_k16 qm_n_w0p15_l0p13_k16 q_n_w0p15_l0p13_k16 0 0 u_n_w0p15_l0p13_k16
+XQc_n_w0p15_l0p13_k16 qo_n_w0p15_l0p13_k16 qg_n_w0p15_l0p13_k16 qm_n_w0p15_l0p13_k16 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p15_l0p13_k16 qg_n_w0p15_l0p13_k16 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p15_l0p13_k16)-v(qm_n_w0p15_l0p13_k16))/(0.5*v(vdd))))
+Vq_n_w0p15_l0p13_k16 swn qo_n_w0p15_l0p13_k16 0
+Iq_n_w0p15_l0p13_k32 vdd q_n_w0p15_l0p13_k32 2.41e-06
+Xqi_n_w0p15_l0p13_k32 q_n_w0p15_l0p13_k32 q_n_w0p15_l0p13_k32 0 0 u_n_w0p15_l0p13_k32
+Xqo_n_w0p15_l0p13_k32 qm_n_w0p15_l0p13_k32 q_n_w0p15_l0p13_k32 0 0 u_n_w0p15_l0p13_k32
+XQc_n_w0p15_l0p13_k32 qo_n_w0p15_l0p13_k32 qg_n_w0p15_l0p13_k32 qm_n_w0p15_l0p13_k32 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p15_l0p13_k32 qg_n_w0p15_l0p13_k32 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p15_l0p13_k32)-v(qm_n_w0p15_l0p13_k32))/(0.5*v(vdd))))
+Vq_n_w0p15_l0p13_k32 swn qo_n_w0p15_l0p13_k32 0
+Iq_n_w0p3_l0p13_k2 vdd q_n_w0p3_l0p13_k2 2.41e-06
+Xqi_n_w0p3_l0p13_k2 q_n_w0p3_l0p13_k2 q_n_w0p3_l0p13_k2 0 0 u_n_w0p3_l0p13_k2
+Xqo_n_w0p3_l0p13_k2 qm_n_w0p3_l0p13_k2 q_n_w0p3_l0p13_k2 0 0 u_n_w0p3_l0p13_k2
+XQc_n_w0p3_l0p13_k2 qo_n_w0p3_l0p13_k2 qg_n_w0p3_l0p13_k2 qm_n_w0p3_l0p13_k2 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p3_l0p13_k2 qg_n_w0p3_l0p13_k2 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p3_l0p13_k2)-v(qm_n_w0p3_l0p13_k2))/(0.5*v(vdd))))
+Vq_n_w0p3_l0p13_k2 swn qo_n_w0p3_l0p13_k2 0
+Iq_n_w0p3_l0p13_k4 vdd q_n_w0p3_l0p13_k4 2.41e-06
+Xqi_n_w0p3_l0p13_k4 q_n_w0p3_l0p13_k4 q_n_w0p3_l0p13_k4 0 0 u_n_w0p3_l0p13_k4
+Xqo_n_w0p3_l0p13_k4 qm_n_w0p3_l0p13_k4 q_n_w0p3_l0p13_k4 0 0 u_n_w0p3_l0p13_k4
+XQc_n_w0p3_l0p13_k4 qo_n_w0p3_l0p13_k4 qg_n_w0p3_l0p13_k4 qm_n_w0p3_l0p13_k4 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p3_l0p13_k4 qg_n_w0p3_l0p13_k4 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p3_l0p13_k4)-v(qm_n_w0p3_l0p13_k4))/(0.5*v(vdd))))
+Vq_n_w0p3_l0p13_k4 swn qo_n_w0p3_l0p13_k4 0
+Iq_n_w0p3_l0p13_k8 vdd q_n_w0p3_l0p13_k8 2.41e-06
+Xqi_n_w0p3_l0p13_k8 q_n_w0p3_l0p13_k8 q_n_w0p3_l0p13_k8 0 0 u_n_w0p3_l0p13_k8
+Xqo_n_w0p3_l0p13_k8 qm_n_w0p3_l0p13_k8 q_n_w0p3_l0p13_k8 0 0 u_n_w0p3_l0p13_k8
+XQc_n_w0p3_l0p13_k8 qo_n_w0p3_l0p13_k8 qg_n_w0p3_l0p13_k8 qm_n_w0p3_l0p13_k8 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p3_l0p13_k8 qg_n_w0p3_l0p13_k8 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p3_l0p13_k8)-v(qm_n_w0p3_l0p13_k8))/(0.5*v(vdd))))
+Vq_n_w0p3_l0p13_k8 swn qo_n_w0p3_l0p13_k8 0
+Iq_n_w0p3_l0p13_k16 vdd q_n_w0p3_l0p13_k16 2.41e-06
+Xqi_n_w0p3_l0p13_k16 q_n_w0p3_l0p13_k16 q_n_w0p3_l0p13_k16 0 0 u_n_w0p3_l0p13_k16
+Xqo_n_w0p3_l0p13_k16 qm_n_w0p3_l0p13_k16 q_n_w0p3_l0p13_k16 0 0 u_n_w0p3_l0p13_k16
+XQc_n_w0p3_l0p13_k16 qo_n_w0p3_l0p13_k16 qg_n_w0p3_l0p13_k16 qm_n_w0p3_l0p13_k16 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p3_l0p13_k16 qg_n_w0p3_l0p13_k16 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p3_l0p13_k16)-v(qm_n_w0p3_l0p13_k16))/(0.5*v(vdd))))
+Vq_n_w0p3_l0p13_k16 swn qo_n_w0p3_l0p13_k16 0
+Iq_n_w0p3_l0p13_k32 vdd q_n_w0p3_l0p13_k32 2.41e-06
+Xqi_n_w0p3_l0p13_k32 q_n_w0p3_l0p13_k32 q_n_w0p3_l0p13_k32 0 0 u_n_w0p3_l0p13_k32
+Xqo_n_w0p3_l0p13_k32 qm_n_w0p3_l0p13_k32 q_n_w0p3_l0p13_k32 0 0 u_n_w0p3_l0p13_k32
+XQc_n_w0p3_l0p13_k32 qo_n_w0p3_l0p13_k32 qg_n_w0p3_l0p13_k32 qm_n_w0p3_l0p13_k32 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p3_l0p13_k32 qg_n_w0p3_l0p13_k32 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p3_l0p13_k32)-v(qm_n_w0p3_l0p13_k32))/(0.5*v(vdd))))
+Vq_n_w0p3_l0p13_k32 swn qo_n_w0p3_l0p13_k32 0
+Iq_n_w0p5_l0p13_k2 vdd q_n_w0p5_l0p13_k2 2.41e-06
+Xqi_n_w0p5_l0p13_k2 q_n_w0p5_l0p13_k2 q_n_w0p5_l0p13_k2 0 0 u_n_w0p5_l0p13_k2
+Xqo_n_w0p5_l0p13_k2 qm_n_w0p5_l0p13_k2 q_n_w0p5_l0p13_k2 0 0 u_n_w0p5_l0p13_k2
+XQc_n_w0p5_l0p13_k2 qo_n_w0p5_l0p13_k2 qg_n_w0p5_l0p13_k2 qm_n_w0p5_l0p13_k2 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p5_l0p13_k2 qg_n_w0p5_l0p13_k2 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p5_l0p13_k2)-v(qm_n_w0p5_l0p13_k2))/(0.5*v(vdd))))
+Vq_n_w0p5_l0p13_k2 swn qo_n_w0p5_l0p13_k2 0
+Iq_n_w0p5_l0p13_k4 vdd q_n_w0p5_l0p13_k4 2.41e-06
+Xqi_n_w0p5_l0p13_k4 q_n_w0p5_l0p13_k4 q_n_w0p5_l0p13_k4 0 0 u_n_w0p5_l0p13_k4
+Xqo_n_w0p5_l0p13_k4 qm_n_w0p5_l0p13_k4 q_n_w0p5_l0p13_k4 0 0 u_n_w0p5_l0p13_k4
+XQc_n_w0p5_l0p13_k4 qo_n_w0p5_l0p13_k4 qg_n_w0p5_l0p13_k4 qm_n_w0p5_l0p13_k4 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p5_l0p13_k4 qg_n_w0p5_l0p13_k4 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p5_l0p13_k4)-v(qm_n_w0p5_l0p13_k4))/(0.5*v(vdd))))
+Vq_n_w0p5_l0p13_k4 swn qo_n_w0p5_l0p13_k4 0
+Iq_n_w0p5_l0p13_k8 vdd q_n_w0p5_l0p13_k8 2.41e-06
+Xqi_n_w0p5_l0p13_k8 q_n_w0p5_l0p13_k8 q_n_w0p5_l0p13_k8 0 0 u_n_w0p5_l0p13_k8
+Xqo_n_w0p5_l0p13_k8 qm_n_w0p5_l0p13_k8 q_n_w0p5_l0p13_k8 0 0 u_n_w0p5_l0p13_k8
+XQc_n_w0p5_l0p13_k8 qo_n_w0p5_l0p13_k8 qg_n_w0p5_l0p13_k8 qm_n_w0p5_l0p13_k8 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p5_l0p13_k8 qg_n_w0p5_l0p13_k8 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p5_l0p13_k8)-v(qm_n_w0p5_l0p13_k8))/(0.5*v(vdd))))
+Vq_n_w0p5_l0p13_k8 swn qo_n_w0p5_l0p13_k8 0
+Iq_n_w0p5_l0p13_k16 vdd q_n_w0p5_l0p13_k16 2.41e-06
+Xqi_n_w0p5_l0p13_k16 q_n_w0p5_l0p13_k16 q_n_w0p5_l0p13_k16 0 0 u_n_w0p5_l0p13_k16
+Xqo_n_w0p5_l0p13_k16 qm_n_w0p5_l0p13_k16 q_n_w0p5_l0p13_k16 0 0 u_n_w0p5_l0p13_k16
+XQc_n_w0p5_l0p13_k16 qo_n_w0p5_l0p13_k16 qg_n_w0p5_l0p13_k16 qm_n_w0p5_l0p13_k16 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p5_l0p13_k16 qg_n_w0p5_l0p13_k16 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p5_l0p13_k16)-v(qm_n_w0p5_l0p13_k16))/(0.5*v(vdd))))
+Vq_n_w0p5_l0p13_k16 swn qo_n_w0p5_l0p13_k16 0
+Iq_n_w0p5_l0p13_k32 vdd q_n_w0p5_l0p13_k32 2.41e-06
+Xqi_n_w0p5_l0p13_k32 q_n_w0p5_l0p13_k32 q_n_w0p5_l0p13_k32 0 0 u_n_w0p5_l0p13_k32
+Xqo_n_w0p5_l0p13_k32 qm_n_w0p5_l0p13_k32 q_n_w0p5_l0p13_k32 0 0 u_n_w0p5_l0p13_k32
+XQc_n_w0p5_l0p13_k32 qo_n_w0p5_l0p13_k32 qg_n_w0p5_l0p13_k32 qm_n_w0p5_l0p13_k32 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w0p5_l0p13_k32 qg_n_w0p5_l0p13_k32 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w0p5_l0p13_k32)-v(qm_n_w0p5_l0p13_k32))/(0.5*v(vdd))))
+Vq_n_w0p5_l0p13_k32 swn qo_n_w0p5_l0p13_k32 0
+Iq_n_w1_l0p13_k2 vdd q_n_w1_l0p13_k2 2.41e-06
+Xqi_n_w1_l0p13_k2 q_n_w1_l0p13_k2 q_n_w1_l0p13_k2 0 0 u_n_w1_l0p13_k2
+Xqo_n_w1_l0p13_k2 qm_n_w1_l0p13_k2 q_n_w1_l0p13_k2 0 0 u_n_w1_l0p13_k2
+XQc_n_w1_l0p13_k2 qo_n_w1_l0p13_k2 qg_n_w1_l0p13_k2 qm_n_w1_l0p13_k2 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w1_l0p13_k2 qg_n_w1_l0p13_k2 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w1_l0p13_k2)-v(qm_n_w1_l0p13_k2))/(0.5*v(vdd))))
+Vq_n_w1_l0p13_k2 swn qo_n_w1_l0p13_k2 0
+Iq_n_w1_l0p13_k4 vdd q_n_w1_l0p13_k4 2.41e-06
+Xqi_n_w1_l0p13_k4 q_n_w1_l0p13_k4 q_n_w1_l0p13_k4 0 0 u_n_w1_l0p13_k4
+Xqo_n_w1_l0p13_k4 qm_n_w1_l0p13_k4 q_n_w1_l0p13_k4 0 0 u_n_w1_l0p13_k4
+XQc_n_w1_l0p13_k4 qo_n_w1_l0p13_k4 qg_n_w1_l0p13_k4 qm_n_w1_l0p13_k4 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w1_l0p13_k4 qg_n_w1_l0p13_k4 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w1_l0p13_k4)-v(qm_n_w1_l0p13_k4))/(0.5*v(vdd))))
+Vq_n_w1_l0p13_k4 swn qo_n_w1_l0p13_k4 0
+Iq_n_w1_l0p13_k8 vdd q_n_w1_l0p13_k8 2.41e-06
+Xqi_n_w1_l0p13_k8 q_n_w1_l0p13_k8 q_n_w1_l0p13_k8 0 0 u_n_w1_l0p13_k8
+Xqo_n_w1_l0p13_k8 qm_n_w1_l0p13_k8 q_n_w1_l0p13_k8 0 0 u_n_w1_l0p13_k8
+XQc_n_w1_l0p13_k8 qo_n_w1_l0p13_k8 qg_n_w1_l0p13_k8 qm_n_w1_l0p13_k8 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w1_l0p13_k8 qg_n_w1_l0p13_k8 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w1_l0p13_k8)-v(qm_n_w1_l0p13_k8))/(0.5*v(vdd))))
+Vq_n_w1_l0p13_k8 swn qo_n_w1_l0p13_k8 0
+Iq_n_w1_l0p13_k16 vdd q_n_w1_l0p13_k16 2.41e-06
+Xqi_n_w1_l0p13_k16 q_n_w1_l0p13_k16 q_n_w1_l0p13_k16 0 0 u_n_w1_l0p13_k16
+Xqo_n_w1_l0p13_k16 qm_n_w1_l0p13_k16 q_n_w1_l0p13_k16 0 0 u_n_w1_l0p13_k16
+XQc_n_w1_l0p13_k16 qo_n_w1_l0p13_k16 qg_n_w1_l0p13_k16 qm_n_w1_l0p13_k16 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w1_l0p13_k16 qg_n_w1_l0p13_k16 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w1_l0p13_k16)-v(qm_n_w1_l0p13_k16))/(0.5*v(vdd))))
+Vq_n_w1_l0p13_k16 swn qo_n_w1_l0p13_k16 0
+Iq_n_w1_l0p13_k32 vdd q_n_w1_l0p13_k32 2.41e-06
+Xqi_n_w1_l0p13_k32 q_n_w1_l0p13_k32 q_n_w1_l0p13_k32 0 0 u_n_w1_l0p13_k32
+Xqo_n_w1_l0p13_k32 qm_n_w1_l0p13_k32 q_n_w1_l0p13_k32 0 0 u_n_w1_l0p13_k32
+XQc_n_w1_l0p13_k32 qo_n_w1_l0p13_k32 qg_n_w1_l0p13_k32 qm_n_w1_l0p13_k32 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w1_l0p13_k32 qg_n_w1_l0p13_k32 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w1_l0p13_k32)-v(qm_n_w1_l0p13_k32))/(0.5*v(vdd))))
+Vq_n_w1_l0p13_k32 swn qo_n_w1_l0p13_k32 0
+Iq_n_w2_l0p13_k2 vdd q_n_w2_l0p13_k2 2.41e-06
+Xqi_n_w2_l0p13_k2 q_n_w2_l0p13_k2 q_n_w2_l0p13_k2 0 0 u_n_w2_l0p13_k2
+Xqo_n_w2_l0p13_k2 qm_n_w2_l0p13_k2 q_n_w2_l0p13_k2 0 0 u_n_w2_l0p13_k2
+XQc_n_w2_l0p13_k2 qo_n_w2_l0p13_k2 qg_n_w2_l0p13_k2 qm_n_w2_l0p13_k2 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w2_l0p13_k2 qg_n_w2_l0p13_k2 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w2_l0p13_k2)-v(qm_n_w2_l0p13_k2))/(0.5*v(vdd))))
+Vq_n_w2_l0p13_k2 swn qo_n_w2_l0p13_k2 0
+Iq_n_w2_l0p13_k4 vdd q_n_w2_l0p13_k4 2.41e-06
+Xqi_n_w2_l0p13_k4 q_n_w2_l0p13_k4 q_n_w2_l0p13_k4 0 0 u_n_w2_l0p13_k4
+Xqo_n_w2_l0p13_k4 qm_n_w2_l0p13_k4 q_n_w2_l0p13_k4 0 0 u_n_w2_l0p13_k4
+XQc_n_w2_l0p13_k4 qo_n_w2_l0p13_k4 qg_n_w2_l0p13_k4 qm_n_w2_l0p13_k4 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w2_l0p13_k4 qg_n_w2_l0p13_k4 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w2_l0p13_k4)-v(qm_n_w2_l0p13_k4))/(0.5*v(vdd))))
+Vq_n_w2_l0p13_k4 swn qo_n_w2_l0p13_k4 0
+Iq_n_w2_l0p13_k8 vdd q_n_w2_l0p13_k8 2.41e-06
+Xqi_n_w2_l0p13_k8 q_n_w2_l0p13_k8 q_n_w2_l0p13_k8 0 0 u_n_w2_l0p13_k8
+Xqo_n_w2_l0p13_k8 qm_n_w2_l0p13_k8 q_n_w2_l0p13_k8 0 0 u_n_w2_l0p13_k8
+XQc_n_w2_l0p13_k8 qo_n_w2_l0p13_k8 qg_n_w2_l0p13_k8 qm_n_w2_l0p13_k8 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w2_l0p13_k8 qg_n_w2_l0p13_k8 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w2_l0p13_k8)-v(qm_n_w2_l0p13_k8))/(0.5*v(vdd))))
+Vq_n_w2_l0p13_k8 swn qo_n_w2_l0p13_k8 0
+Iq_n_w2_l0p13_k16 vdd q_n_w2_l0p13_k16 2.41e-06
+Xqi_n_w2_l0p13_k16 q_n_w2_l0p13_k16 q_n_w2_l0p13_k16 0 0 u_n_w2_l0p13_k16
+Xqo_n_w2_l0p13_k16 qm_n_w2_l0p13_k16 q_n_w2_l0p13_k16 0 0 u_n_w2_l0p13_k16
+XQc_n_w2_l0p13_k16 qo_n_w2_l0p13_k16 qg_n_w2_l0p13_k16 qm_n_w2_l0p13_k16 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w2_l0p13_k16 qg_n_w2_l0p13_k16 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w2_l0p13_k16)-v(qm_n_w2_l0p13_k16))/(0.5*v(vdd))))
+Vq_n_w2_l0p13_k16 swn qo_n_w2_l0p13_k16 0
+Iq_n_w2_l0p13_k32 vdd q_n_w2_l0p13_k32 2.41e-06
+Xqi_n_w2_l0p13_k32 q_n_w2_l0p13_k32 q_n_w2_l0p13_k32 0 0 u_n_w2_l0p13_k32
+Xqo_n_w2_l0p13_k32 qm_n_w2_l0p13_k32 q_n_w2_l0p13_k32 0 0 u_n_w2_l0p13_k32
+XQc_n_w2_l0p13_k32 qo_n_w2_l0p13_k32 qg_n_w2_l0p13_k32 qm_n_w2_l0p13_k32 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_w2_l0p13_k32 qg_n_w2_l0p13_k32 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_w2_l0p13_k32)-v(qm_n_w2_l0p13_k32))/(0.5*v(vdd))))
+Vq_n_w2_l0p13_k32 swn qo_n_w2_l0p13_k32 0
+Iq_n_drawn vdd q_n_drawn 2.41e-06
+Xqi_n_drawn q_n_drawn q_n_drawn 0 0 u_n_drawn
+Xqo_n_drawn qm_n_drawn q_n_drawn 0 0 u_n_drawn
+XQc_n_drawn qo_n_drawn qg_n_drawn qm_n_drawn 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bq_n_drawn qg_n_drawn 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_n_drawn)-v(qm_n_drawn))/(0.5*v(vdd))))
+Vq_n_drawn swn qo_n_drawn 0
+Iq_p_w0p15_l0p13 q_p_w0p15_l0p13 0 2.41e-06
+Xqi_p_w0p15_l0p13 q_p_w0p15_l0p13 q_p_w0p15_l0p13 vdd vdd u_p_w0p15_l0p13
+Xqo_p_w0p15_l0p13 qm_p_w0p15_l0p13 q_p_w0p15_l0p13 vdd vdd u_p_w0p15_l0p13
+XQc_p_w0p15_l0p13 qo_p_w0p15_l0p13 qg_p_w0p15_l0p13 qm_p_w0p15_l0p13 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p15_l0p13 qg_p_w0p15_l0p13 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p15_l0p13)-v(qm_p_w0p15_l0p13))/(0.5*v(vdd))))
+Vq_p_w0p15_l0p13 qo_p_w0p15_l0p13 swp 0
+Iq_p_w0p15_l0p5 q_p_w0p15_l0p5 0 2.41e-06
+Xqi_p_w0p15_l0p5 q_p_w0p15_l0p5 q_p_w0p15_l0p5 vdd vdd u_p_w0p15_l0p5
+Xqo_p_w0p15_l0p5 qm_p_w0p15_l0p5 q_p_w0p15_l0p5 vdd vdd u_p_w0p15_l0p5
+XQc_p_w0p15_l0p5 qo_p_w0p15_l0p5 qg_p_w0p15_l0p5 qm_p_w0p15_l0p5 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p15_l0p5 qg_p_w0p15_l0p5 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p15_l0p5)-v(qm_p_w0p15_l0p5))/(0.5*v(vdd))))
+Vq_p_w0p15_l0p5 qo_p_w0p15_l0p5 swp 0
+Iq_p_w0p15_l1 q_p_w0p15_l1 0 2.41e-06
+Xqi_p_w0p15_l1 q_p_w0p15_l1 q_p_w0p15_l1 vdd vdd u_p_w0p15_l1
+Xqo_p_w0p15_l1 qm_p_w0p15_l1 q_p_w0p15_l1 vdd vdd u_p_w0p15_l1
+XQc_p_w0p15_l1 qo_p_w0p15_l1 qg_p_w0p15_l1 qm_p_w0p15_l1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p15_l1 qg_p_w0p15_l1 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p15_l1)-v(qm_p_w0p15_l1))/(0.5*v(vdd))))
+Vq_p_w0p15_l1 qo_p_w0p15_l1 swp 0
+Iq_p_w0p15_l2 q_p_w0p15_l2 0 2.41e-06
+Xqi_p_w0p15_l2 q_p_w0p15_l2 q_p_w0p15_l2 vdd vdd u_p_w0p15_l2
+Xqo_p_w0p15_l2 qm_p_w0p15_l2 q_p_w0p15_l2 vdd vdd u_p_w0p15_l2
+XQc_p_w0p15_l2 qo_p_w0p15_l2 qg_p_w0p15_l2 qm_p_w0p15_l2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p15_l2 qg_p_w0p15_l2 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p15_l2)-v(qm_p_w0p15_l2))/(0.5*v(vdd))))
+Vq_p_w0p15_l2 qo_p_w0p15_l2 swp 0
+Iq_p_w0p15_l4 q_p_w0p15_l4 0 2.41e-06
+Xqi_p_w0p15_l4 q_p_w0p15_l4 q_p_w0p15_l4 vdd vdd u_p_w0p15_l4
+Xqo_p_w0p15_l4 qm_p_w0p15_l4 q_p_w0p15_l4 vdd vdd u_p_w0p15_l4
+XQc_p_w0p15_l4 qo_p_w0p15_l4 qg_p_w0p15_l4 qm_p_w0p15_l4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p15_l4 qg_p_w0p15_l4 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p15_l4)-v(qm_p_w0p15_l4))/(0.5*v(vdd))))
+Vq_p_w0p15_l4 qo_p_w0p15_l4 swp 0
+Iq_p_w0p15_l8 q_p_w0p15_l8 0 2.41e-06
+Xqi_p_w0p15_l8 q_p_w0p15_l8 q_p_w0p15_l8 vdd vdd u_p_w0p15_l8
+Xqo_p_w0p15_l8 qm_p_w0p15_l8 q_p_w0p15_l8 vdd vdd u_p_w0p15_l8
+XQc_p_w0p15_l8 qo_p_w0p15_l8 qg_p_w0p15_l8 qm_p_w0p15_l8 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p15_l8 qg_p_w0p15_l8 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p15_l8)-v(qm_p_w0p15_l8))/(0.5*v(vdd))))
+Vq_p_w0p15_l8 qo_p_w0p15_l8 swp 0
+Iq_p_w0p15_l15 q_p_w0p15_l15 0 2.41e-06
+Xqi_p_w0p15_l15 q_p_w0p15_l15 q_p_w0p15_l15 vdd vdd u_p_w0p15_l15
+Xqo_p_w0p15_l15 qm_p_w0p15_l15 q_p_w0p15_l15 vdd vdd u_p_w0p15_l15
+XQc_p_w0p15_l15 qo_p_w0p15_l15 qg_p_w0p15_l15 qm_p_w0p15_l15 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p15_l15 qg_p_w0p15_l15 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p15_l15)-v(qm_p_w0p15_l15))/(0.5*v(vdd))))
+Vq_p_w0p15_l15 qo_p_w0p15_l15 swp 0
+Iq_p_w0p3_l0p13 q_p_w0p3_l0p13 0 2.41e-06
+Xqi_p_w0p3_l0p13 q_p_w0p3_l0p13 q_p_w0p3_l0p13 vdd vdd u_p_w0p3_l0p13
+Xqo_p_w0p3_l0p13 qm_p_w0p3_l0p13 q_p_w0p3_l0p13 vdd vdd u_p_w0p3_l0p13
+XQc_p_w0p3_l0p13 qo_p_w0p3_l0p13 qg_p_w0p3_l0p13 qm_p_w0p3_l0p13 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p3_l0p13 qg_p_w0p3_l0p13 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p3_l0p13)-v(qm_p_w0p3_l0p13))/(0.5*v(vdd))))
+Vq_p_w0p3_l0p13 qo_p_w0p3_l0p13 swp 0
+Iq_p_w0p3_l0p5 q_p_w0p3_l0p5 0 2.41e-06
+Xqi_p_w0p3_l0p5 q_p_w0p3_l0p5 q_p_w0p3_l0p5 vdd vdd u_p_w0p3_l0p5
+Xqo_p_w0p3_l0p5 qm_p_w0p3_l0p5 q_p_w0p3_l0p5 vdd vdd u_p_w0p3_l0p5
+XQc_p_w0p3_l0p5 qo_p_w0p3_l0p5 qg_p_w0p3_l0p5 qm_p_w0p3_l0p5 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p3_l0p5 qg_p_w0p3_l0p5 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p3_l0p5)-v(qm_p_w0p3_l0p5))/(0.5*v(vdd))))
+Vq_p_w0p3_l0p5 qo_p_w0p3_l0p5 swp 0
+Iq_p_w0p3_l1 q_p_w0p3_l1 0 2.41e-06
+Xqi_p_w0p3_l1 q_p_w0p3_l1 q_p_w0p3_l1 vdd vdd u_p_w0p3_l1
+Xqo_p_w0p3_l1 qm_p_w0p3_l1 q_p_w0p3_l1 vdd vdd u_p_w0p3_l1
+XQc_p_w0p3_l1 qo_p_w0p3_l1 qg_p_w0p3_l1 qm_p_w0p3_l1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p3_l1 qg_p_w0p3_l1 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p3_l1)-v(qm_p_w0p3_l1))/(0.5*v(vdd))))
+Vq_p_w0p3_l1 qo_p_w0p3_l1 swp 0
+Iq_p_w0p3_l2 q_p_w0p3_l2 0 2.41e-06
+Xqi_p_w0p3_l2 q_p_w0p3_l2 q_p_w0p3_l2 vdd vdd u_p_w0p3_l2
+Xqo_p_w0p3_l2 qm_p_w0p3_l2 q_p_w0p3_l2 vdd vdd u_p_w0p3_l2
+XQc_p_w0p3_l2 qo_p_w0p3_l2 qg_p_w0p3_l2 qm_p_w0p3_l2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p3_l2 qg_p_w0p3_l2 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p3_l2)-v(qm_p_w0p3_l2))/(0.5*v(vdd))))
+Vq_p_w0p3_l2 qo_p_w0p3_l2 swp 0
+Iq_p_w0p3_l4 q_p_w0p3_l4 0 2.41e-06
+Xqi_p_w0p3_l4 q_p_w0p3_l4 q_p_w0p3_l4 vdd vdd u_p_w0p3_l4
+Xqo_p_w0p3_l4 qm_p_w0p3_l4 q_p_w0p3_l4 vdd vdd u_p_w0p3_l4
+XQc_p_w0p3_l4 qo_p_w0p3_l4 qg_p_w0p3_l4 qm_p_w0p3_l4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p3_l4 qg_p_w0p3_l4 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p3_l4)-v(qm_p_w0p3_l4))/(0.5*v(vdd))))
+Vq_p_w0p3_l4 qo_p_w0p3_l4 swp 0
+Iq_p_w0p3_l8 q_p_w0p3_l8 0 2.41e-06
+Xqi_p_w0p3_l8 q_p_w0p3_l8 q_p_w0p3_l8 vdd vdd u_p_w0p3_l8
+Xqo_p_w0p3_l8 qm_p_w0p3_l8 q_p_w0p3_l8 vdd vdd u_p_w0p3_l8
+XQc_p_w0p3_l8 qo_p_w0p3_l8 qg_p_w0p3_l8 qm_p_w0p3_l8 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p3_l8 qg_p_w0p3_l8 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p3_l8)-v(qm_p_w0p3_l8))/(0.5*v(vdd))))
+Vq_p_w0p3_l8 qo_p_w0p3_l8 swp 0
+Iq_p_w0p3_l15 q_p_w0p3_l15 0 2.41e-06
+Xqi_p_w0p3_l15 q_p_w0p3_l15 q_p_w0p3_l15 vdd vdd u_p_w0p3_l15
+Xqo_p_w0p3_l15 qm_p_w0p3_l15 q_p_w0p3_l15 vdd vdd u_p_w0p3_l15
+XQc_p_w0p3_l15 qo_p_w0p3_l15 qg_p_w0p3_l15 qm_p_w0p3_l15 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p3_l15 qg_p_w0p3_l15 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p3_l15)-v(qm_p_w0p3_l15))/(0.5*v(vdd))))
+Vq_p_w0p3_l15 qo_p_w0p3_l15 swp 0
+Iq_p_w0p5_l0p13 q_p_w0p5_l0p13 0 2.41e-06
+Xqi_p_w0p5_l0p13 q_p_w0p5_l0p13 q_p_w0p5_l0p13 vdd vdd u_p_w0p5_l0p13
+Xqo_p_w0p5_l0p13 qm_p_w0p5_l0p13 q_p_w0p5_l0p13 vdd vdd u_p_w0p5_l0p13
+XQc_p_w0p5_l0p13 qo_p_w0p5_l0p13 qg_p_w0p5_l0p13 qm_p_w0p5_l0p13 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p5_l0p13 qg_p_w0p5_l0p13 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p5_l0p13)-v(qm_p_w0p5_l0p13))/(0.5*v(vdd))))
+Vq_p_w0p5_l0p13 qo_p_w0p5_l0p13 swp 0
+Iq_p_w0p5_l0p5 q_p_w0p5_l0p5 0 2.41e-06
+Xqi_p_w0p5_l0p5 q_p_w0p5_l0p5 q_p_w0p5_l0p5 vdd vdd u_p_w0p5_l0p5
+Xqo_p_w0p5_l0p5 qm_p_w0p5_l0p5 q_p_w0p5_l0p5 vdd vdd u_p_w0p5_l0p5
+XQc_p_w0p5_l0p5 qo_p_w0p5_l0p5 qg_p_w0p5_l0p5 qm_p_w0p5_l0p5 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p5_l0p5 qg_p_w0p5_l0p5 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p5_l0p5)-v(qm_p_w0p5_l0p5))/(0.5*v(vdd))))
+Vq_p_w0p5_l0p5 qo_p_w0p5_l0p5 swp 0
+Iq_p_w0p5_l1 q_p_w0p5_l1 0 2.41e-06
+Xqi_p_w0p5_l1 q_p_w0p5_l1 q_p_w0p5_l1 vdd vdd u_p_w0p5_l1
+Xqo_p_w0p5_l1 qm_p_w0p5_l1 q_p_w0p5_l1 vdd vdd u_p_w0p5_l1
+XQc_p_w0p5_l1 qo_p_w0p5_l1 qg_p_w0p5_l1 qm_p_w0p5_l1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p5_l1 qg_p_w0p5_l1 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p5_l1)-v(qm_p_w0p5_l1))/(0.5*v(vdd))))
+Vq_p_w0p5_l1 qo_p_w0p5_l1 swp 0
+Iq_p_w0p5_l2 q_p_w0p5_l2 0 2.41e-06
+Xqi_p_w0p5_l2 q_p_w0p5_l2 q_p_w0p5_l2 vdd vdd u_p_w0p5_l2
+Xqo_p_w0p5_l2 qm_p_w0p5_l2 q_p_w0p5_l2 vdd vdd u_p_w0p5_l2
+XQc_p_w0p5_l2 qo_p_w0p5_l2 qg_p_w0p5_l2 qm_p_w0p5_l2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p5_l2 qg_p_w0p5_l2 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p5_l2)-v(qm_p_w0p5_l2))/(0.5*v(vdd))))
+Vq_p_w0p5_l2 qo_p_w0p5_l2 swp 0
+Iq_p_w0p5_l4 q_p_w0p5_l4 0 2.41e-06
+Xqi_p_w0p5_l4 q_p_w0p5_l4 q_p_w0p5_l4 vdd vdd u_p_w0p5_l4
+Xqo_p_w0p5_l4 qm_p_w0p5_l4 q_p_w0p5_l4 vdd vdd u_p_w0p5_l4
+XQc_p_w0p5_l4 qo_p_w0p5_l4 qg_p_w0p5_l4 qm_p_w0p5_l4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p5_l4 qg_p_w0p5_l4 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p5_l4)-v(qm_p_w0p5_l4))/(0.5*v(vdd))))
+Vq_p_w0p5_l4 qo_p_w0p5_l4 swp 0
+Iq_p_w0p5_l8 q_p_w0p5_l8 0 2.41e-06
+Xqi_p_w0p5_l8 q_p_w0p5_l8 q_p_w0p5_l8 vdd vdd u_p_w0p5_l8
+Xqo_p_w0p5_l8 qm_p_w0p5_l8 q_p_w0p5_l8 vdd vdd u_p_w0p5_l8
+XQc_p_w0p5_l8 qo_p_w0p5_l8 qg_p_w0p5_l8 qm_p_w0p5_l8 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p5_l8 qg_p_w0p5_l8 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p5_l8)-v(qm_p_w0p5_l8))/(0.5*v(vdd))))
+Vq_p_w0p5_l8 qo_p_w0p5_l8 swp 0
+Iq_p_w0p5_l15 q_p_w0p5_l15 0 2.41e-06
+Xqi_p_w0p5_l15 q_p_w0p5_l15 q_p_w0p5_l15 vdd vdd u_p_w0p5_l15
+Xqo_p_w0p5_l15 qm_p_w0p5_l15 q_p_w0p5_l15 vdd vdd u_p_w0p5_l15
+XQc_p_w0p5_l15 qo_p_w0p5_l15 qg_p_w0p5_l15 qm_p_w0p5_l15 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p5_l15 qg_p_w0p5_l15 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p5_l15)-v(qm_p_w0p5_l15))/(0.5*v(vdd))))
+Vq_p_w0p5_l15 qo_p_w0p5_l15 swp 0
+Iq_p_w1_l0p13 q_p_w1_l0p13 0 2.41e-06
+Xqi_p_w1_l0p13 q_p_w1_l0p13 q_p_w1_l0p13 vdd vdd u_p_w1_l0p13
+Xqo_p_w1_l0p13 qm_p_w1_l0p13 q_p_w1_l0p13 vdd vdd u_p_w1_l0p13
+XQc_p_w1_l0p13 qo_p_w1_l0p13 qg_p_w1_l0p13 qm_p_w1_l0p13 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w1_l0p13 qg_p_w1_l0p13 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w1_l0p13)-v(qm_p_w1_l0p13))/(0.5*v(vdd))))
+Vq_p_w1_l0p13 qo_p_w1_l0p13 swp 0
+Iq_p_w1_l0p5 q_p_w1_l0p5 0 2.41e-06
+Xqi_p_w1_l0p5 q_p_w1_l0p5 q_p_w1_l0p5 vdd vdd u_p_w1_l0p5
+Xqo_p_w1_l0p5 qm_p_w1_l0p5 q_p_w1_l0p5 vdd vdd u_p_w1_l0p5
+XQc_p_w1_l0p5 qo_p_w1_l0p5 qg_p_w1_l0p5 qm_p_w1_l0p5 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w1_l0p5 qg_p_w1_l0p5 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w1_l0p5)-v(qm_p_w1_l0p5))/(0.5*v(vdd))))
+Vq_p_w1_l0p5 qo_p_w1_l0p5 swp 0
+Iq_p_w1_l1 q_p_w1_l1 0 2.41e-06
+Xqi_p_w1_l1 q_p_w1_l1 q_p_w1_l1 vdd vdd u_p_w1_l1
+Xqo_p_w1_l1 qm_p_w1_l1 q_p_w1_l1 vdd vdd u_p_w1_l1
+XQc_p_w1_l1 qo_p_w1_l1 qg_p_w1_l1 qm_p_w1_l1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w1_l1 qg_p_w1_l1 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w1_l1)-v(qm_p_w1_l1))/(0.5*v(vdd))))
+Vq_p_w1_l1 qo_p_w1_l1 swp 0
+Iq_p_w1_l2 q_p_w1_l2 0 2.41e-06
+Xqi_p_w1_l2 q_p_w1_l2 q_p_w1_l2 vdd vdd u_p_w1_l2
+Xqo_p_w1_l2 qm_p_w1_l2 q_p_w1_l2 vdd vdd u_p_w1_l2
+XQc_p_w1_l2 qo_p_w1_l2 qg_p_w1_l2 qm_p_w1_l2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w1_l2 qg_p_w1_l2 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w1_l2)-v(qm_p_w1_l2))/(0.5*v(vdd))))
+Vq_p_w1_l2 qo_p_w1_l2 swp 0
+Iq_p_w1_l4 q_p_w1_l4 0 2.41e-06
+Xqi_p_w1_l4 q_p_w1_l4 q_p_w1_l4 vdd vdd u_p_w1_l4
+Xqo_p_w1_l4 qm_p_w1_l4 q_p_w1_l4 vdd vdd u_p_w1_l4
+XQc_p_w1_l4 qo_p_w1_l4 qg_p_w1_l4 qm_p_w1_l4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w1_l4 qg_p_w1_l4 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w1_l4)-v(qm_p_w1_l4))/(0.5*v(vdd))))
+Vq_p_w1_l4 qo_p_w1_l4 swp 0
+Iq_p_w1_l8 q_p_w1_l8 0 2.41e-06
+Xqi_p_w1_l8 q_p_w1_l8 q_p_w1_l8 vdd vdd u_p_w1_l8
+Xqo_p_w1_l8 qm_p_w1_l8 q_p_w1_l8 vdd vdd u_p_w1_l8
+XQc_p_w1_l8 qo_p_w1_l8 qg_p_w1_l8 qm_p_w1_l8 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w1_l8 qg_p_w1_l8 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w1_l8)-v(qm_p_w1_l8))/(0.5*v(vdd))))
+Vq_p_w1_l8 qo_p_w1_l8 swp 0
+Iq_p_w1_l15 q_p_w1_l15 0 2.41e-06
+Xqi_p_w1_l15 q_p_w1_l15 q_p_w1_l15 vdd vdd u_p_w1_l15
+Xqo_p_w1_l15 qm_p_w1_l15 q_p_w1_l15 vdd vdd u_p_w1_l15
+XQc_p_w1_l15 qo_p_w1_l15 qg_p_w1_l15 qm_p_w1_l15 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w1_l15 qg_p_w1_l15 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w1_l15)-v(qm_p_w1_l15))/(0.5*v(vdd))))
+Vq_p_w1_l15 qo_p_w1_l15 swp 0
+Iq_p_w2_l0p13 q_p_w2_l0p13 0 2.41e-06
+Xqi_p_w2_l0p13 q_p_w2_l0p13 q_p_w2_l0p13 vdd vdd u_p_w2_l0p13
+Xqo_p_w2_l0p13 qm_p_w2_l0p13 q_p_w2_l0p13 vdd vdd u_p_w2_l0p13
+XQc_p_w2_l0p13 qo_p_w2_l0p13 qg_p_w2_l0p13 qm_p_w2_l0p13 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w2_l0p13 qg_p_w2_l0p13 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w2_l0p13)-v(qm_p_w2_l0p13))/(0.5*v(vdd))))
+Vq_p_w2_l0p13 qo_p_w2_l0p13 swp 0
+Iq_p_w2_l0p5 q_p_w2_l0p5 0 2.41e-06
+Xqi_p_w2_l0p5 q_p_w2_l0p5 q_p_w2_l0p5 vdd vdd u_p_w2_l0p5
+Xqo_p_w2_l0p5 qm_p_w2_l0p5 q_p_w2_l0p5 vdd vdd u_p_w2_l0p5
+XQc_p_w2_l0p5 qo_p_w2_l0p5 qg_p_w2_l0p5 qm_p_w2_l0p5 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w2_l0p5 qg_p_w2_l0p5 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w2_l0p5)-v(qm_p_w2_l0p5))/(0.5*v(vdd))))
+Vq_p_w2_l0p5 qo_p_w2_l0p5 swp 0
+Iq_p_w2_l1 q_p_w2_l1 0 2.41e-06
+Xqi_p_w2_l1 q_p_w2_l1 q_p_w2_l1 vdd vdd u_p_w2_l1
+Xqo_p_w2_l1 qm_p_w2_l1 q_p_w2_l1 vdd vdd u_p_w2_l1
+XQc_p_w2_l1 qo_p_w2_l1 qg_p_w2_l1 qm_p_w2_l1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w2_l1 qg_p_w2_l1 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w2_l1)-v(qm_p_w2_l1))/(0.5*v(vdd))))
+Vq_p_w2_l1 qo_p_w2_l1 swp 0
+Iq_p_w2_l2 q_p_w2_l2 0 2.41e-06
+Xqi_p_w2_l2 q_p_w2_l2 q_p_w2_l2 vdd vdd u_p_w2_l2
+Xqo_p_w2_l2 qm_p_w2_l2 q_p_w2_l2 vdd vdd u_p_w2_l2
+XQc_p_w2_l2 qo_p_w2_l2 qg_p_w2_l2 qm_p_w2_l2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w2_l2 qg_p_w2_l2 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w2_l2)-v(qm_p_w2_l2))/(0.5*v(vdd))))
+Vq_p_w2_l2 qo_p_w2_l2 swp 0
+Iq_p_w2_l4 q_p_w2_l4 0 2.41e-06
+Xqi_p_w2_l4 q_p_w2_l4 q_p_w2_l4 vdd vdd u_p_w2_l4
+Xqo_p_w2_l4 qm_p_w2_l4 q_p_w2_l4 vdd vdd u_p_w2_l4
+XQc_p_w2_l4 qo_p_w2_l4 qg_p_w2_l4 qm_p_w2_l4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w2_l4 qg_p_w2_l4 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w2_l4)-v(qm_p_w2_l4))/(0.5*v(vdd))))
+Vq_p_w2_l4 qo_p_w2_l4 swp 0
+Iq_p_w2_l8 q_p_w2_l8 0 2.41e-06
+Xqi_p_w2_l8 q_p_w2_l8 q_p_w2_l8 vdd vdd u_p_w2_l8
+Xqo_p_w2_l8 qm_p_w2_l8 q_p_w2_l8 vdd vdd u_p_w2_l8
+XQc_p_w2_l8 qo_p_w2_l8 qg_p_w2_l8 qm_p_w2_l8 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w2_l8 qg_p_w2_l8 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w2_l8)-v(qm_p_w2_l8))/(0.5*v(vdd))))
+Vq_p_w2_l8 qo_p_w2_l8 swp 0
+Iq_p_w2_l15 q_p_w2_l15 0 2.41e-06
+Xqi_p_w2_l15 q_p_w2_l15 q_p_w2_l15 vdd vdd u_p_w2_l15
+Xqo_p_w2_l15 qm_p_w2_l15 q_p_w2_l15 vdd vdd u_p_w2_l15
+XQc_p_w2_l15 qo_p_w2_l15 qg_p_w2_l15 qm_p_w2_l15 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w2_l15 qg_p_w2_l15 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w2_l15)-v(qm_p_w2_l15))/(0.5*v(vdd))))
+Vq_p_w2_l15 qo_p_w2_l15 swp 0
+Iq_p_w0p15_l0p13_k2 q_p_w0p15_l0p13_k2 0 2.41e-06
+Xqi_p_w0p15_l0p13_k2 q_p_w0p15_l0p13_k2 q_p_w0p15_l0p13_k2 vdd vdd u_p_w0p15_l0p13_k2
+Xqo_p_w0p15_l0p13_k2 qm_p_w0p15_l0p13_k2 q_p_w0p15_l0p13_k2 vdd vdd u_p_w0p15_l0p13_k2
+XQc_p_w0p15_l0p13_k2 qo_p_w0p15_l0p13_k2 qg_p_w0p15_l0p13_k2 qm_p_w0p15_l0p13_k2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p15_l0p13_k2 qg_p_w0p15_l0p13_k2 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p15_l0p13_k2)-v(qm_p_w0p15_l0p13_k2))/(0.5*v(vdd))))
+Vq_p_w0p15_l0p13_k2 qo_p_w0p15_l0p13_k2 swp 0
+Iq_p_w0p15_l0p13_k4 q_p_w0p15_l0p13_k4 0 2.41e-06
+Xqi_p_w0p15_l0p13_k4 q_p_w0p15_l0p13_k4 q_p_w0p15_l0p13_k4 vdd vdd u_p_w0p15_l0p13_k4
+Xqo_p_w0p15_l0p13_k4 qm_p_w0p15_l0p13_k4 q_p_w0p15_l0p13_k4 vdd vdd u_p_w0p15_l0p13_k4
+XQc_p_w0p15_l0p13_k4 qo_p_w0p15_l0p13_k4 qg_p_w0p15_l0p13_k4 qm_p_w0p15_l0p13_k4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p15_l0p13_k4 qg_p_w0p15_l0p13_k4 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p15_l0p13_k4)-v(qm_p_w0p15_l0p13_k4))/(0.5*v(vdd))))
+Vq_p_w0p15_l0p13_k4 qo_p_w0p15_l0p13_k4 swp 0
+Iq_p_w0p15_l0p13_k8 q_p_w0p15_l0p13_k8 0 2.41e-06
+Xqi_p_w0p15_l0p13_k8 q_p_w0p15_l0p13_k8 q_p_w0p15_l0p13_k8 vdd vdd u_p_w0p15_l0p13_k8
+Xqo_p_w0p15_l0p13_k8 qm_p_w0p15_l0p13_k8 q_p_w0p15_l0p13_k8 vdd vdd u_p_w0p15_l0p13_k8
+XQc_p_w0p15_l0p13_k8 qo_p_w0p15_l0p13_k8 qg_p_w0p15_l0p13_k8 qm_p_w0p15_l0p13_k8 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p15_l0p13_k8 qg_p_w0p15_l0p13_k8 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p15_l0p13_k8)-v(qm_p_w0p15_l0p13_k8))/(0.5*v(vdd))))
+Vq_p_w0p15_l0p13_k8 qo_p_w0p15_l0p13_k8 swp 0
+Iq_p_w0p15_l0p13_k16 q_p_w0p15_l0p13_k16 0 2.41e-06
+Xqi_p_w0p15_l0p13_k16 q_p_w0p15_l0p13_k16 q_p_w0p15_l0p13_k16 vdd vdd u_p_w0p15_l0p13_k16
+Xqo_p_w0p15_l0p13_k16 qm_p_w0p15_l0p13_k16 q_p_w0p15_l0p13_k16 vdd vdd u_p_w0p15_l0p13_k16
+XQc_p_w0p15_l0p13_k16 qo_p_w0p15_l0p13_k16 qg_p_w0p15_l0p13_k16 qm_p_w0p15_l0p13_k16 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p15_l0p13_k16 qg_p_w0p15_l0p13_k16 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p15_l0p13_k16)-v(qm_p_w0p15_l0p13_k16))/(0.5*v(vdd))))
+Vq_p_w0p15_l0p13_k16 qo_p_w0p15_l0p13_k16 swp 0
+Iq_p_w0p15_l0p13_k32 q_p_w0p15_l0p13_k32 0 2.41e-06
+Xqi_p_w0p15_l0p13_k32 q_p_w0p15_l0p13_k32 q_p_w0p15_l0p13_k32 vdd vdd u_p_w0p15_l0p13_k32
+Xqo_p_w0p15_l0p13_k32 qm_p_w0p15_l0p13_k32 q_p_w0p15_l0p13_k32 vdd vdd u_p_w0p15_l0p13_k32
+XQc_p_w0p15_l0p13_k32 qo_p_w0p15_l0p13_k32 qg_p_w0p15_l0p13_k32 qm_p_w0p15_l0p13_k32 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p15_l0p13_k32 qg_p_w0p15_l0p13_k32 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p15_l0p13_k32)-v(qm_p_w0p15_l0p13_k32))/(0.5*v(vdd))))
+Vq_p_w0p15_l0p13_k32 qo_p_w0p15_l0p13_k32 swp 0
+Iq_p_w0p5_l0p13_k2 q_p_w0p5_l0p13_k2 0 2.41e-06
+Xqi_p_w0p5_l0p13_k2 q_p_w0p5_l0p13_k2 q_p_w0p5_l0p13_k2 vdd vdd u_p_w0p5_l0p13_k2
+Xqo_p_w0p5_l0p13_k2 qm_p_w0p5_l0p13_k2 q_p_w0p5_l0p13_k2 vdd vdd u_p_w0p5_l0p13_k2
+XQc_p_w0p5_l0p13_k2 qo_p_w0p5_l0p13_k2 qg_p_w0p5_l0p13_k2 qm_p_w0p5_l0p13_k2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p5_l0p13_k2 qg_p_w0p5_l0p13_k2 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p5_l0p13_k2)-v(qm_p_w0p5_l0p13_k2))/(0.5*v(vdd))))
+Vq_p_w0p5_l0p13_k2 qo_p_w0p5_l0p13_k2 swp 0
+Iq_p_w0p5_l0p13_k4 q_p_w0p5_l0p13_k4 0 2.41e-06
+Xqi_p_w0p5_l0p13_k4 q_p_w0p5_l0p13_k4 q_p_w0p5_l0p13_k4 vdd vdd u_p_w0p5_l0p13_k4
+Xqo_p_w0p5_l0p13_k4 qm_p_w0p5_l0p13_k4 q_p_w0p5_l0p13_k4 vdd vdd u_p_w0p5_l0p13_k4
+XQc_p_w0p5_l0p13_k4 qo_p_w0p5_l0p13_k4 qg_p_w0p5_l0p13_k4 qm_p_w0p5_l0p13_k4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p5_l0p13_k4 qg_p_w0p5_l0p13_k4 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p5_l0p13_k4)-v(qm_p_w0p5_l0p13_k4))/(0.5*v(vdd))))
+Vq_p_w0p5_l0p13_k4 qo_p_w0p5_l0p13_k4 swp 0
+Iq_p_w0p5_l0p13_k8 q_p_w0p5_l0p13_k8 0 2.41e-06
+Xqi_p_w0p5_l0p13_k8 q_p_w0p5_l0p13_k8 q_p_w0p5_l0p13_k8 vdd vdd u_p_w0p5_l0p13_k8
+Xqo_p_w0p5_l0p13_k8 qm_p_w0p5_l0p13_k8 q_p_w0p5_l0p13_k8 vdd vdd u_p_w0p5_l0p13_k8
+XQc_p_w0p5_l0p13_k8 qo_p_w0p5_l0p13_k8 qg_p_w0p5_l0p13_k8 qm_p_w0p5_l0p13_k8 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p5_l0p13_k8 qg_p_w0p5_l0p13_k8 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p5_l0p13_k8)-v(qm_p_w0p5_l0p13_k8))/(0.5*v(vdd))))
+Vq_p_w0p5_l0p13_k8 qo_p_w0p5_l0p13_k8 swp 0
+Iq_p_w0p5_l0p13_k16 q_p_w0p5_l0p13_k16 0 2.41e-06
+Xqi_p_w0p5_l0p13_k16 q_p_w0p5_l0p13_k16 q_p_w0p5_l0p13_k16 vdd vdd u_p_w0p5_l0p13_k16
+Xqo_p_w0p5_l0p13_k16 qm_p_w0p5_l0p13_k16 q_p_w0p5_l0p13_k16 vdd vdd u_p_w0p5_l0p13_k16
+XQc_p_w0p5_l0p13_k16 qo_p_w0p5_l0p13_k16 qg_p_w0p5_l0p13_k16 qm_p_w0p5_l0p13_k16 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p5_l0p13_k16 qg_p_w0p5_l0p13_k16 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p5_l0p13_k16)-v(qm_p_w0p5_l0p13_k16))/(0.5*v(vdd))))
+Vq_p_w0p5_l0p13_k16 qo_p_w0p5_l0p13_k16 swp 0
+Iq_p_w0p5_l0p13_k32 q_p_w0p5_l0p13_k32 0 2.41e-06
+Xqi_p_w0p5_l0p13_k32 q_p_w0p5_l0p13_k32 q_p_w0p5_l0p13_k32 vdd vdd u_p_w0p5_l0p13_k32
+Xqo_p_w0p5_l0p13_k32 qm_p_w0p5_l0p13_k32 q_p_w0p5_l0p13_k32 vdd vdd u_p_w0p5_l0p13_k32
+XQc_p_w0p5_l0p13_k32 qo_p_w0p5_l0p13_k32 qg_p_w0p5_l0p13_k32 qm_p_w0p5_l0p13_k32 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w0p5_l0p13_k32 qg_p_w0p5_l0p13_k32 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w0p5_l0p13_k32)-v(qm_p_w0p5_l0p13_k32))/(0.5*v(vdd))))
+Vq_p_w0p5_l0p13_k32 qo_p_w0p5_l0p13_k32 swp 0
+Iq_p_w1_l0p13_k2 q_p_w1_l0p13_k2 0 2.41e-06
+Xqi_p_w1_l0p13_k2 q_p_w1_l0p13_k2 q_p_w1_l0p13_k2 vdd vdd u_p_w1_l0p13_k2
+Xqo_p_w1_l0p13_k2 qm_p_w1_l0p13_k2 q_p_w1_l0p13_k2 vdd vdd u_p_w1_l0p13_k2
+XQc_p_w1_l0p13_k2 qo_p_w1_l0p13_k2 qg_p_w1_l0p13_k2 qm_p_w1_l0p13_k2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w1_l0p13_k2 qg_p_w1_l0p13_k2 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w1_l0p13_k2)-v(qm_p_w1_l0p13_k2))/(0.5*v(vdd))))
+Vq_p_w1_l0p13_k2 qo_p_w1_l0p13_k2 swp 0
+Iq_p_w1_l0p13_k4 q_p_w1_l0p13_k4 0 2.41e-06
+Xqi_p_w1_l0p13_k4 q_p_w1_l0p13_k4 q_p_w1_l0p13_k4 vdd vdd u_p_w1_l0p13_k4
+Xqo_p_w1_l0p13_k4 qm_p_w1_l0p13_k4 q_p_w1_l0p13_k4 vdd vdd u_p_w1_l0p13_k4
+XQc_p_w1_l0p13_k4 qo_p_w1_l0p13_k4 qg_p_w1_l0p13_k4 qm_p_w1_l0p13_k4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w1_l0p13_k4 qg_p_w1_l0p13_k4 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w1_l0p13_k4)-v(qm_p_w1_l0p13_k4))/(0.5*v(vdd))))
+Vq_p_w1_l0p13_k4 qo_p_w1_l0p13_k4 swp 0
+Iq_p_w1_l0p13_k8 q_p_w1_l0p13_k8 0 2.41e-06
+Xqi_p_w1_l0p13_k8 q_p_w1_l0p13_k8 q_p_w1_l0p13_k8 vdd vdd u_p_w1_l0p13_k8
+Xqo_p_w1_l0p13_k8 qm_p_w1_l0p13_k8 q_p_w1_l0p13_k8 vdd vdd u_p_w1_l0p13_k8
+XQc_p_w1_l0p13_k8 qo_p_w1_l0p13_k8 qg_p_w1_l0p13_k8 qm_p_w1_l0p13_k8 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w1_l0p13_k8 qg_p_w1_l0p13_k8 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w1_l0p13_k8)-v(qm_p_w1_l0p13_k8))/(0.5*v(vdd))))
+Vq_p_w1_l0p13_k8 qo_p_w1_l0p13_k8 swp 0
+Iq_p_w1_l0p13_k16 q_p_w1_l0p13_k16 0 2.41e-06
+Xqi_p_w1_l0p13_k16 q_p_w1_l0p13_k16 q_p_w1_l0p13_k16 vdd vdd u_p_w1_l0p13_k16
+Xqo_p_w1_l0p13_k16 qm_p_w1_l0p13_k16 q_p_w1_l0p13_k16 vdd vdd u_p_w1_l0p13_k16
+XQc_p_w1_l0p13_k16 qo_p_w1_l0p13_k16 qg_p_w1_l0p13_k16 qm_p_w1_l0p13_k16 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w1_l0p13_k16 qg_p_w1_l0p13_k16 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w1_l0p13_k16)-v(qm_p_w1_l0p13_k16))/(0.5*v(vdd))))
+Vq_p_w1_l0p13_k16 qo_p_w1_l0p13_k16 swp 0
+Iq_p_w1_l0p13_k32 q_p_w1_l0p13_k32 0 2.41e-06
+Xqi_p_w1_l0p13_k32 q_p_w1_l0p13_k32 q_p_w1_l0p13_k32 vdd vdd u_p_w1_l0p13_k32
+Xqo_p_w1_l0p13_k32 qm_p_w1_l0p13_k32 q_p_w1_l0p13_k32 vdd vdd u_p_w1_l0p13_k32
+XQc_p_w1_l0p13_k32 qo_p_w1_l0p13_k32 qg_p_w1_l0p13_k32 qm_p_w1_l0p13_k32 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_w1_l0p13_k32 qg_p_w1_l0p13_k32 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_w1_l0p13_k32)-v(qm_p_w1_l0p13_k32))/(0.5*v(vdd))))
+Vq_p_w1_l0p13_k32 qo_p_w1_l0p13_k32 swp 0
+Iq_p_drawn q_p_drawn 0 2.41e-06
+Xqi_p_drawn q_p_drawn q_p_drawn vdd vdd u_p_drawn
+Xqo_p_drawn qm_p_drawn q_p_drawn vdd vdd u_p_drawn
+XQc_p_drawn qo_p_drawn qg_p_drawn qm_p_drawn vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=8
+Bq_p_drawn qg_p_drawn 0 V=0.5*v(vdd)*(1+tanh(1000*(v(q_p_drawn)-v(qm_p_drawn))/(0.5*v(vdd))))
+Vq_p_drawn qo_p_drawn swp 0
