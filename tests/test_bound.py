@@ -192,11 +192,12 @@ def run_check(tmp_path, corner):
     out = run_ngspice(tmp_path, "bound_stack8.sp", cells, "ihp-sg13g2", folder="low_current_125c",
                       values={"CORNER": corner, "SECTION": section, "TEMP": temp, "VDD": vdd, "VMID": vdd / 2})
     found = dict(re.findall(r"^(\w+) = (\S+)$", out, re.M))
-    for key in ("err_plain", "err_equal", "err_probe", "ioff_na", "vdiode_full"):
+    for key in ("err_plain", "err_equal", "err_10mv", "err_probe", "ioff_na", "vload", "vdiode_full"):
         if key not in found:
             pytest.fail(f"ngspice printed no {key}")
-    data = np.loadtxt(tmp_path / "sweep.txt", skiprows=1)
-    return {k: float(v) for k, v in found.items()}, data[:, 0], data[:, 1]
+    sweep = np.loadtxt(tmp_path / "sweep.txt", skiprows=1)
+    cascode = np.loadtxt(tmp_path / "cascode.txt", skiprows=1)[::-1]
+    return {k: float(v) for k, v in found.items()}, sweep, cascode
 
 
 def test_stack8_hot_against_second_simulation(tmp_path):
@@ -206,16 +207,21 @@ def test_stack8_hot_against_second_simulation(tmp_path):
     assert check["err_plain"] == pytest.approx(bound["err_plain"], rel=0.05)
     assert check["err_probe"] == pytest.approx(bound["err_probe"], rel=0.05)
     assert check["ioff_na"] == pytest.approx(bound["Ioff_nA"], rel=0.05)
+    assert check["err_10mv"] == pytest.approx(bound["err_10mV"], rel=0.05)
+    assert check["vload"] == pytest.approx(bound["Vload_V"], abs=0.002)
     assert abs(check["err_equal"] - bound["err_equal"]) < 0.02
 
 
 def test_stack8_cold_against_second_simulation(tmp_path):
     bound = committed()[("sg13g2", "n", STACK8)]
-    check, v, i = run_check(tmp_path, "ss_cold")
-    knee = rb.output_knee(v, i, rb.FIT["sg13g2"])
-    print(f"diode {bound['diode_V']:.4f} / {check['vdiode_full']:.4f} V, knee {bound['knee_V']} / {knee} V")
+    check, sweep, cascode = run_check(tmp_path, "ss_cold")
+    knee = rb.output_knee(sweep[:, 0], sweep[:, 1], rb.FIT["sg13g2"])
+    knee_eq = rb.output_knee(cascode[:, 0], cascode[:, 1], rb.FIT["sg13g2"])
+    print(f"diode {bound['diode_V']:.4f} / {check['vdiode_full']:.4f} V, knee {bound['knee_V']} / {knee} V, "
+          f"equal-drain knee {bound['knee_eq_V']} / {knee_eq} V")
     assert check["vdiode_full"] == pytest.approx(bound["diode_V"], abs=0.005)
     assert knee == pytest.approx(bound["knee_V"], abs=0.011)
+    assert knee_eq == pytest.approx(bound["knee_eq_V"], abs=0.011)
 
 
 # PELGROM BY HAND

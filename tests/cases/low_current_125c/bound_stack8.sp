@@ -32,6 +32,14 @@ XoutE de ge 0 stack8
 Vequal fe de 0
 Efollow fe 0 ge 0 1
 
+* 10 NA, OUTPUT DRAIN 10 MV ABOVE THE INPUT'S
+Ishift vdd gs 10n
+XinS gs gs 0 stack8
+XoutS ds gs 0 stack8
+Vshift fs ds 0
+Vten fs fe2 0.01
+Eshift fe2 0 gs 0 1
+
 * 10 NA INTO 0.6 V
 Iprobe vdd gq 10n
 XinQ gq gq 0 stack8
@@ -50,6 +58,14 @@ XinF gf gf 0 stack8
 XoutF df gf 0 stack8
 Vsweep df 0 0
 
+* 2.41 UA, DRAIN HELD ON THE INPUT'S BY A CASCODE, OUTPUT SWEPT
+Icas vdd gc 2.41u
+XinC gc gc 0 stack8
+XoutC mc gc 0 stack8
+XMcas dc gcas mc 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=4
+Bamp gcas 0 V={VDD}/2 + {VDD}/2*tanh(2000*(v(gc)-v(mc))/{VDD})
+Vcas dc 0 0
+
 .options reltol=1e-5 abstol=1e-15 vntol=1e-9 gmin=1e-15 itl1=1000
 .control
 pre_osdi {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
@@ -59,12 +75,14 @@ op
 let plain = 100 * (i(Vplain) / 1e-8 - 1)
 let equal = 100 * (i(Vequal) / 1e-8 - 1)
 let probe = 100 * (i(Vprobe) / 1e-8 - 1)
+let shifted = 100 * (i(Vshift) / 1e-8 - 1)
 let ioff = 1e9 * i(Voff)
 let vload = v(ldp)
 let vfull = v(gf)
 echo "err_plain = $&plain"
 echo "err_equal = $&equal"
 echo "err_probe = $&probe"
+echo "err_10mv = $&shifted"
 echo "ioff_na = $&ioff"
 echo "vload = $&vload"
 echo "vdiode_full = $&vfull"
@@ -74,5 +92,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata sweep.txt iout
+dc Vcas {VDD} 0 -0.005
+let icas = -i(Vcas)
+wrdata cascode.txt icas
 .endc
 .end
