@@ -235,21 +235,22 @@ def figures(kit_name):
                              "ioff": op[f"i(vx_{uid})"][0] * 1e9 if corner == HOT else None}
     _, _, vdd = kit["corners"][COLD]
     dc, vs = load(kit_name, f"{kit_name}_{COLD}_dc")
-    cq, vq = load(kit_name, f"{kit_name}_{COLD}_cascode")
+    cascode, v_cascode = load(kit_name, f"{kit_name}_{COLD}_cascode")
     if abs(vs[0]) > 1e-9 or abs(vs[-1] - vdd) > 1e-6:
         raise SystemExit(f"{kit_name}: the output sweep runs from {vs[0]} to {vs[-1]} V, not 0 to {vdd} V")
-    if abs(vq[-1]) > 1e-9 or abs(vq[0] - vdd) > 1e-6:
-        raise SystemExit(f"{kit_name}: the cascode sweep runs from {vq[0]} to {vq[-1]} V, not {vdd} to 0 V")
+    if abs(v_cascode[-1]) > 1e-9 or abs(v_cascode[0] - vdd) > 1e-6:
+        raise SystemExit(f"{kit_name}: the cascode sweep runs from {v_cascode[0]} to {v_cascode[-1]} V, "
+                         f"not {vdd} to 0 V")
     for u in us:
         r, uid = rows[u["id"]], u["id"]
         vf = dc[f"v(f_{uid})"][0]
         r["diode"] = vf if u["pol"] == "n" else vdd - vf
         r["knee"] = output_knee(vs, dc[f"i(vk_{uid})"], FIT[kit_name])
         # the cascode sweep runs down from the far rail, so its first point is the output at VDD from the rail
-        r["knee_eq"] = output_knee(vq[::-1], cq[f"i(vq_{uid})"][::-1], FIT[kit_name])
-        gate = cq[f"v(qg_{uid})"][0]
+        r["knee_eq"] = output_knee(v_cascode[::-1], cascode[f"i(vq_{uid})"][::-1], FIT[kit_name])
+        gate = cascode[f"v(qg_{uid})"][0]
         r["eq_clamped"] = bool(gate >= vdd - 0.01 or gate <= 0.01)
-        r["eq_offset"] = (cq[f"v(qm_{uid})"][0] - cq[f"v(q_{uid})"][0]) * 1e3
+        r["eq_offset"] = (cascode[f"v(qm_{uid})"][0] - cascode[f"v(q_{uid})"][0]) * 1e3
         r["err_plain"] = r[HOT]["plain"]
         r["err_worst"] = worst(list(r["err_corner"].values()))
     for corner in kit["mismatch"]:
@@ -279,7 +280,7 @@ def budget(kit_name):
 
 # RESULTS FILE
 
-def f(x, fmt):
+def show(x, fmt):
     return "-" if x is None else format(x, fmt)
 
 
@@ -287,7 +288,7 @@ def sigma_cells(row, corners):
     out = []
     for c in corners:
         s = row.get("sigma", {}).get(c)
-        out += [f(s, ".3f"), f(None if s is None else sigma_1217(s), ".3f")]
+        out += [show(s, ".3f"), show(None if s is None else sigma_1217(s), ".3f")]
     return out
 
 
@@ -309,13 +310,14 @@ def unit_table(all_rows):
              "# A knee of - means no saturation below the fit window.",
              UNIT_COLUMNS]
     for row in all_rows:
-        d_fit, k_fit = fit_flags(row["kit"], row)
+        diode_fit, knee_fit = fit_flags(row["kit"], row)
         hot, tt = row[HOT], row["tt"]
-        cells = [row["kit"], row["pol"], row["label"].replace(" ", "_"), f(row["diode"], ".4f"), f(row["knee"], ".3f"),
-                 f(row["knee_eq"], ".3f") + ("c" if row["eq_clamped"] else ""),
-                 f(hot["ioff"], ".4f"), f(hot["vload"], ".4f"), f(hot["plain"], "+.3f"), f(hot["equal"], "+.3f"),
-                 f(hot["offset"], "+.3f"), f(hot["probe"], "+.3f"), f(tt["plain"], "+.3f"), f(row["err_worst"], "+.3f"),
-                 *sigma_cells(row, ("tt", "ss_cold")), "yes" if d_fit else "no", "yes" if k_fit else "no"]
+        cells = [row["kit"], row["pol"], row["label"].replace(" ", "_"), show(row["diode"], ".4f"),
+                 show(row["knee"], ".3f"), show(row["knee_eq"], ".3f") + ("c" if row["eq_clamped"] else ""),
+                 show(hot["ioff"], ".4f"), show(hot["vload"], ".4f"), show(hot["plain"], "+.3f"),
+                 show(hot["equal"], "+.3f"), show(hot["offset"], "+.3f"), show(hot["probe"], "+.3f"),
+                 show(tt["plain"], "+.3f"), show(row["err_worst"], "+.3f"), *sigma_cells(row, ("tt", "ss_cold")),
+                 "yes" if diode_fit else "no", "yes" if knee_fit else "no"]
         lines.append(" ".join(cells))
     return lines
 
@@ -360,10 +362,10 @@ def probe_table(rows):
     by_id = {r["id"]: r for r in rows if r["kit"] == "sg13g2"}
     for uid, (ioff, err, err_tt, diode) in PROBE.items():
         r = by_id[uid]
-        lines.append(" ".join([r["label"].replace(" ", "_"), f(r[HOT]["ioff"], ".3f"), f(ioff, "g"),
-                               f(r[HOT]["probe"], "+.2f"), f(err, "+g"), f(r["tt"]["probe"], "+.2f"),
-                               f(err_tt, "+g"), f(r["diode"], ".3f"), f(diode, "g"),
-                               f(r[HOT]["plain"], "+.2f"), f(r[HOT]["vload"], ".3f")]))
+        lines.append(" ".join([r["label"].replace(" ", "_"), show(r[HOT]["ioff"], ".3f"), show(ioff, "g"),
+                               show(r[HOT]["probe"], "+.2f"), show(err, "+g"), show(r["tt"]["probe"], "+.2f"),
+                               show(err_tt, "+g"), show(r["diode"], ".3f"), show(diode, "g"),
+                               show(r[HOT]["plain"], "+.2f"), show(r[HOT]["vload"], ".3f")]))
     return lines
 
 
@@ -394,21 +396,22 @@ def split_tables(rows):
              "# whose own diode fits their share. Each is followed by the unit and the diode share it would leave.",
              "kit interface budget diode_share compliance_share drawn_knee plain unit left eq unit left"]
     for kit_name in SPLITS:
-        kr = [r for r in rows if r["kit"] == kit_name and r["kind"] != "drawn"]
+        kit_rows = [r for r in rows if r["kit"] == kit_name and r["kind"] != "drawn"]
         for pol in ("n", "p"):
             driver = "p" if pol == "n" else "n"
             d_share, c_share = SPLITS[kit_name][pol]
             drawn = [r for r in rows if r["kit"] == kit_name and r["pol"] == driver and r["kind"] == "drawn"][0]
-            units = [r for r in kr if r["pol"] == driver]
+            units = [r for r in kit_rows if r["pol"] == driver]
             plain = least([r for r in units if r[HOT]["ioff"] < 1.0], "knee")
             eq = least([r for r in units if fits(r["diode"], SPLITS[kit_name][driver][0])], "knee_eq")
-            cells = [kit_name, f"{driver.upper()}MOS_out_into_{pol.upper()}MOS_diode", f(budget(kit_name), ".2f"),
-                     f(d_share, ".2f"), f(c_share, ".2f"), f(drawn["knee"], ".3f")]
+            cells = [kit_name, f"{driver.upper()}MOS_out_into_{pol.upper()}MOS_diode", show(budget(kit_name), ".2f"),
+                     show(d_share, ".2f"), show(c_share, ".2f"), show(drawn["knee"], ".3f")]
             for best, key in ((plain, "knee"), (eq, "knee_eq")):
                 if best is None:
                     cells += ["-", "-", "-"]
                 else:
-                    cells += [f(best[key], ".3f"), best["label"].replace(" ", "_"), f(budget(kit_name) - best[key], ".3f")]
+                    cells += [show(best[key], ".3f"), best["label"].replace(" ", "_"),
+                              show(budget(kit_name) - best[key], ".3f")]
             lines.append(" ".join(cells))
     lines += ["", "# TRADE: for each compliance share, the receiving unit of least hot error (plain, into the",
               "# complementary input) whose diode fits the rest of the budget, first of all units, then of those",
@@ -417,9 +420,9 @@ def split_tables(rows):
               "kit interface compliance diode_share unit err_plain err_10mV s1217 diode_V "
               "unit_sigma_ok err_plain err_10mV s1217 diode_V"]
     for kit_name in SPLITS:
-        kr = [r for r in rows if r["kit"] == kit_name and r["kind"] != "drawn"]
+        kit_rows = [r for r in rows if r["kit"] == kit_name and r["kind"] != "drawn"]
         for pol in ("n", "p"):
-            units = [r for r in kr if r["pol"] == pol]
+            units = [r for r in kit_rows if r["pol"] == pol]
             good = [r for r in units if sigma_ok(r)]
             for c in TRADE[kit_name]:
                 share = round(budget(kit_name) - c, 6)
@@ -428,8 +431,9 @@ def split_tables(rows):
                     if best is None:
                         cells += ["-"] * 5
                         continue
-                    cells += [best["label"].replace(" ", "_"), f(best["err_plain"], "+.3f"),
-                              f(best[HOT]["offset"], "+.3f"), f(worst_1217(best), ".3f"), f(best["diode"], ".3f")]
+                    cells += [best["label"].replace(" ", "_"), show(best["err_plain"], "+.3f"),
+                              show(best[HOT]["offset"], "+.3f"), show(worst_1217(best), ".3f"),
+                              show(best["diode"], ".3f")]
                 lines.append(" ".join(cells))
     return lines
 
