@@ -117,9 +117,9 @@ sigma at 0.840 V, and 0.15/8 gives +0.81 % at 1.836 V. The lv PMOS gains nothing
 With equal drains the error is within 0.15 % for every SG13G2 NMOS unit and PMOS single finger of
 the grid. The PMOS stacks of 16 and 32 fingers keep more (1/0.13 x32: -0.65 %), which we take to be
 the current their gates draw from the input node, and which we did not separate further. The floor
-that the attempts can reach is therefore set by their own offsets. A stack keeps that floor robust (2/0.13 x32:
-+0.093 % for 10 mV, 4/0.13 x32: +0.291 %), a long single with a plain diode input does not (2/20:
-+12.5 %).
+that the attempts can reach is therefore set by their own offsets. A stack keeps that floor robust
+(2/0.13 x32: +0.093 % for 10 mV, 4/0.13 x32: +0.291 %), a long single with a plain diode input does
+not (2/20: +12.5 %).
 
 SKY130: unit leakage is not a problem. Every NMOS unit leaks 0.22 nA or less at ff_hot, and every
 PMOS unit of 0.5 um or longer 0.003 nA or less. The plain mirrors still miss at 10 nA and ff_hot
