@@ -66,10 +66,14 @@ corner.
 
 The steps still ring. After 10 -> 100 nA at ss_cold (record run) the output dips to 9.2 nA, peaks at
 113.5 nA 0.77 us after the step, swings to 99.5 nA a microsecond later and then stays in the band.
-An overshoot of 15 % of the step is more than a 75 degree margin explains. We have not isolated the cause. Three candidates remain: the amplifier's own follower loop,
-whose B-side mirror nodes run at 12 to 47 nA; the driver's overshoot, passed on by the DUT, since the
-driver is the same cell; and the loop variant itself, which moves MI's gate capacitance off g and so
-flatters the margin.
+An overshoot of 15 % of the step is more than a 75 degree margin explains. We have not isolated the
+cause. Three candidates remain: the two integrators of the loop (the pin and the amplifier) with the
+zero of CFF between them; the driver's overshoot, passed on by the DUT, since the driver is the same
+cell; and the loop variant itself, which moves MI's gate capacitance off g and so flatters the
+margin. The quick decks of row 8 in the iteration table point at the first: a slower amplifier
+lowers the overshoot at 1 uA and a faster one raises it. A slow amplifier then leaves a tail of
+several microseconds at 10 -> 100 nA, so a fixed amplifier speed cannot serve both ends of the
+range.
 
 ## Results
 
@@ -119,7 +123,7 @@ Row 6 is the harness run above.
 | 5 | PMOS cascodes halved in width | P ff_hot +2.8 % | the PMOS hot error is GIDL of MCO (gate at 1.0 V, drain at 0.16 V), so it scales with cascode width |
 | 6 | NMOS side B 8 units (record) | N ff_hot +2.55 % | see results |
 | 7 | NMOS side B 16 units | N ff_hot +1.98 % | m_pn -0.007 V at ss_cold, not taken |
-| 8 | CFF 0.25, 1 and 2 pF, 0.5 pF from in to the rail, amplifier output branch x1/4 to x4 | overshoot from 24 % (0.25 pF) to 2 % (2 pF) | no variant without a band exit; 2 pF and the slow amplifier take 6 to 7 us for 10 -> 100 nA at ff_hot; no variant starts at 10 nA, ff_hot, within 40 us |
+| 8 | CFF 0.25, 1 and 2 pF, 0.5 pF from in to the rail, amplifier output branch x1/4 to x4, ibias 0.2 uA | overshoot from 24 % (0.25 pF) to 2 % (2 pF); a slower amplifier (branch x1/4) cuts the 100 nA -> 1 uA overshoot to 0.8 to 2.3 %, a faster one (ibias 0.2 uA) raises it to 11 % | no variant without a band exit; 2 pF and the slow amplifier take 6 to 7 us for 10 -> 100 nA at ff_hot; no variant starts at 10 nA, ff_hot, within 40 us |
 
 ## Verdict
 
