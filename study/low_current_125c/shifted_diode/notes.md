@@ -110,7 +110,7 @@ the amplifier's offset, which moves only the drains.
 
 ## Iterations
 
-Rows 1 to 5, 7 and 8 come from quick decks built with the harness's own bench writer (DC at every
+Rows 1 to 5 and 7 to 9 come from quick decks built with the harness's own bench writer (DC at every
 corner, or steps and start-up at ss_cold and ff_hot). Those decks lived in scratch/ and are not kept.
 Row 6 is the harness run above.
 
@@ -124,6 +124,7 @@ Row 6 is the harness run above.
 | 6 | NMOS side B 8 units (record) | N ff_hot +2.55 % | see results |
 | 7 | NMOS side B 16 units | N ff_hot +1.98 % | m_pn -0.007 V at ss_cold, not taken |
 | 8 | CFF 0.25, 1 and 2 pF, 0.5 pF from in to the rail, amplifier output branch x1/4 to x4, ibias 0.2 uA | overshoot from 24 % (0.25 pF) to 2 % (2 pF); a slower amplifier (branch x1/4) cuts the 100 nA -> 1 uA overshoot to 0.8 to 2.3 %, a faster one (ibias 0.2 uA) raises it to 11 % | no variant without a band exit; 2 pF and the slow amplifier take 6 to 7 us for 10 -> 100 nA at ff_hot; no variant starts at 10 nA, ff_hot, within 40 us |
+| 9 | NMOS cascodes 0.7/6 um (a quarter of the gate area on the pin) | start-up at 10 nA, ss_cold 19 us | ff_hot: NMOS still no start in 40 us, PMOS 38.8 us; 10 -> 100 nA overshoot 20 % at ss_cold |
 
 ## Verdict
 
