@@ -123,7 +123,7 @@ Row 6 is the harness run above.
 | 5 | PMOS cascodes halved in width | P ff_hot +2.8 % | the PMOS hot error is GIDL of MCO (gate at 1.0 V, drain at 0.16 V), so it scales with cascode width |
 | 6 | NMOS side B 8 units (record) | N ff_hot +2.55 % | see results |
 | 7 | NMOS side B 16 units | N ff_hot +1.98 % | m_pn -0.007 V at ss_cold, not taken |
-| 8 | CFF 0.25, 1 and 2 pF, 0.5 pF from in to the rail, amplifier output branch x1/4 to x4, ibias 0.2 uA | overshoot from 24 % (0.25 pF) to 2 % (2 pF); a slower amplifier (branch x1/4) cuts the 100 nA -> 1 uA overshoot to 0.8 to 2.3 %, a faster one (ibias 0.2 uA) raises it to 11 % | no variant without a band exit; 2 pF and the slow amplifier take 6 to 7 us for 10 -> 100 nA at ff_hot; no variant starts at 10 nA, ff_hot, within 40 us |
+| 8 | CFF 0.25, 1 and 2 pF, 0.5 pF from in to the rail, amplifier output branch x1/4 to x4, ibias 0.2 uA | overshoot from 24 % (0.25 pF) to 2 % (2 pF); a slower amplifier (branch x1/4) cuts the 100 nA -> 1 uA overshoot to 0.8 to 2.3 %, a faster one (ibias 0.2 uA) raises it to 11 % | no variant without a band exit; 2 pF and the slow amplifier take 6 to 7 us for 10 -> 100 nA at ff_hot; only the 0.25 pF CFF starts at 10 nA, ff_hot, within 40 us (33 us), with 24 % overshoot and three band exits |
 | 9 | NMOS cascodes 0.7/6 um (a quarter of the gate area on the pin) | start-up at 10 nA, ss_cold 19 us | ff_hot: NMOS still no start in 40 us, PMOS 38.8 us; 10 -> 100 nA overshoot 20 % at ss_cold |
 
 ## Verdict
