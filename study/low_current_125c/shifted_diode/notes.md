@@ -137,11 +137,13 @@ the following rows:
   g sits at 17 mV and the pin at 0.17 V must hold both MI's drain (0.137 V) and the diode-connected
   MCI (36 mV, about 1 U_T), so MCI leaves saturation and MCO's drain, 0.83 V higher, lifts x 30 mV
   above d (start-up deck of the record run, operating point).
-  A larger shift cures this but is PTAT, so each factor of 2 in the pair ratio costs about 18 mV of
-  m_pn at ss_cold. On the PMOS mirror the error is GIDL of MCO (0.7 nS from out at 10 nA), which
-  grows with the cascode width that ss_cold needs to keep MI out of triode.
+  A larger shift cures this but is PTAT, and each factor of 2 in the pair ratio cost 12 mV of m_pn
+  at ss_cold (rows 6 and 7 of the iterations). On the PMOS mirror the error is GIDL of MCO (0.7 nS from out at 10 nA with the 6 um cascode
+  of row 4, which halving the width halved), and ss_cold needs that width to keep MI out of triode
+  (MI's drain is 0.11 V from VDD at 2.41 uA).
 - Headroom m_np at ss_cold (-0.067 V). The PMOS input sits at 0.366 V (the 1.5/2 um device plus a 0.10 V
-  shift) and the NMOS output's knee is 0.334 V, because x follows d up to 0.15 V at 2.41 uA.
+  shift) and the NMOS output's knee is 0.334 V, because x sits at d (0.21 V at 2.41 uA, record deck at
+  its operating point) and MCO needs about 0.12 V above it.
 - Steps to and from 1 uA ring out of the band once (overshoot 6 to 10 %) although they settle in
   0.74 to 1.77 us. The 10 -> 100 nA step settles in 1.3 to 2.5 us but with 4 to 17 % overshoot.
 - Start-up at 10 nA, ff_hot, is not seen within 40 us (output at 9.79 of 10.55 nA at the window's end).
