@@ -141,7 +141,7 @@ the following rows:
   at ss_cold (rows 6 and 7 of the iterations). On the PMOS mirror the error is GIDL of MCO (0.7 nS from out at 10 nA with the 6 um cascode
   of row 4, which halving the width halved), and ss_cold needs that width to keep MI out of triode
   (MI's drain is 0.11 V from VDD at 2.41 uA).
-- Headroom m_np at ss_cold (-0.067 V). The PMOS input sits at 0.366 V (the 1.5/2 um device plus a 0.10 V
+- Headroom m_np at ss_cold (-0.067 V). The PMOS input sits at 0.366 V (VSG of 0.60 V on the 1.5/2 um device plus a 0.11 V
   shift) and the NMOS output's knee is 0.334 V, because x sits at d (0.21 V at 2.41 uA, record deck at
   its operating point) and MCO needs about 0.12 V above it.
 - Steps to and from 1 uA ring out of the band once (overshoot 6 to 10 %) although they settle in
