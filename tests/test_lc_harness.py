@@ -277,6 +277,15 @@ def test_error_line_in_a_log_fails(tmp_path):
         lc.run_decks(tmp_path, ["bad.sp"], jobs=1)
 
 
+def test_transient_op_fallback_in_a_log_fails(tmp_path):
+    log = tmp_path / "mc_tt.log"
+    log.write_text("Note: Starting source stepping\nNote: Transient op started\nNote: Transient op finished successfully\n")
+    with pytest.raises(lc.HarnessError, match="Transient op started"):
+        lc.check_log("mc_tt.sp", log)
+    log.write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    lc.check_log("mc_tt.sp", log)
+
+
 def test_missing_or_nan_output_fails(tmp_path):
     with pytest.raises(lc.HarnessError, match="wrote no"):
         lc.vectors(tmp_path / "x.txt", "x.sp")

@@ -309,7 +309,10 @@ def loop_deck(name, lib, temp, vdd, ibias, loops):
 
 # RUNS
 
-ERROR = re.compile(r"\berror\b", re.I)
+# ngspice falls back to a transient operating point when gmin and source stepping fail, and that
+# point has given unsettled currents on these cells (+74.7 % against -0.01 % settled), so it is
+# refused like an error.
+ERROR = re.compile(r"\berror\b|Transient op started", re.I)
 
 
 def check_log(deck, log):
