@@ -1,0 +1,140 @@
+import importlib.util
+import re
+import shutil
+
+import pytest
+
+from conftest import ROOT, run_ngspice
+
+FOLDER = ROOT / "study" / "low_current_125c" / "drain_equalised"
+RESULTS = FOLDER / "results.txt"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+SETTINGS = {"tt": ("mos_tt", 27, 1.2), "ff_hot": ("mos_ff", 125, 1.32)}
+
+
+def module(path, name):
+    spec = importlib.util.spec_from_file_location(name, path)
+    found = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(found)
+    return found
+
+
+def harness():
+    return module(ROOT / "study" / "low_current_125c" / "harness" / "lc.py", "lc_harness")
+
+
+def generator():
+    return module(FOLDER / "make_cells.py", "make_cells")
+
+
+def figure(text, label, corner):
+    """One figure of a harness results file, by its row label and corner."""
+    header = [line for line in text.splitlines() if line.startswith("corner ")]
+    if len(header) != 1:
+        raise ValueError("the results file has no single corner header")
+    names = header[0].split()[1:]
+    if corner not in names:
+        raise ValueError(f"no corner {corner} in the results file")
+    rows = [line for line in text.splitlines() if line.startswith(label + " ")]
+    if len(rows) != 1:
+        raise ValueError(f"expected one row '{label}', found {len(rows)}")
+    values = rows[0][len(label):].split()
+    if len(values) != len(names):
+        raise ValueError(f"row '{label}' has {len(values)} values for {len(names)} corners")
+    return float(values[names.index(corner)])
+
+
+def ratios(tmp_path, corner, current):
+    lib, temp, vdd = SETTINGS[corner]
+    out = run_ngspice(tmp_path, "lc_drain_equalised_dc.sp", (FOLDER / "cells.spice").read_text(), "ihp-sg13g2",
+                      values={"LIB": lib, "TEMP": temp, "VDD": vdd, "IIN": current, "PARK": 0.3, "IBIAS": "0.2u"})
+    found = {k: re.search(rf"^{k} = (\S+)$", out, re.M) for k in ("ratio_n", "ratio_p")}
+    if not all(found.values()):
+        pytest.fail("ngspice printed no ratio")
+    return {k: 100 * (float(m.group(1)) - 1) for k, m in found.items()}
+
+
+# CELLS FILE
+
+def test_cells_file_is_the_generator_output():
+    assert "\n".join(generator().cells()) == (FOLDER / "cells.spice").read_text()
+
+
+def test_signal_and_pair_devices_one_instance_per_finger():
+    text = (FOLDER / "cells.spice").read_text()
+    matched = [line for line in text.splitlines() if re.match(r"XM(I|O|PA|PB)\d*\s", line)]
+    assert len(matched) > 8
+    assert all(line.endswith(" m=1") for line in matched)
+
+
+def test_loop_variants_open_only_the_cascode_gate():
+    cells = harness().subckts((FOLDER / "cells.spice").read_text())
+    for polarity in "np":
+        closed = cells[f"lc_{polarity}mirror"][1]
+        opened = cells[f"lc_{polarity}mirror_cascode"][1]
+        gate = [line for line in opened if line.startswith("XMC ")]
+        assert len(gate) == 1 and gate[0].split()[2] == "lf"
+        mapped = [re.sub(r"\b(lf|lb)\b", "g", line) for line in opened]
+        assert mapped == closed
+
+
+def test_harness_reads_the_attempt():
+    attempt, _, cells = harness().read_attempt(str(FOLDER))
+    assert {loop["cell"] for loop in attempt["loop"]} == {"lc_nmirror_cascode", "lc_pmirror_cascode"}
+    assert "lc_nmirror" in cells and "lc_pmirror" in cells
+
+
+def test_harness_refuses_a_garbled_copy(tmp_path):
+    lc = harness()
+    for name in ("attempt.toml", "cells.spice"):
+        shutil.copy(FOLDER / name, tmp_path / name)
+    text = (tmp_path / "cells.spice").read_text()
+    (tmp_path / "cells.spice").write_text(text.replace("w=0.5u l=0.13u", "w=0.5u", 1))
+    with pytest.raises(lc.HarnessError, match="no w= or l="):
+        lc.read_attempt(str(tmp_path))
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(lc.HarnessError, match="no cells.spice"):
+        lc.read_attempt(str(tmp_path))
+
+
+# RESULTS READING
+
+TABLE = """corner     tt   ss_cold   ss_hot   ff_cold   ff_hot
+range error, % N    +0.010   -0.020   +0.030   -0.040   +2.500
+range error, % P    -0.010   +0.020   -0.030   +0.040   +1.300
+"""
+
+
+def test_figure_reading():
+    assert figure(TABLE, "range error, % N", "ff_hot") == 2.5
+    assert figure(TABLE, "range error, % P", "ss_cold") == 0.02
+    with pytest.raises(ValueError, match="found 0"):
+        figure(TABLE, "range error, % X", "tt")
+    with pytest.raises(ValueError, match="no corner"):
+        figure(TABLE, "range error, % N", "nocorner")
+    with pytest.raises(ValueError, match="4 values"):
+        figure(TABLE.replace("+1.300", ""), "range error, % P", "tt")
+    with pytest.raises(ValueError, match="corner header"):
+        figure(TABLE.split("\n", 1)[1], "range error, % N", "tt")
+
+
+# SECOND SIMULATION
+
+# The harness drives the DUT through the complementary cell and parks the output on the next
+# input, this deck uses ideal sources on both pins; the mirror sets its own input voltage, so
+# the two must agree closely where the error is large.
+def test_hot_low_end_against_the_harness(tmp_path):
+    text = RESULTS.read_text()
+    ours = ratios(tmp_path, "ff_hot", "10n")
+    for key, label in (("ratio_n", "range error, % N"), ("ratio_p", "range error, % P")):
+        at = figure(text, label.replace("error, %", "error at, nA"), "ff_hot")
+        if at != 10.0:
+            pytest.fail(f"{label} sits at {at} nA at ff_hot, not at 10 nA, so the comparison does not apply")
+        theirs = figure(text, label, "ff_hot")
+        print(f"{label} ff_hot: harness {theirs:+.3f} %, ideal drive {ours[key]:+.3f} %")
+        assert ours[key] == pytest.approx(theirs, abs=0.1 + 0.1 * abs(theirs))
+
+
+def test_typical_gain_is_small(tmp_path):
+    ours = ratios(tmp_path, "tt", "1u")
+    assert abs(ours["ratio_n"]) < 0.5 and abs(ours["ratio_p"]) < 0.5
