@@ -89,7 +89,9 @@ def test_harness_refuses_a_garbled_copy(tmp_path):
     for name in ("attempt.toml", "cells.spice"):
         shutil.copy(FOLDER / name, tmp_path / name)
     text = (tmp_path / "cells.spice").read_text()
-    (tmp_path / "cells.spice").write_text(text.replace("w=0.5u l=0.13u", "w=0.5u", 1))
+    garbled = re.sub(r"^(XMC \S+ \S+ \S+ \S+ \S+ w=\S+) l=\S+", r"\1", text, count=1, flags=re.M)
+    assert garbled != text
+    (tmp_path / "cells.spice").write_text(garbled)
     with pytest.raises(lc.HarnessError, match="no w= or l="):
         lc.read_attempt(str(tmp_path))
     (tmp_path / "cells.spice").unlink()
@@ -138,3 +140,55 @@ def test_hot_low_end_against_the_harness(tmp_path):
 def test_typical_gain_is_small(tmp_path):
     ours = ratios(tmp_path, "tt", "1u")
     assert abs(ours["ratio_n"]) < 0.5 and abs(ours["ratio_p"]) < 0.5
+
+
+# RECORD DECKS
+
+def recorder():
+    return module(FOLDER / "record.py", "lc_record")
+
+
+def test_loop_deck_puts_lf_and_lb_on_the_last_ports():
+    record = recorder()
+    attempt, _, cells = harness().read_attempt(str(FOLDER))
+    loops = attempt["loop"]
+    for k, loop in enumerate(loops):
+        lines = record.deck_loop("tt", "mos_tt", 27, 1.2, 0.2, loops, k, 0)
+        dut = [line for line in lines if line.startswith(f"Xg{k}x0U ")]
+        assert len(dut) == 1
+        nodes = dut[0].split()[1:-1]
+        ports = cells[loop["cell"]][0]
+        assert len(nodes) == len(ports)
+        assert dict(zip(ports, nodes))["lf"] == f"lfg{k}x0" and dict(zip(ports, nodes))["lb"] == f"lbg{k}x0"
+        assert dict(zip(ports, nodes))["VSS"] == "0"
+
+
+def write_sweep(folder, name, ctl, ratio_n=1.002, ratio_p=0.995):
+    header = "v-sweep i(vni) i(vno) i(vpi) i(vpo) v(inn) v(outn) v(inp) v(outp)\n"
+    rows = "".join(f"{c:g} 1e-8 {1e-8 * (ratio_n if c == 0 else 1)} 1e-8 {1e-8 * (ratio_p if c == 0 else 1)} 0.3 0.6 0.9 0.6\n"
+                   for c in ctl)
+    (folder / f"{name}_dc.txt").write_text(header + rows)
+    (folder / f"{name}_op.txt").write_text(header + "14.29 2.41e-6 2.41e-6 2.41e-6 2.41e-6 0.45 0.6 0.7 0.5\n")
+    sweep = "".join(f"{v:.3f} {2.41e-6 * min(1, v / 0.2)} {2.41e-6 * min(1, v / 0.25)}\n" for v in [0.005 * k for k in range(241)])
+    (folder / f"{name}_hr.txt").write_text("v-sweep i(vhno) i(vhpo)\n" + sweep)
+
+
+def test_sweep_read_in_either_order(tmp_path, monkeypatch):
+    record = recorder()
+    monkeypatch.setattr(record, "RUN", str(tmp_path))
+    results = []
+    for order in (range(12, -1, -1), range(13)):
+        write_sweep(tmp_path, "tt", list(order))
+        results.append(record.measure("tt", 1.2, []))
+    for r in results:
+        assert r["n", "worst"] == pytest.approx(0.2) and r["n", "worst_at"] == pytest.approx(10.0)
+        assert r["p", "worst"] == pytest.approx(-0.5)
+        assert r["n", "knee"] == pytest.approx(0.198, abs=0.002)
+
+
+def test_short_sweep_fails(tmp_path, monkeypatch):
+    record = recorder()
+    monkeypatch.setattr(record, "RUN", str(tmp_path))
+    write_sweep(tmp_path, "tt", list(range(12, 0, -1)))
+    with pytest.raises(record.lc.HarnessError, match="12 points"):
+        record.measure("tt", 1.2, [])
