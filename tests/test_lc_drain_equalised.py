@@ -133,7 +133,7 @@ def test_hot_low_end_against_the_harness(tmp_path):
         if at != 10.0:
             pytest.fail(f"{label} sits at {at} nA at ff_hot, not at 10 nA, so the comparison does not apply")
         theirs = figure(text, label, "ff_hot")
-        print(f"{label} ff_hot: harness {theirs:+.3f} %, ideal drive {ours[key]:+.3f} %")
+        print(f"{label} ff_hot: results.txt {theirs:+.3f} %, ideal drive {ours[key]:+.3f} %")
         assert ours[key] == pytest.approx(theirs, abs=0.1 + 0.1 * abs(theirs))
 
 
@@ -190,5 +190,32 @@ def test_short_sweep_fails(tmp_path, monkeypatch):
     record = recorder()
     monkeypatch.setattr(record, "RUN", str(tmp_path))
     write_sweep(tmp_path, "tt", list(range(12, 0, -1)))
-    with pytest.raises(record.lc.HarnessError, match="12 points"):
+    with pytest.raises(record.lc.HarnessError, match="no solve at ctl = 0"):
         record.measure("tt", 1.2, [])
+
+
+def write_point(folder, name, k, ratio_n, ratio_p):
+    header = "vdd v(ctl) i(vni) i(vno) i(vpi) i(vpo) v(inn) v(outn) v(inp) v(outp)\n"
+    row = f"1.2 {k} 1e-8 {1e-8 * ratio_n} 1e-8 {1e-8 * ratio_p} 0.3 0.6 0.9 0.6\n"
+    (folder / f"{name}_pt{k}.txt").write_text(header + row)
+
+
+# A glitch (large, opposite N and P errors) in either solve is replaced by the other solve.
+@pytest.mark.parametrize("glitch_in", ["sweep", "point"])
+def test_unsettled_solve_is_replaced(tmp_path, monkeypatch, glitch_in):
+    record = recorder()
+    monkeypatch.setattr(record, "RUN", str(tmp_path))
+    monkeypatch.setattr(record, "FILLED", [])
+    write_sweep(tmp_path, "tt", list(range(12, -1, -1)), ratio_n=1.0, ratio_p=1.0)
+    text = (tmp_path / "tt_dc.txt").read_text().splitlines()
+    for k in range(13):
+        write_point(tmp_path, "tt", k, 1.0, 1.0)
+    if glitch_in == "sweep":
+        row = [line for line in text if line.startswith("4 ")][0]
+        text[text.index(row)] = "4 1e-8 1.15e-8 1e-8 0.87e-8 0.3 0.6 0.9 0.6"
+        (tmp_path / "tt_dc.txt").write_text("\n".join(text) + "\n")
+    else:
+        write_point(tmp_path, "tt", 4, 1.15, 0.87)
+    r = record.measure("tt", 1.2, [])
+    assert r["n", "worst"] == pytest.approx(0.0) and r["p", "worst"] == pytest.approx(0.0)
+    assert record.FILLED == ["tt at 46.4 nA"]

@@ -15,6 +15,8 @@ import lc  # noqa: E402
 # one per kind of figure, and reads them with lc.py's own measures.
 
 RUN = os.path.join(HERE, "run", "record")
+FILLED = []
+TARGETS = []
 
 
 def deck_dc(name, lib, temp, vdd, ibias):
@@ -32,6 +34,20 @@ def deck_dc(name, lib, temp, vdd, ibias):
            f"alter vctl dc={lc.CTL_241}", "op", f"wrdata {name}_op.txt {dc}",
            f"dc vsw 0 {vdd} {lc.KNEE_STEP}", f"wrdata {name}_hr.txt i(vhno) i(vhpo)", ".endc", ".end"]
     return lc.head("DC and headroom", lib, temp, vdd) + [""] + deck.lines + [""] + ctl
+
+
+def deck_points(name, lib, temp, vdd, ibias):
+    """The 13 currents and 2.41 uA as separate operating points, each solved from the start."""
+    deck = lc.Deck(ibias)
+    deck.lines = [f"Vdd vdd 0 {vdd}", f"Vterm term 0 {vdd / 2:g}", "Vctl ctl 0 0", ""]
+    deck.bench("n", "n", ("B", "I=1e-8*pow(10,v(ctl)/6)"))
+    deck.bench("p", "p", ("B", "I=1e-8*pow(10,v(ctl)/6)"))
+    dc = "v(ctl) i(vni) i(vno) i(vpi) i(vpo) v(inn) v(outn) v(inp) v(outp)"
+    ctl = [*lc.control(temp)]
+    for k in range(lc.POINTS):
+        ctl += [f"alter vctl dc={k}", "op", f"wrdata {name}_pt{k}.txt {dc}"]
+    ctl += [f"alter vctl dc={lc.CTL_241}", "op", f"wrdata {name}_op.txt {dc}", ".endc", ".end"]
+    return lc.head("DC points", lib, temp, vdd) + [""] + deck.lines + [""] + ctl
 
 
 def deck_steps(name, lib, temp, vdd, ibias, pol):
@@ -77,16 +93,22 @@ def main(kinds):
     with open(os.path.join(RUN, "feed.spice"), "w") as f:
         f.write("* unit_pmirror_c of study/topology_sg13g2/cells.spice, renamed by lc.py\n" + lc.feed_cell() + "\n")
     decks = []
+    only = [k.split("=")[1].split(",") for k in kinds if k.startswith("corners=")]
     for name, lib, temp, vdd in lc.CORNERS:
+        if only and name not in only[0]:
+            continue
         if "dc" in kinds:
             decks.append((f"dc_{name}.sp", deck_dc(name, lib, temp, vdd, ibias)))
+        if "points" in kinds:
+            decks.append((f"points_{name}.sp", deck_points(name, lib, temp, vdd, ibias)))
         if "loop" in kinds:
             decks += [(f"loop{k}{j}_{name}.sp", deck_loop(name, lib, temp, vdd, ibias, loops, k, j))
                       for k in range(len(loops)) for j in range(len(lc.LOOP_INPUTS))]
         if "start" in kinds:
             decks.append((f"start_{name}.sp", lc.start_deck(name, lib, temp, vdd, ibias)))
         if "steps" in kinds:
-            decks += [(f"steps{pol}_{name}.sp", deck_steps(name, lib, temp, vdd, ibias, pol)) for pol in "np"]
+            decks += [(f"steps{pol}_{name}.sp", deck_steps(name, lib, temp, vdd, ibias, pol)) for pol in "np"
+                      if f"steps{pol}" in kinds or not any(k.startswith("steps") and k != "steps" for k in kinds)]
         if "mc" in kinds:
             decks.append((f"mc_{name}.sp", lc.mc_deck(name, lib, temp, vdd, ibias)))
     write(decks, root)
@@ -102,28 +124,74 @@ def read(name, suffix, deck):
     return lc.vectors(path, deck)
 
 
+KEYS = "i(vni) i(vno) i(vpi) i(vpo) v(inn) v(outn) v(inp) v(outp)".split()
+
+
+def errors(row):
+    return np.array([row["i(vno)"] / row["i(vni)"] - 1, row["i(vpo)"] / row["i(vpi)"] - 1])
+
+
+def sweep(name):
+    """Gain vectors at the 13 currents from two solves, the DC sweep and a separate operating point.
+
+    ngspice lands some solves on its transient operating point, which has not settled (the N and P
+    errors then come out large and opposite). Where the two solves differ by more than 0.05 % the one
+    closer to the mean of its neighbours is taken, and the point is listed in the file's head.
+    """
+    points = [read(name, f"pt{k}", f"points_{name}.sp") for k in range(lc.POINTS)]
+    swept = read(name, "dc", f"dc_{name}.sp")
+    if not swept and not any(points):
+        return None
+    solves = []
+    for k in range(lc.POINTS):
+        found = []
+        if swept and k in list(swept[1]):
+            j = list(swept[1]).index(k)
+            found.append({key: swept[0][key][j] for key in KEYS})
+        if points[k]:
+            found.append({key: points[k][0][key][0] for key in KEYS})
+        if not found:
+            raise lc.HarnessError(f"{name}: no solve at ctl = {k}")
+        solves.append(found)
+    rows = [found[0] if len(found) == 1 else None for found in solves]
+    for k, found in enumerate(solves):
+        if len(found) == 2 and np.max(np.abs(errors(found[0]) - errors(found[1]))) <= 5e-4:
+            rows[k] = found[0]
+    for k, found in enumerate(solves):
+        if rows[k] is None:
+            near = [errors(rows[i]) for i in (k - 1, k + 1) if 0 <= i < lc.POINTS and rows[i] is not None]
+            if not near:
+                raise lc.HarnessError(f"{name}: the two solves differ at ctl = {k} and no neighbour decides")
+            mean = np.mean(near, axis=0)
+            rows[k] = min(found, key=lambda row: np.max(np.abs(errors(row) - mean)))
+            FILLED.append(f"{name} at {10 * 10 ** (k / 6):.1f} nA")
+    dc = {key: np.array([row[key] for row in rows]) for key in KEYS}
+    return dc, np.arange(lc.POINTS, dtype=float)
+
+
 def measure(name, vdd, loops):
     r = {}
-    dc = read(name, "dc", f"dc_{name}.sp")
-    if dc and read(name, "hr", f"dc_{name}.sp"):
-        dc, ctl = dc
-        order = np.argsort(ctl)
-        dc, ctl = {key: column[order] for key, column in dc.items()}, ctl[order]
+    found = sweep(name)
+    op = read(name, "op", f"dc_{name}.sp")
+    if found and op:
+        dc, ctl = found
+        op = op[0]
         if len(ctl) != lc.POINTS or ctl[0] != 0 or ctl[-1] != 12:
-            raise lc.HarnessError(f"dc_{name}.sp: the gain sweep ran {len(ctl)} points from {ctl[0]} to {ctl[-1]}")
-        op, _ = read(name, "op", f"dc_{name}.sp")
-        hr, vsw = read(name, "hr", f"dc_{name}.sp")
+            raise lc.HarnessError(f"{name}: the gain sweep ran {len(ctl)} points from {ctl[0]} to {ctl[-1]}")
         currents = 1e-8 * 10 ** (ctl / 6)
+        hr = read(name, "hr", f"dc_{name}.sp")
         for pol in "np":
             err = 100 * (dc[f"i(v{pol}o)"] / dc[f"i(v{pol}i)"] - 1)
             w, k = lc.worst(err)
             r[pol, "g1"], r[pol, "worst"], r[pol, "worst_at"] = err[-1], w, currents[k] * 1e9
             r[pol, "vin10"] = dc[f"v(in{pol})"][0]
             r[pol, "vin241"] = op[f"v(in{pol})"][0]
-            vload = op[f"v(out{pol})"][0] if pol == "n" else vdd - op[f"v(out{pol})"][0]
-            r[pol, "knee"] = lc.knee_at_load(vsw, hr[f"i(vh{pol}o)"], vload)
-        r["m_np"] = r["p", "vin241"] - r["n", "knee"] - lc.MARGIN
-        r["m_pn"] = vdd - r["n", "vin241"] - r["p", "knee"] - lc.MARGIN
+            if hr:
+                vload = op[f"v(out{pol})"][0] if pol == "n" else vdd - op[f"v(out{pol})"][0]
+                r[pol, "knee"] = lc.knee_at_load(hr[1], hr[0][f"i(vh{pol}o)"], vload)
+        if hr:
+            r["m_np"] = r["p", "vin241"] - r["n", "knee"] - lc.MARGIN
+            r["m_pn"] = vdd - r["n", "vin241"] - r["p", "knee"] - lc.MARGIN
     for pol in "np":
         tr = read(name, f"tr{pol}", f"steps{pol}_{name}.sp")
         if tr:
@@ -137,11 +205,20 @@ def measure(name, vdd, loops):
     if start:
         sop, _ = read(name, "startop", f"start_{name}.sp")
         st, ts = start
-        for label, _ in lc.START_INPUTS:
+        for label, current in lc.START_INPUTS:
             for pol in "np":
                 key = f"i(vu{label.replace('.', '')}{pol}o)"
+                target = sop[key][0]
+                # The start deck's own operating point can land on ngspice's unsettled transient
+                # operating point, so the target is checked against the DC record at that input.
+                if found:
+                    k = 0 if current < 1e-7 else lc.POINTS - 1
+                    settled = dc[f"i(v{pol}o)"][k]
+                    if abs(target / settled - 1) > 0.01:
+                        TARGETS.append(f"{name} {pol.upper()} {label}A ({target:.4g} A against {settled:.4g} A)")
+                        target = settled
                 try:
-                    r[pol, "start", label] = lc.arrival(ts, st[key], sop[key][0]) * 1e6
+                    r[pol, "start", label] = lc.arrival(ts, st[key], target) * 1e6
                 except lc.NotSettled:
                     r[pol, "start", label] = "no start"
     for k in range(len(loops)):
@@ -185,6 +262,9 @@ def report():
          f"# ibias {attempt['ibias_ua']:g} uA into every cell, each from its own copy of unit_pmirror_c fed by an ideal reference",
          "# N = lc_nmirror driven by lc_pmirror, P = lc_pmirror driven by lc_nmirror; each output into the input of",
          "# the complementary cell, whose output is at VDD/2; currents read at the DUT pins. 'not run' = deck not run.",
+         "# Monte Carlo from lc.py's own mc decks (its run of 2026-12-20, stopped); the ss_hot deck stalled in gmin stepping.",
+         *([f"# DC: each current solved twice (DC sweep down from 1 uA, and its own operating point); where the two differ the one nearer its neighbours is taken: {', '.join(FILLED)}"] if FILLED else []),
+         *([f"# START-UP: operating point replaced by the DC record's output where they differ by more than 1 %: {', '.join(TARGETS)}"] if TARGETS else []),
          "", lc.row("corner", names, ""), ""]
 
     def rows(entries):

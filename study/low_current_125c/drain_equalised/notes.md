@@ -7,7 +7,8 @@ same gate, source and drain voltages, the output copies the input current in any
 leakage and DIBL of the short-finger units cancel instead of adding to the output.
 
 The cells are written by `make_cells.py` into `cells.spice`, and `attempt.toml` declares the two
-loops for `../harness/lc.py`.
+loops for `../harness/lc.py`. The figures of record are in `results.txt`, written by `record.py`
+(see Results for why not by `lc.py` itself).
 
 ## Circuit
 
@@ -72,15 +73,64 @@ sets the amplifier's unity-gain frequency at gm1/(2 pi Cc). With 0.1 uA in each 
 gm1 = 0.1 uA/(1.3 x 25.7 mV) = 3.0 uS and the amplifier crosses at 0.79 MHz, the loop at about
 0.6 MHz. The second pole is xo, at (gm of the cascode)/C(xo), which is lowest at 10 nA.
 
-RESULTS_LOOP
+The loop-gain runs (results.txt, 2026-12-20) cross at 0.15 to 0.74 MHz with phase margins of 46 to
+72 degrees, close to the estimate. The lowest margins are the PMOS cell's at 10 nA (46.0 degrees at
+ss_hot, 48.2 at tt), where the xo pole is lowest. At ss_cold the NMOS cell's amplifier sits at VDD
+from about 600 nA on, and the PMOS cell's at VSS at 2.41 uA, so those loops have no gain and print a
+DC loop gain near zero. The output then runs as a plain cascode, which the stacked and long units
+tolerate (-0.46 % at 1 uA). At 10 nA, ff_hot, the NMOS loop's DC gain is only 129, because its
+second stage runs in triode with the cascode's gate about 0.1 V above VSS.
 
 ## Results
 
-RESULTS_TABLE
+`results.txt` (2026-12-20, ngspice-45) was written by `record.py`, which builds the benches with the
+harness's own `Deck` class and reads them with the harness's own measures, but splits them into one
+deck per kind of figure. The harness's single deck per corner did not finish on these cells in the
+time we had. Its first DC point fell through gmin and source stepping onto ngspice's transient
+operating point, which had not settled (tt: N +74.7 %, P -41.1 % at 10 nA, against -0.012 % and
+-0.036 % from a settled solve), and the ss_hot Monte Carlo deck stalled in gmin stepping for more
+than 15 minutes in two runs. `record.py` solves every current twice, and where the solves differ
+the head of `results.txt` lists the point.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|
+| error at 1 uA, N / P (%) | -0.001 / -0.002 | -0.464 / -0.001 | -0.001 / -0.001 | -0.002 / -0.003 | -0.004 / -0.005 | -1 .. +1 |
+| range error, N (%) | -0.012 | -0.464 (1 uA) | -0.001 | -0.035 | +0.411 (10 nA) | -1 .. +1 |
+| range error, P (%) | -0.036 | -0.011 | -0.003 | -0.095 | +0.243 (10 nA) | -1 .. +1 |
+| input at 10 nA, N / P (V) | 0.188 / 1.011 | 0.337 / 0.771 | 0.135 / 0.974 | 0.208 / 1.106 | 0.026 / 1.290 | |
+| input at 2.41 uA, N / P (V) | 0.389 / 0.817 | 0.487 / 0.619 | 0.373 / 0.717 | 0.380 / 0.953 | 0.255 / 1.056 | |
+| knee at 2.41 uA, N / P (V) | 0.343 / 0.309 | 0.356 / 0.393 | 0.348 / 0.302 | not run | not run | |
+| m_np / m_pn (V) | +0.375 / +0.402 | **+0.162 / +0.100** | +0.269 / +0.305 | not run | not run | >= 0 at ss_cold |
+| 10 -> 100 nA, N / P (us) | 1.47 / 1.38 | 1.23 / 1.23 | 1.94 / 2.08 | 1.23 / 1.17 | 2.40 / 2.03 | <= 5 |
+| band exits, steps to and from 1 uA | 1 | 1 to 2 | 1 | 1 | 1 | 0 |
+| loop phase margin, worst (deg) | 48.2 (P, 10 nA) | 53.0 (P, 10 nA), no loop N 1 uA and 2.41 uA, P 2.41 uA | 46.0 (P, 10 nA) | 51.4 (P, 10 nA) | 55.3 (P, 100 nA) | >= 45 |
+| start-up, 10 nA N / P (us) | 15.1 / 14.1 | 25.1 / 23.5 | 11.8 / 9.9 | 15.5 / 15.2 | 4.5 / 4.7 | < 40 |
+| start-up, 1 uA N / P (us) | 1.75 / 1.35 | 2.47 / 1.97 | 1.79 / 1.62 | 1.38 / 0.91 | 0.45 / 0.61 | < 40 |
+| Monte Carlo sigma/mean, N / P (%) | 4.50 / 1.42 | 6.12 / 1.83 | no convergence | 4.94 / 1.83 | 3.71 / 1.23 | 12:17 within 1.4 % |
+
+The steps to and from 1 uA settle in 0.4 to 2.3 us, but each of them overshoots by 1 to 8 % of the
+step and leaves the 1 % band once or twice after first entering it, which fails the second review's
+"never ringing out of the band" row at every corner. The 10 -> 100 nA step overshoots by 10 to 33 %.
+At tt the output first dips (8.2 nA at 1.3 us, against 10 nA before the step) and then overshoots
+to 121 nA at 2 us, so the amplifiers of the driver and the DUT lag behind their diodes and slew
+(0.2 uA of tail into 0.6 pF). A scratch run at tt with the Miller capacitors doubled (1.18 pF)
+lowered the overshoot of the 1 uA steps to 1.3 to 1.9 % but left one band exit each, and left the
+10 -> 100 nA overshoot at 25 %, so more damping alone does not cure it.
+
+Start-up takes up to 25.1 us at 10 nA, ss_cold, where the output stays near zero for about 20 us
+while the 0.6 pF capacitors charge from the bias. At ss_hot and ff_hot the start decks' own
+operating points landed on ngspice's unsettled transient operating point, so the start-up target
+there is the DC record's output at the same input (listed in the head of results.txt).
 
 ## Cost
 
-RESULTS_COST
+| cell | gate area (um2) | MOS count | MIM area (um2) | bias |
+|---|---|---|---|---|
+| lc_nmirror | 100.84 | 69 | 400 (0.60 pF) | 0.2 uA into ibias, 0.8 uA from the supply |
+| lc_pmirror | 145.16 | 55 | 400 (0.60 pF) | 0.2 uA into ibias, 0.6 uA from the supply |
+
+For comparison, the drawn self-cascode units are 68.2 and 27.6 um2 of gate, 121 and 41 MOS, no
+capacitor (drawn/results.txt).
 
 ## Iterations
 
@@ -99,4 +149,25 @@ unless noted. Errors are the worst of the 13 currents.
 
 ## Verdict
 
-RESULTS_VERDICT
+The attempt holds on the schematic, at every corner run, the gain and range rows (worst -0.46 % at
+1 uA, ss_cold, and +0.41 % at 10 nA, ff_hot, against +65.4 % for today's NMOS cell), the headroom
+margins at ss_cold (+0.162 V and +0.100 V), the 10 -> 100 nA settling, the loop margins where the loop
+is active, and start-up. It misses two rows:
+
+- **Band exits.** Every step leaves the 1 % band after first entering it (overshoot 24 to 33 % at
+  10 -> 100 nA), so the row "never ringing out of the band" fails at every corner run.
+- **Monte Carlo.** The NMOS unit's ratio sigma is 4.5 % (tt) to 6.1 % (ss_cold). Scaled to a 12:17
+  of the same unit, sigma x sqrt((1/12 + 1/17)/2), that is 1.20 % at tt and 1.63 % at ss_cold, over
+  the 1.4 % budget. A larger NMOS unit lowers its voltage at 10 nA, ff_hot, where the equalised drains
+  must already agree within 0.35 mV (2.8 %/mV); the deeper stacks we tried for it (iteration 7) did not
+  converge reliably in ngspice. The ss_hot Monte Carlo deck did not converge at all.
+
+The attempt also leans on two things that a layout must keep: the NMOS loop runs with its second
+stage in triode at 10 nA, ff_hot (DC loop gain 129), and at ss_cold above about 600 nA the NMOS
+cascode's gate is at VDD, so the drains are not equalised there and the low DIBL of the stacked unit
+carries the error.
+
+Record for signoff's out_of_reach: "drain-equalised output (study/low_current_125c/drain_equalised,
+2026-12-20): NMOS +0.41 % ff_hot, PMOS +0.24 % ff_hot, range and headroom held (m_np +0.162 V, m_pn
++0.100 V at ss_cold), misses the band-exit row (overshoot 24 to 33 % at 10 -> 100 nA) and the
+Monte Carlo budget (NMOS ratio sigma 6.1 % at ss_cold, 1.63 % scaled to 12:17)".
