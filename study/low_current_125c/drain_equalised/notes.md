@@ -73,6 +73,12 @@ sets the amplifier's unity-gain frequency at gm1/(2 pi Cc). With 0.1 uA in each 
 gm1 = 0.1 uA/(1.3 x 25.7 mV) = 3.0 uS and the amplifier crosses at 0.79 MHz, the loop at about
 0.6 MHz. The second pole is xo, at (gm of the cascode)/C(xo), which is lowest at 10 nA.
 
+The loop variants (lc_nmirror_cascode, lc_pmirror_cascode) open the loop between the amplifier's
+output (lb) and the cascode's gate (lf). Note that lc.py's loop bench writes lf and lb right after in
+and out on the instance line, while the variants' ports end with them (in out ibias VDD VSS lf lb,
+as the folder contract asks), so its loop figures would tie the cell's ibias, VDD and VSS to the
+wrong nodes. `record.py` writes the instance in the port order.
+
 The loop-gain runs (results.txt, 2026-12-20) cross at 0.15 to 0.74 MHz with phase margins of 46 to
 72 degrees, close to the estimate. The lowest margins are the PMOS cell's at 10 nA (46.0 degrees at
 ss_hot, 48.2 at tt), where the xo pole is lowest. At ss_cold the NMOS cell's amplifier sits at VDD
