@@ -160,20 +160,21 @@ The attempt holds on the schematic, at every corner run, the gain and range rows
 margins at ss_cold (+0.162 V and +0.100 V), the 10 -> 100 nA settling, the loop margins where the loop
 is active, and start-up. It misses two rows:
 
-- **Band exits.** Every step leaves the 1 % band after first entering it (overshoot 24 to 33 % at
-  10 -> 100 nA), so the row "never ringing out of the band" fails at every corner run.
+- **Band exits.** Every step to and from 1 uA leaves the 1 % band once or twice after first entering
+  it (overshoot 1 to 8 % of the step), so the row "never ringing out of the band" fails at every
+  corner. The 10 -> 100 nA step settles within 2.4 us but overshoots by 10 to 33 %.
 - **Monte Carlo.** The NMOS unit's ratio sigma is 4.5 % (tt) to 6.1 % (ss_cold). Scaled to a 12:17
   of the same unit, sigma x sqrt((1/12 + 1/17)/2), that is 1.20 % at tt and 1.63 % at ss_cold, over
   the 1.4 % budget. A larger NMOS unit lowers its voltage at 10 nA, ff_hot, where the equalised drains
   must already agree within 0.35 mV (2.8 %/mV); the deeper stacks we tried for it (iteration 7) did not
   converge reliably in ngspice. The ss_hot Monte Carlo deck did not converge at all.
 
-The attempt also leans on two things that a layout must keep: the NMOS loop runs with its second
-stage in triode at 10 nA, ff_hot (DC loop gain 129), and at ss_cold above about 600 nA the NMOS
-cascode's gate is at VDD, so the drains are not equalised there and the low DIBL of the stacked unit
-carries the error.
+Two weaknesses remain where the rows hold. The NMOS loop runs with its second stage in triode at
+10 nA, ff_hot (DC loop gain 129), and at ss_cold above about 600 nA the NMOS cascode's gate is at
+VDD, so the drains are not equalised there and only the low DIBL of the stacked unit keeps the error
+at -0.46 %. None of this has been extracted.
 
 Record for signoff's out_of_reach: "drain-equalised output (study/low_current_125c/drain_equalised,
 2026-12-20): NMOS +0.41 % ff_hot, PMOS +0.24 % ff_hot, range and headroom held (m_np +0.162 V, m_pn
-+0.100 V at ss_cold), misses the band-exit row (overshoot 24 to 33 % at 10 -> 100 nA) and the
++0.100 V at ss_cold), misses the band-exit row (1 to 2 exits on every step to and from 1 uA) and the
 Monte Carlo budget (NMOS ratio sigma 6.1 % at ss_cold, 1.63 % scaled to 12:17)".
