@@ -57,7 +57,7 @@ XMR2 ra ra VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 m=1
 XMR3 VDD ra ref VSS sg13_lv_nmos w=0.5u l=4u ng=1 m=64
 XMR4 ref ibias VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1
 XCC in g cap_cmim w=32u l=32u
-XCN in VSS cap_cmim w=10u l=10u
+XCN in VSS cap_cmim w=34u l=34u
 .ends lc_nmirror
 
 .subckt lc_pmirror in out ibias VDD VSS
@@ -150,7 +150,7 @@ XMR2 ra ra VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 m=1
 XMR3 VDD ra ref VSS sg13_lv_nmos w=0.5u l=4u ng=1 m=64
 XMR4 ref ibias VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1
 XCC in g cap_cmim w=32u l=32u
-XCN in VSS cap_cmim w=10u l=10u
+XCN in VSS cap_cmim w=34u l=34u
 .ends lc_nmirror_input
 
 .subckt lc_pmirror_input in out ibias VDD VSS lf lb

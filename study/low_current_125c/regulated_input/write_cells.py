@@ -16,7 +16,7 @@ S = {
     "ref_ratio": 64,
     "tail_ratio": 4,
     "ci": (32, 32),                 # cap_cmim w, l from the input to the gate g
-    "cin_n": (10, 10),              # cap_cmim w, l from the input to the rail
+    "cin_n": (34, 34),              # cap_cmim w, l from the input to the rail
     "cin_p": (7, 7),
     "comp_n": None,                 # cap_cmim from the gate g to the rail
     "comp_p": None,
