@@ -85,6 +85,7 @@ phase margin in degrees.
 | knee at 2.41 uA, V N | 0.2120 | 0.1787 | 0.2164 | 0.2025 | 0.2582 |
 | knee at 2.41 uA, V P | 0.2961 | 0.2503 | 0.2956 | 0.2778 | 0.3445 |
 | m_np = Vin_p - knee_n - 0.1, V | +0.136 | +0.013 | -0.054 | +0.344 | +0.265 |
+| m_pn = VDD - Vin_n - knee_p - 0.1, V | +0.096 | -0.024 | -0.073 | +0.286 | +0.220 |
 | 10nA -> 100nA N | 4.48/0.12/0 | 3.19/0.44/0 | 5.31/0.18/0 | 3.85/0.09/0 | 8.24/0.01/0 |
 | 10nA -> 100nA P | 4.25/0.22/0 | 3.02/0.79/0 | 5.01/0.30/0 | 3.67/0.13/0 | 7.55/0.01/0 |
 | 100nA -> 1uA N | 1.79/6.02/1 | 1.54/4.66/1 | 2.16/5.47/1 | 1.47/6.67/1 | 1.98/6.49/1 |
@@ -124,7 +125,8 @@ Notes on the table:
   repeat the table's), is at most +8.6 mV for N (10 nA, ff_hot, the DIBL of MCO with its drain at the
   load's input) and -5.9 mV at 1 uA, ss_hot; for P it is at most 5.0 mV (1 uA, ss_hot) and 2.2 mV at
   10 nA, ff_hot. At 10 nA, ff_hot the PMOS amplifier no longer holds xi at the reference (0.150 V
-  against 0.221 V) because MI leaks, which costs the +0.92 %.
+  against 0.221 V) because MI leaks; the +0.92 % there comes from the drain leakage of MCO
+  (iteration 7) and the 2.2 mV difference at that low drain voltage.
 
 ### Cost
 
