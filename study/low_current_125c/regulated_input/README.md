@@ -162,8 +162,9 @@ ff_hot), the loop margins and the ss_cold margin m_np, but it does not hold ever
   0.5 V, which takes well over the 40 us window;
 - 10 to 100 nA settles in 8.2 us (N) and 7.6 us (P) at ff_hot and 5.3 us at ss_hot. The 1.7 pF of CN
   that the NMOS loop needs at 10 nA is charged by the input current;
-- every 1 uA step overshoots by up to 7.5 % and leaves the band once. Smaller CN or larger CC remove
-  the overshoot (iteration 6) but bring back the 10 nA instability or the slow hot settling;
+- the 1 uA steps overshoot by up to 7.5 % and leave the band once in 20 of the 30 cases. A larger
+  CC with a strong-inversion pair removed the overshoot in iteration 6, but with less gain at
+  ff_hot and slower settling from 10 nA there;
 - m_pn at ss_cold is -0.024 V: the NMOS input sits at 0.754 V (reference 0.13 V plus the cascode
   diode of 4 x 2/0.13 um at 2.41 uA) and the PMOS knee is 0.250 V;
 - the cell draws about 1 uA of bias, above the few hundred nA intended.
