@@ -281,9 +281,14 @@ def test_transient_op_fallback_in_a_log_fails(tmp_path):
     log = tmp_path / "mc_tt.log"
     log.write_text("Note: Starting source stepping\nNote: Transient op started\nNote: Transient op finished successfully\n")
     with pytest.raises(lc.HarnessError, match="Transient op started"):
-        lc.check_log("mc_tt.sp", log)
+        lc.check_log("lc_tt.sp", log)
+    assert lc.check_log("mc_tt.sp", log, fallback_ok=True) is True
+    log.write_text("Note: Transient op started\nError: no such vector\n")
+    with pytest.raises(lc.HarnessError, match="Transient op started"):
+        lc.check_log("mc_tt.sp", log, fallback_ok=True)
     log.write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
-    lc.check_log("mc_tt.sp", log)
+    assert lc.check_log("lc_tt.sp", log) is False
+    assert lc.check_log("mc_tt.sp", log, fallback_ok=True) is False
 
 
 def test_missing_or_nan_output_fails(tmp_path):

@@ -311,15 +311,20 @@ def loop_deck(name, lib, temp, vdd, ibias, loops):
 
 # ngspice falls back to a transient operating point when gmin and source stepping fail, and that
 # point has given unsettled currents on these cells (+74.7 % against -0.01 % settled), so it is
-# refused like an error.
+# refused like an error. Only a Monte Carlo deck may end that way: its corner prints 'no op'.
 ERROR = re.compile(r"\berror\b|Transient op started", re.I)
+FALLBACK = "Transient op started"
 
 
-def check_log(deck, log):
+def check_log(deck, log, fallback_ok=False):
+    """True where the log shows only the transient operating-point fallback and fallback_ok allows it."""
     with open(log) as f:
         bad = [line.strip() for line in f if ERROR.search(line)]
+    if fallback_ok and bad and all(FALLBACK in line for line in bad):
+        return True
     if bad:
         raise HarnessError(f"ngspice error in {log} ({deck}): {bad[0]}")
+    return False
 
 
 def pdk_root():
@@ -356,10 +361,13 @@ def run_decks(run, decks, jobs=JOBS):
 
     with ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(ngspice, decks))
+    unsettled = set()
     for deck, log, rc in results:
         if rc != 0:
             raise HarnessError(f"ngspice {os.path.join(run, deck)} returned {rc}, see {log}")
-        check_log(os.path.join(run, deck), log)
+        if check_log(os.path.join(run, deck), log, fallback_ok=deck.startswith("mc_")):
+            unsettled.add(deck)
+    return unsettled
 
 
 def vectors(path, deck):
@@ -513,11 +521,11 @@ def main(folder=".", only=None):
             write_deck(run, deck, lines, root)
             decks.append(deck)
     # longest decks first
-    run_decks(run, sorted(decks, key=lambda d: ("lc_", "mc_", "loop_", "start_").index(d[:d.index("_") + 1])))
+    unsettled = run_decks(run, sorted(decks, key=lambda d: ("lc_", "mc_", "loop_", "start_").index(d[:d.index("_") + 1])))
 
     R = {}
     for name, lib, temp, vdd in corners:
-        R[name] = measure(run, name, vdd, ibias, loops)
+        R[name] = measure(run, name, vdd, ibias, loops, mc_unsettled=f"mc_{name}.sp" in unsettled)
     lines = report(attempt, R, cells, version, loops)
     # A run over some corners is a scouting run and never replaces results.txt.
     if only is None:
@@ -530,7 +538,7 @@ def main(folder=".", only=None):
     print("\n".join(lines))
 
 
-def measure(run, name, vdd, ibias, loops):
+def measure(run, name, vdd, ibias, loops, mc_unsettled=False):
     r = {}
     path = lambda suffix: os.path.join(run, f"{name}_{suffix}.txt")     # noqa: E731
     deck = f"lc_{name}.sp"
@@ -569,6 +577,9 @@ def measure(run, name, vdd, ibias, loops):
     r["m_pn"] = vdd - r["n", "vin241"] - r["p", "knee"] - MARGIN
 
     for pol in "np":
+        if mc_unsettled:
+            r[pol, "mc_mean"] = r[pol, "mc_sigma"] = "no op"
+            continue
         ratio = ratios(path("mc"), f"mc_{name}.sp", pol)
         r[pol, "mc_mean"] = np.mean(ratio)
         r[pol, "mc_sigma"] = 100 * np.std(ratio, ddof=1) / np.mean(ratio)
@@ -656,7 +667,8 @@ def report(attempt, R, cells, version, loops):
         L.append("# LOOP GAIN: the attempt declares no loop")
         L.append("")
 
-    L.append(f"# MONTE CARLO: {SAMPLES} copies of each bench at 100 nA, mean and sigma/mean of Iout/Iin")
+    L.append(f"# MONTE CARLO: {SAMPLES} copies of each bench at 100 nA, mean and sigma/mean of Iout/Iin;")
+    L.append("# 'no op' where ngspice reached the operating point only by its transient fallback")
     for pol, P in pols:
         L.append(row(f"mean {P}", [R[c][pol, "mc_mean"] for c in names], ".5f"))
     for pol, P in pols:
