@@ -3,8 +3,9 @@ Design review table
 
 Every finding of the design review of the architecture (first round, R1 to R12), every case of
 the second review of the plan (S1 to S4), the sign-off fault found in the first slice (T1), the
-findings of the sizing step's probes (P1 to P4) and the decision on the SG13G2 peer XOR's pin
-square (X1) is listed here with the test or run that covers it. A row is covered only where the
+findings of the sizing step's probes (P1 to P4), the decision on the SG13G2 peer XOR's pin
+square (X1) and the five cases of the review of the architecture's section 2.4, on the low-current
+end at 125 C (L1 to L5), is listed here with the test or run that covers it. A row is covered only where the
 named file is in this repository and runs in CI or in a study's ``make``. Otherwise it says "open" and names the
 step of the build order (the architecture, section 6) that brings the cover.
 
@@ -231,3 +232,55 @@ the block; low where only cost, tooling or files are affected.
        terminal or under another property leaves its shape in
        (``test_pin_label_leaves_out_only_its_own_shapes``), and a pin shape is skipped, not
        subtracted (``test_pin_shape_is_skipped_not_subtracted``)
+   * - L1
+     - stacks of short NMOS fingers as the cure: 32 in series hold +0.88 % at 10 nA, ff, 125 C but
+       need 1.158 V at 2.41 uA, ss, -40 C on a 1.08 V supply, 8 fit and give +4.3 % into a fixed
+       0.6 V, and the lv PMOS gets worse (review of the architecture, section 2.4)
+     - high
+     - Stacks are no candidate. The bound reproduces the four probe points to every printed digit
+       and runs every stack into the library's complementary input, where the 32-stack of 0.15 um
+       fingers reads +1.62 % and misses its diode share. Wide stacks (2 and 4 um fingers) serve as
+       the units of the attempts.
+     - ``study/low_current_125c/bound/Makefile`` (the probe table and the unit table of
+       ``results.txt``); ``tests/test_bound.py`` holds the 8-stack at ff_hot and ss_cold to a
+       second deck, ``tests/cases/low_current_125c/bound_stack8.sp``
+   * - L2
+     - a one-transistor regulated input must be common-gate, so its bias flows through the input
+       device into every output, with a few % of sigma at 100 nA and under 10 degrees of phase
+       margin at 1 uA (reviewer's estimates)
+     - high
+     - Attempt 2 holds the input drain with a differential pair that has its own tail and drives the
+       mirror's gate. No bias current flows through MI or MO. Start-up, phase margin at 10 nA to
+       2.41 uA, the 10 to 100 nA step and the 1 uA steps are recorded at five corners.
+     - ``study/low_current_125c/regulated_input/attempt.toml`` run by
+       ``study/low_current_125c/harness/lc.py`` (``results.txt``: start-up, loop gain, steps and
+       Monte Carlo), with ``tests/test_lc_harness.py`` for the measures
+   * - L3
+     - a shifted diode cures saturation, not DIBL, and the low-DIBL units need 1.191 V or 0.981 V
+       with the shift, leaving nothing for the driver
+     - high
+     - Attempt 3 keeps the drains equal through a cascode biased from the same shift. Its headroom
+       margins at 2.41 uA, ss_cold are printed beside the errors, and the bound shows that no pair
+       of grid units fits both interfaces with a 0.1 V shift and equal-drain outputs.
+     - ``study/low_current_125c/shifted_diode/attempt.toml`` run by
+       ``study/low_current_125c/harness/lc.py``, and the split of
+       ``study/low_current_125c/bound/Makefile``
+   * - L4
+     - the bound was not defined: the headroom budget had no line for the NMOS diode plus the PMOS
+       output, and the probe's fixed 0.6 V output flatters the error
+     - medium
+     - The bound splits 0.98 V (SG13G2) and 1.50 V (SKY130) per interface, gives each unit's error
+       into the drawn complementary input (about 1.2 V at 10 nA, ff_hot on SG13G2, twice the probe's
+       error), with equal drains and with the drains 10 mV apart, and the 12:17 sigma at 100 nA.
+     - ``study/low_current_125c/bound/Makefile`` and ``tests/test_bound.py``
+       (``test_stack8_hot_against_second_simulation``, ``test_split_fits_the_budget``)
+   * - L5
+     - the mismatch budget had no width term: a 12:17 of single 0.15/8 um PMOS units loses about
+       1.0 % of ratio sigma to the kit's 4 nm width sigma and about 1.7 % in all
+     - medium
+     - The sizing model's unit sigma gains the kit's width and length sigma, read from the kit's
+       mismatch files, with PSP's own width and length gains. L5's case reads 1.99 %, over the
+       1.4 % budget. t_settle x sigma^2 was rerun with the terms and stays under 2e-9 s.
+     - ``tests/test_sizing_mc.py`` (the model against a Monte Carlo of one-finger mirrors,
+       ``tests/cases/sizing/mc_narrow_sg13g2.sp``) and ``tests/test_sizing_mismatch.py`` (the
+       reader of both kits and a hand calculation of one unit)

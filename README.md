@@ -53,7 +53,7 @@ prints one line per cell, and a mismatch fails `make test` unless the cell stand
 | `signoff/` | sign-off configuration per kit, the locked limits, `pending` |
 | `study/` | design studies with their own decks (they load models themselves) |
 | `tests/` | pytest; `tests/cases/` inputs the project writes |
-| `doc/` | `design_review.rst` (the review table: each finding, its severity, fix and covering test or run), `unit-mirror-study.md` and `sg13g2-unit-mirror-study.md` (topology and sizes of the unit mirrors on each kit), `second-review-probes.md`, `runs.md` (what the sign-off costs), `sizing.md` (the sizing model and the topology decision), `range-end-probe.md`, `topology-sky130.md` and `topology-sg13g2.md` |
+| `doc/` | `design_review.rst` (the review table: each finding, its severity, fix and covering test or run), `unit-mirror-study.md` and `sg13g2-unit-mirror-study.md` (topology and sizes of the unit mirrors on each kit), `second-review-probes.md`, `runs.md` (what the sign-off costs), `sizing.md` (the sizing model and the topology decision), `range-end-probe.md`, `topology-sky130.md`, `topology-sg13g2.md`, and `low-current-end-125c.md` (the bound per interface and the three attempts at the SG13G2 low end, decks in `study/low_current_125c/`) |
 
 Build the cells of one kit alone: `.venv/bin/python -m sutmirrorlib build --kit sg13g2 --out build/sg13g2`.
 

@@ -86,8 +86,12 @@ the SG13G2 unit-mirror study, section 1.
   (delvto 3.9 mV um NMOS and 2.2 mV um PMOS, factuo 0.5 % um and 0.33 % um) and subcircuits that draw
   one agauss value per instance, scaled by 1/sqrt(m w l), when mm_ok = 1 (the default). Every mc deck
   holds 40 copies of each bench at 100 nA, so each copy is one sample, and `.option seed=1` fixes the
-  draws. Note that a 17-finger instance gets one draw for all its fingers, which is right for random
-  mismatch and leaves out gradients. The figure is sigma/mean of branch 1 over input current.
+  draws. Note that a 17-finger instance gets one draw for all its fingers. That is right for the
+  threshold and mobility terms, which the kit scales by 1/sqrt(m w l), but not for the kit's width
+  and length sigma (4 nm and 2 nm), which are drawn once per instance and so are not averaged over
+  the fingers. These figures therefore overstate the twiddle's sigma: one branch of A read 1.488 %
+  with m=17 and m=12 against 0.994 % with one instance per finger in a later scratch run (the note
+  "Low-current end at 125 C", section 2). The figure is sigma/mean of branch 1 over input current.
 - **Models.** Schematic level, cornerMOSlv.lib mos_tt, mos_ss, mos_ff with the PSP OSDI library, and
   cornerCAP.lib cap_typ at every corner. Junctions are computed from w, as in the unit-mirror study.
 
