@@ -1,6 +1,7 @@
 import importlib.util
 import math
 import os
+import re
 import shutil
 import subprocess
 
@@ -327,3 +328,14 @@ def test_loop_gain_against_voltage_injection(tmp_path):
         assert fu == pytest.approx(fu_v, rel=tolerance)
         assert pm == pytest.approx(pm_v, abs=1)
         assert t0 == pytest.approx(t0_v, rel=1e-3)
+
+
+def test_drawn_monte_carlo_against_the_topology_run():
+    # Two 40-sample runs of the same cells with other bench copies around them, so the draws differ:
+    # each sigma scatters by about 11 %, and a factor of 2 falls far outside 0.6 .. 1.6.
+    drawn = (ROOT / "study" / "low_current_125c" / "drawn" / "results.txt").read_text()
+    topo = (ROOT / "study" / "topology_sg13g2" / "results.txt").read_text()
+    for pol, kind in (("N", "nmos"), ("P", "pmos")):
+        ours = float(re.search(rf"^sigma/mean, % {pol}\s+(\S+)", drawn, re.M).group(1))
+        theirs = float(re.search(rf"^tt\s+unit c self-cascode, drawn {kind}\s+(\S+)", topo, re.M).group(1))
+        assert 0.6 < ours / theirs < 1.6, (pol, ours, theirs)
