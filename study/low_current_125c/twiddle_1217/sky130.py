@@ -23,10 +23,10 @@ IBIAS = 0.1                     # uA
 
 # unit of the drawn SKY130 unit_pmirror, one finger each
 BOTTOM = (6.0, 3.0)
-TOP = (6.0, 0.75)
+TOP = (1.5, 0.5)
 
 # amplifier, bias and reference, (w, l, m) in um
-AMPLIFIER = {"pair": (0.5, 4.0, 1), "load": (2.0, 1.0, 1), "bias": (1.0, 4.0, 1), "tail": (1.0, 4.0, 4),
+AMPLIFIER = {"pair": (0.42, 8.0, 1), "load": (8.0, 0.5, 1), "bias": (1.0, 4.0, 1), "tail": (1.0, 4.0, 4),
              "diode": (0.5, 4.0, 1), "follower": (0.5, 4.0, 64)}
 COMPENSATION = (30.0, 30.0)     # in to g
 INPUT_CAP = (7.0, 7.0)          # in to VDD
@@ -164,9 +164,9 @@ def pdk_root():
     return root
 
 
-def build(run, compensation=COMPENSATION):
+def build(run, compensation=COMPENSATION, keep=False):
     os.makedirs(run, exist_ok=True)
-    for item in os.listdir(run):
+    for item in [] if keep else os.listdir(run):
         os.remove(os.path.join(run, item))
     lines = twiddle_cell(compensation=compensation) + [""] + twiddle_cell("lc_twiddle_loop", True, compensation)
     with open(os.path.join(run, "cells.spice"), "w") as f:
@@ -179,13 +179,34 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corners", help="comma-separated corners of a scouting run, written to run/sky130/partial.txt")
     parser.add_argument("--only", default="dc,steps,mc,loop")
+    parser.add_argument("--jobs", type=int, default=lc.JOBS, help="ngspice runs at once")
+    parser.add_argument("--run", default=os.path.join(HERE, "run", "sky130"), help="scratch folder of the decks")
+    parser.add_argument("--keep", action="store_true", help="add decks to RUN without clearing it")
+    parser.add_argument("--collect", action="store_true",
+                        help="run nothing, report what RUN holds into results_sky130.txt")
+    parser.add_argument("--set", action="append", default=[],
+                        help="scouting override of a size, as pair=W/L/M, load=..., tail=..., cc=W/L, cn=W/L, top=W/L")
     args = parser.parse_args()
+    for item in args.set:
+        key, text = item.split("=")
+        numbers = tuple(float(x) for x in text.split("/"))
+        if key in AMPLIFIER:
+            AMPLIFIER[key] = (numbers[0], numbers[1], int(numbers[2]))
+        else:
+            globals()[{"cc": "COMPENSATION", "cn": "INPUT_CAP", "top": "TOP", "bottom": "BOTTOM"}[key]] = numbers
     kinds = set(args.only.split(","))
     corners = [c for c in CORNERS if args.corners is None or c[0] in args.corners.split(",")]
     root = pdk_root()
     version = lc.ngspice_version()
-    run = os.path.join(HERE, "run", "sky130")
-    build(run)
+    run = args.run
+    if args.collect:
+        R = {name: twiddle.measure(run, name, twiddle.available(run, name)) for name, *_ in corners}
+        lines = report(R, version, {"dc", "steps", "mc", "loop"})
+        with open(os.path.join(HERE, "results_sky130.txt"), "w") as f:
+            f.write("\n".join(lines) + "\n")
+        print("\n".join(lines))
+        return
+    build(run, COMPENSATION, args.keep)
 
     decks = []
     for name, lib, temp, vdd in corners:
@@ -198,7 +219,7 @@ def main():
             deck = f"{kind}_{name}.sp"
             lc.write_deck(run, deck, lines, root)
             decks.append(deck)
-    lc.run_decks(run, sorted(decks, key=lambda d: ("mc_", "dc_", "loop_").index(d[:d.index("_") + 1])))
+    lc.run_decks(run, sorted(decks, key=lambda d: ("mc_", "dc_", "loop_").index(d[:d.index("_") + 1])), args.jobs)
 
     R = {name: twiddle.measure(run, name, kinds) for name, *_ in corners}
     lines = report(R, version, kinds)

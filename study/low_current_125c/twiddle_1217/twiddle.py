@@ -4,6 +4,7 @@ import datetime
 import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -91,7 +92,19 @@ def one_finger(lines, key):
     return lines[:1]
 
 
-def twiddle_cell(parts, name="lc_twiddle", cap_scale=1.0, loop=False, unit="finger", tail_scale=1):
+def resize(lines, size):
+    """Signal fingers with their w and l replaced, size as (w, l) in um."""
+    out = []
+    for line in lines:
+        name, nodes, model, params = split_line(line)
+        params = [f"w={size[0]:g}u" if p.startswith("w=") else f"l={size[1]:g}u" if p.startswith("l=") else p
+                  for p in params]
+        out.append(join_line(name, nodes, model, params))
+    return out
+
+
+def twiddle_cell(parts, name="lc_twiddle", cap_scale=1.0, loop=False, unit="finger", tail_scale=1, size=None,
+                 cascode=None):
     """17 input units and four branches of 12 output units around the unit mirror's own amplifier.
 
     With loop the amplifier's sense gate is cut from xi, as in the attempt's loop variants: xi becomes
@@ -99,12 +112,13 @@ def twiddle_cell(parts, name="lc_twiddle", cap_scale=1.0, loop=False, unit="fing
     """
     sense = {"xi": "lf"} if loop else {}
     side = {"xi": "lb"} if loop else {}
-    if unit == "finger":
-        inputs = one_finger(parts["MI"], "MI") + one_finger(parts["MCI"], "MCI")
-        outputs = one_finger(parts["MO"], "MO") + one_finger(parts["MCO"], "MCO")
-    else:
-        inputs = parts["MI"] + parts["MCI"]
-        outputs = parts["MO"] + parts["MCO"]
+    groups = {key: one_finger(parts[key], key) if unit == "finger" else parts[key] for key in ("MI", "MCI", "MO", "MCO")}
+    if size:
+        groups["MI"], groups["MO"] = resize(groups["MI"], size), resize(groups["MO"], size)
+    if cascode:
+        groups["MCI"], groups["MCO"] = resize(groups["MCI"], cascode), resize(groups["MCO"], cascode)
+    inputs = groups["MI"] + groups["MCI"]
+    outputs = groups["MO"] + groups["MCO"]
     inner_in = private_nodes(inputs)
     inner_out = private_nodes(outputs)
 
@@ -254,6 +268,12 @@ def slowest(t, tr, j):
     return max(found, key=lambda s: s[0])
 
 
+def available(run, name):
+    """Kinds whose output of corner name is in run."""
+    files = {"dc": "dc", "steps": "tr", "mc": "mc", "loop": "loop0"}
+    return {kind for kind, suffix in files.items() if os.path.isfile(os.path.join(run, f"{name}_{suffix}.txt"))}
+
+
 def measure(run, name, kinds=("dc", "steps", "mc", "loop")):
     r = {}
     path = lambda suffix: os.path.join(run, f"{name}_{suffix}.txt")     # noqa: E731
@@ -302,11 +322,17 @@ def cells_commit(path):
     return head or "not in git", digest
 
 
-def build(run, cells_path, cap_scale, unit="finger", tail_scale=1):
+def build(run, cells_path, cap_scale, unit="finger", tail_scale=1, size=None, cascode=None, keep=False):
     _, _, parts = unit_parts(cells_path)
-    lc.stage(run, cells_path)
-    lines = (twiddle_cell(parts, cap_scale=cap_scale, unit=unit, tail_scale=tail_scale) + [""]
-             + twiddle_cell(parts, "lc_twiddle_loop", cap_scale, loop=True, unit=unit, tail_scale=tail_scale))
+    if keep:
+        os.makedirs(run, exist_ok=True)
+        shutil.copy(cells_path, os.path.join(run, "cells.spice"))
+        with open(os.path.join(run, "feed.spice"), "w") as f:
+            f.write("* unit_pmirror_c of study/topology_sg13g2/cells.spice, renamed by lc.py\n" + lc.feed_cell() + "\n")
+    else:
+        lc.stage(run, cells_path)
+    options = {"cap_scale": cap_scale, "unit": unit, "tail_scale": tail_scale, "size": size, "cascode": cascode}
+    lines = (twiddle_cell(parts, **options) + [""] + twiddle_cell(parts, "lc_twiddle_loop", loop=True, **options))
     with open(os.path.join(run, "twiddle.spice"), "w") as f:
         f.write("* written by study/low_current_125c/twiddle_1217/twiddle.py from the lc_pmirror of "
                 f"{os.path.abspath(cells_path)}\n" + "\n".join(lines) + "\n")
@@ -318,10 +344,16 @@ def main():
     parser.add_argument("cells", nargs="?", default=DEFAULT_CELLS)
     parser.add_argument("--ibias", type=float, default=0.1, help="uA into every ibias pin")
     parser.add_argument("--cap-scale", type=float, default=1.0, help="area factor of the in-g compensation MIM")
+    parser.add_argument("--size", help="W/L in um of the MI and MO fingers in place of the unit mirror's")
+    parser.add_argument("--cascode", help="W/L in um of the MCI and MCO devices in place of the unit mirror's")
     parser.add_argument("--tail-scale", type=int, default=1, help="factor on the amplifier tail's m")
     parser.add_argument("--corners", help="comma-separated corners of a scouting run, written to RUN/partial.txt")
     parser.add_argument("--only", default="dc,steps,mc,loop")
+    parser.add_argument("--jobs", type=int, default=lc.JOBS, help="ngspice runs at once")
     parser.add_argument("--run", default=os.path.join(HERE, "run", "sg13g2"), help="scratch folder of the decks")
+    parser.add_argument("--keep", action="store_true", help="add decks to RUN without clearing it")
+    parser.add_argument("--collect", action="store_true",
+                        help="run nothing, report what RUN holds into results.txt")
     parser.add_argument("--unit", choices=("finger", "mirror"), default="finger",
                         help="a unit is one MI finger with one MCI, or the unit mirror's whole input side")
     args = parser.parse_args()
@@ -331,7 +363,16 @@ def main():
     root = lc.pdk_root()
     version = lc.ngspice_version()
     run = args.run
-    build(run, args.cells, args.cap_scale, args.unit, args.tail_scale)
+    size = tuple(float(x) for x in args.size.split("/")) if args.size else None
+    cascode = tuple(float(x) for x in args.cascode.split("/")) if args.cascode else None
+    if args.collect:
+        R = {name: measure(args.run, name, available(args.run, name)) for name, *_ in corners}
+        lines = report(R, args, version, {"dc", "steps", "mc", "loop"})
+        with open(os.path.join(HERE, "results.txt"), "w") as f:
+            f.write("\n".join(lines) + "\n")
+        print("\n".join(lines))
+        return
+    build(run, args.cells, args.cap_scale, args.unit, args.tail_scale, size, cascode, args.keep)
 
     decks = []
     for name, lib, temp, vdd in corners:
@@ -344,7 +385,7 @@ def main():
             deck = f"{kind}_{name}.sp"
             lc.write_deck(run, deck, lines, root)
             decks.append(deck)
-    lc.run_decks(run, sorted(decks, key=lambda d: ("mc_", "dc_", "loop_").index(d[:d.index("_") + 1])))
+    lc.run_decks(run, sorted(decks, key=lambda d: ("mc_", "dc_", "loop_").index(d[:d.index("_") + 1])), args.jobs)
 
     R = {name: measure(run, name, kinds) for name, *_ in corners}
     lines = report(R, args, version, kinds)
@@ -368,17 +409,25 @@ def report(R, args, version, kinds):
     return L + report_tables(R, kinds)
 
 
+def pick(R, c, key, fmt=None, index=None):
+    """A figure of corner c for the report, or 'not run' where its deck was not run."""
+    if key not in R[c]:
+        return "not run"
+    found = R[c][key] if index is None else R[c][key][index]
+    return found if fmt is None else fmt(found)
+
+
 def weight_table(R, names):
     row = lc.row
     L = []
     L.append("# WEIGHT: w(I)/0.70711 - 1 in %, branch at 10 nA and 1 uA; worst = signed worst over 13 currents "
              "10 nA..1 uA and 4 branches")
     for b in range(BRANCHES):
-        L.append(row(f"weight at 10 nA, branch {b + 1}, %", [R[c]["w10"][b] for c in names], "+.3f"))
+        L.append(row(f"weight at 10 nA, branch {b + 1}, %", [pick(R, c, "w10", index=b) for c in names], "+.3f"))
     for b in range(BRANCHES):
-        L.append(row(f"weight at 1 uA, branch {b + 1}, %", [R[c]["w1u"][b] for c in names], "+.3f"))
-    L.append(row("worst weight, %", [R[c]["worst"] for c in names], "+.3f"))
-    L.append(row("worst at branch / nA", [f"{R[c]['worst_branch']}/{R[c]['worst_at']:.1f}" for c in names], ""))
+        L.append(row(f"weight at 1 uA, branch {b + 1}, %", [pick(R, c, "w1u", index=b) for c in names], "+.3f"))
+    L.append(row("worst weight, %", [pick(R, c, "worst") for c in names], "+.3f"))
+    L.append(row("worst at branch / nA", [pick(R, c, "worst_at", lambda at: f"{R[c]['worst_branch']}/{at:.1f}") for c in names], ""))
     L.append("")
     return L
 
@@ -387,26 +436,24 @@ def report_tables(R, kinds):
     names = list(R)
     row = lc.row
     L = [row("corner", names, ""), ""]
-    if "dc" not in kinds:
-        kinds = set(kinds) - {"steps"}
     if "dc" in kinds:
         L += weight_table(R, names)
     if "steps" in kinds:
         L.append("# SETTLING: 1 % settling in us from the step's midpoint / overshoot in % of the step / band exits,")
         L.append("# slowest of the four branches, final value 30 us after the step")
         for j, (a, b) in enumerate(lc.STEPS):
-            L.append(row(f"{a}A -> {b}A", [lc.fmt_step(R[c]["step", j]) for c in names], ""))
+            L.append(row(f"{a}A -> {b}A", [pick(R, c, ("step", j), lc.fmt_step) for c in names], ""))
         L.append("")
     if "loop" in kinds:
         L.append("# LOOP GAIN T = -v(lb)/v(lf) of the input amplifier: unity-gain frequency in MHz / phase margin in deg")
         for j, label in enumerate(lc.LOOP_INPUTS):
-            L.append(row(f"input amplifier {label}A", [lc.fmt_loop(R[c]["loop", j]) for c in names], ""))
+            L.append(row(f"input amplifier {label}A", [pick(R, c, ("loop", j), lc.fmt_loop) for c in names], ""))
         L.append("")
     if "mc" in kinds:
         L.append(f"# MONTE CARLO: {lc.SAMPLES} benches at 100 nA, .option seed={lc.SEED}, mos_*_mismatch, "
                  "ratio Iout(branch 1)/Iin")
-        L.append(row("mean", [R[c]["mc_mean"] for c in names], ".5f"))
-        L.append(row("sigma/mean, %", [R[c]["mc_sigma"] for c in names], ".3f"))
+        L.append(row("mean", [pick(R, c, "mc_mean") for c in names], ".5f"))
+        L.append(row("sigma/mean, %", [pick(R, c, "mc_sigma") for c in names], ".3f"))
         L.append("")
     return L
 
