@@ -200,7 +200,12 @@ def main():
     version = lc.ngspice_version()
     run = args.run
     if args.collect:
-        R = {name: twiddle.measure(run, name, twiddle.available(run, name)) for name, *_ in corners}
+        R = {}
+        for name, *_ in corners:
+            kinds, fallback = twiddle.available(run, name)
+            R[name] = twiddle.measure(run, name, kinds)
+            if fallback:
+                R[name]["mc_mean"] = R[name]["mc_sigma"] = "no op"
         lines = report(R, version, {"dc", "steps", "mc", "loop"})
         with open(os.path.join(HERE, "results_sky130.txt"), "w") as f:
             f.write("\n".join(lines) + "\n")

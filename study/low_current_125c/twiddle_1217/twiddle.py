@@ -269,9 +269,21 @@ def slowest(t, tr, j):
 
 
 def available(run, name):
-    """Kinds whose output of corner name is in run."""
-    files = {"dc": "dc", "steps": "tr", "mc": "mc", "loop": "loop0"}
-    return {kind for kind, suffix in files.items() if os.path.isfile(os.path.join(run, f"{name}_{suffix}.txt"))}
+    """Kinds of corner name whose output and clean log are in run, and whether the Monte Carlo op fell back
+    to a transient."""
+    files = {"dc": ("dc", "dc"), "steps": ("tr", "dc"), "mc": ("mc", "mc"), "loop": ("loop0", "loop")}
+    found, fallback = set(), False
+    for kind, (suffix, deck) in files.items():
+        log = os.path.join(run, f"{deck}_{name}.log")
+        if not os.path.isfile(os.path.join(run, f"{name}_{suffix}.txt")):
+            continue
+        if not os.path.isfile(log):
+            raise HarnessError(f"{run}: {name}_{suffix}.txt has no log {os.path.basename(log)}")
+        if lc.check_log(f"{deck}_{name}.sp", log, fallback_ok=kind == "mc"):
+            fallback = True
+            continue
+        found.add(kind)
+    return found, fallback
 
 
 def measure(run, name, kinds=("dc", "steps", "mc", "loop")):
@@ -366,7 +378,15 @@ def main():
     size = tuple(float(x) for x in args.size.split("/")) if args.size else None
     cascode = tuple(float(x) for x in args.cascode.split("/")) if args.cascode else None
     if args.collect:
-        R = {name: measure(args.run, name, available(args.run, name)) for name, *_ in corners}
+        with open(args.cells, "rb") as named, open(os.path.join(args.run, "cells.spice"), "rb") as used:
+            if named.read() != used.read():
+                raise HarnessError(f"{args.run} was run with other cells than {args.cells}")
+        R = {}
+        for name, *_ in corners:
+            kinds, fallback = available(args.run, name)
+            R[name] = measure(args.run, name, kinds)
+            if fallback:
+                R[name]["mc_mean"] = R[name]["mc_sigma"] = "no op"
         lines = report(R, args, version, {"dc", "steps", "mc", "loop"})
         with open(os.path.join(HERE, "results.txt"), "w") as f:
             f.write("\n".join(lines) + "\n")
