@@ -118,3 +118,29 @@ def test_worst_weight_picks_signed_largest_in_either_order():
         value, branch, at = twiddle.worst_weight(twiddle.weights(dc), base["i(vwi)"])
         assert value == pytest.approx(-300 * 0.01) and branch == (4 if first > 0 else 2)
         assert at == pytest.approx(1e-8 * 10 ** ((9 if first > 0 else 3) / 6) * 1e9)
+
+
+# SPLIT MONTE CARLO
+
+def split_run(folder, log_text, drop_log=None):
+    for s in range(twiddle.lc.SAMPLES):
+        (folder / f"tt_{s}_mc.txt").write_text(" i(vm0i) i(vm0o1)\n 1e-7 7.06e-8\n")
+        if s != drop_log:
+            (folder / f"mcs_tt_{s}.log").write_text(log_text)
+
+
+def test_split_monte_carlo_is_collected(tmp_path):
+    split_run(tmp_path, "Note: Simulation executed from .control section\n")
+    kinds, fallback = twiddle.available(str(tmp_path), "tt")
+    assert kinds == {"mc"} and not fallback
+    assert twiddle.measure(str(tmp_path), "tt", kinds)["mc_mean"] == pytest.approx(0.706)
+
+
+def test_split_monte_carlo_fallback_or_missing_log(tmp_path):
+    (tmp_path / "a").mkdir()
+    split_run(tmp_path / "a", "Transient op started\n")
+    assert twiddle.available(str(tmp_path / "a"), "tt") == (set(), True)
+    (tmp_path / "b").mkdir()
+    split_run(tmp_path / "b", "fine\n", drop_log=7)
+    with pytest.raises(twiddle.HarnessError, match="no log mcs_tt_7.log"):
+        twiddle.available(str(tmp_path / "b"), "tt")

@@ -103,12 +103,12 @@ def bench(L, tag, source, cell="lc_twiddle", loop=""):
         L.append(f"X{tag}L{b} l{b}{tag} term vdd 0 unit_nmirror")
 
 
-def head(title, lib, temp, vdd, mc=False):
+def head(title, lib, temp, vdd, mc=False, seed=lc.SEED):
     L = [f"* 12:17 twiddle of the regulated input on SKY130, {title}, {lib}, {temp} C, {vdd} V",
          "* written by study/low_current_125c/twiddle_1217/sky130.py",
          f".lib {{PDK_ROOT}}/{LIB} {lib}{'_mm' if mc else ''}"]
     if mc:
-        L.append(f".option seed={lc.SEED}")
+        L.append(f".option seed={seed}")
     return L + [lc.OPTIONS, ".include cells.spice"]
 
 
@@ -134,13 +134,13 @@ def dc_deck(name, lib, temp, vdd, steps=True):
     return head("DC and steps", lib, temp, vdd) + [""] + L + [""] + ctl + [".endc", ".end"]
 
 
-def mc_deck(name, lib, temp, vdd, samples=lc.SAMPLES):
+def mc_deck(name, lib, temp, vdd, samples=lc.SAMPLES, seed=lc.SEED):
     L = supplies(vdd) + [""]
     for s in range(samples):
         bench(L, f"m{s}", ("I", f"{lc.MC_INPUT:g}"))
     vectors = " ".join(f"i(vm{s}i) i(vm{s}o1)" for s in range(samples))
     ctl = [*control(temp), "op", f"wrdata {name}_mc.txt {vectors}", ".endc", ".end"]
-    return head("Monte Carlo at 100 nA", lib, temp, vdd, mc=True) + [""] + L + [""] + ctl
+    return head("Monte Carlo at 100 nA", lib, temp, vdd, mc=True, seed=seed) + [""] + L + [""] + ctl
 
 
 def loop_deck(name, lib, temp, vdd):
@@ -224,7 +224,12 @@ def main():
             deck = f"{kind}_{name}.sp"
             lc.write_deck(run, deck, lines, root)
             decks.append(deck)
-    lc.run_decks(run, sorted(decks, key=lambda d: ("mc_", "dc_", "loop_").index(d[:d.index("_") + 1])), args.jobs)
+        for sample in range(lc.SAMPLES if "mcsplit" in kinds else 0):
+            deck = twiddle.split_deck(name, sample)
+            lc.write_deck(run, deck, mc_deck(f"{name}_{sample}", lib, temp, vdd, 1, sample + 1), root)
+            decks.append(deck)
+    lc.run_decks(run, sorted(decks, key=lambda d: ("mc_", "mcs_", "dc_", "loop_").index(d[:d.index("_") + 1])), args.jobs)
+    kinds = {"mc" if k == "mcsplit" else k for k in kinds}
 
     R = {name: twiddle.measure(run, name, kinds) for name, *_ in corners}
     lines = report(R, version, kinds)

@@ -268,6 +268,14 @@ def slowest(t, tr, j):
     return max(found, key=lambda s: s[0])
 
 
+def split_deck(name, s):
+    return f"mcs_{name}_{s}.sp"
+
+
+def split_output(run, name, s):
+    return os.path.join(run, f"{name}_{s}_mc.txt")
+
+
 def available(run, name):
     """Kinds of corner name whose output and clean log are in run, and whether the Monte Carlo op fell back
     to a transient."""
@@ -283,6 +291,17 @@ def available(run, name):
             fallback = True
             continue
         found.add(kind)
+    # Monte Carlo split into one deck a sample, seeds 1 to 40
+    split = [split_output(run, name, s) for s in range(lc.SAMPLES)]
+    if "mc" not in found and all(os.path.isfile(f) for f in split):
+        for s in range(lc.SAMPLES):
+            deck = split_deck(name, s)
+            log = os.path.join(run, deck[:-3] + ".log")
+            if not os.path.isfile(log):
+                raise HarnessError(f"{run}: no log {os.path.basename(log)}")
+            fallback |= lc.check_log(deck, log, fallback_ok=True)
+        if not fallback:
+            found.add("mc")
     return found, fallback
 
 
@@ -306,9 +325,13 @@ def measure(run, name, kinds=("dc", "steps", "mc", "loop")):
             except ValueError as error:
                 raise HarnessError(f"dc_{name}.sp, step {lc.STEPS[j]}: {error}")
     if "mc" in kinds:
-        data, _ = lc.vectors(path("mc"), f"mc_{name}.sp")
+        if os.path.isfile(path("mc")):
+            data, _ = lc.vectors(path("mc"), f"mc_{name}.sp")
+            samples = [(data, s) for s in range(lc.SAMPLES)]
+        else:
+            samples = [(lc.vectors(split_output(run, name, s), split_deck(name, s))[0], 0) for s in range(lc.SAMPLES)]
         try:
-            ratio = np.array([data[f"i(vm{s}o1)"][0] / data[f"i(vm{s}i)"][0] for s in range(lc.SAMPLES)])
+            ratio = np.array([data[f"i(vm{s}o1)"][0] / data[f"i(vm{s}i)"][0] for data, s in samples])
         except KeyError as error:
             raise HarnessError(f"{path('mc')}: no vector {error}")
         r["mc_mean"] = np.mean(ratio)
@@ -405,8 +428,14 @@ def main():
             deck = f"{kind}_{name}.sp"
             lc.write_deck(run, deck, lines, root)
             decks.append(deck)
-    lc.run_decks(run, sorted(decks, key=lambda d: ("mc_", "dc_", "loop_").index(d[:d.index("_") + 1])), args.jobs)
+        # one bench a deck converges where 40 in one deck stall in gmin stepping
+        for sample in range(lc.SAMPLES if "mcsplit" in kinds else 0):
+            lines = mc_deck(f"{name}_{sample}", lib, temp, vdd, args.ibias, 1, sample + 1)
+            lc.write_deck(run, split_deck(name, sample), lines, root)
+            decks.append(split_deck(name, sample))
+    lc.run_decks(run, sorted(decks, key=lambda d: ("mc_", "mcs_", "dc_", "loop_").index(d[:d.index("_") + 1])), args.jobs)
 
+    kinds = {"mc" if k == "mcsplit" else k for k in kinds}
     R = {name: measure(run, name, kinds) for name, *_ in corners}
     lines = report(R, args, version, kinds)
     full = args.corners is None and kinds == {"dc", "steps", "mc", "loop"}
@@ -470,8 +499,8 @@ def report_tables(R, kinds):
             L.append(row(f"input amplifier {label}A", [pick(R, c, ("loop", j), lc.fmt_loop) for c in names], ""))
         L.append("")
     if "mc" in kinds:
-        L.append(f"# MONTE CARLO: {lc.SAMPLES} benches at 100 nA, .option seed={lc.SEED}, mos_*_mismatch, "
-                 "ratio Iout(branch 1)/Iin")
+        L.append(f"# MONTE CARLO: {lc.SAMPLES} benches at 100 nA, mismatch sections, ratio Iout(branch 1)/Iin; one deck "
+                 f"with .option seed={lc.SEED}, or one deck a bench with seeds 1 to {lc.SAMPLES}")
         L.append(row("mean", [pick(R, c, "mc_mean") for c in names], ".5f"))
         L.append(row("sigma/mean, %", [pick(R, c, "mc_sigma") for c in names], ".3f"))
         L.append("")
