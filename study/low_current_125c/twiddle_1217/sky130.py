@@ -245,7 +245,7 @@ def report(R, version, kinds):
     L = [f"# 12:17 twiddle of the regulated input on SKY130, schematic with drawn junctions, "
          f"{datetime.date.today().isoformat()}, {version}, one thread per deck",
          "# written by study/low_current_125c/twiddle_1217/sky130.py; decks run/sky130/*_CORNER.sp",
-         f"# models sky130.lib.spice tt / ss / ff (Monte Carlo: tt_mm / ss_mm / ff_mm, .option seed={lc.SEED})",
+         "# models sky130.lib.spice tt / ss / ff (Monte Carlo: tt_mm / ss_mm / ff_mm)",
          f"# units pfet_01v8 {BOTTOM[0]:g}/{BOTTOM[1]:g} (MI, MO) under {TOP[0]:g}/{TOP[1]:g} (MCI, MCO), one finger each, "
          "ad/as/pd/ps of an inner finger",
          f"# amplifier pair nfet {A['pair'][0]:g}/{A['pair'][1]:g}, load pfet {A['load'][0]:g}/{A['load'][1]:g}, "

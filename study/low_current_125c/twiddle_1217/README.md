@@ -64,21 +64,21 @@ SG13G2:
 
 | corner | weight at 10 nA | worst weight (at) | 10 -> 100 nA | 1 uA steps | MC sigma/mean |
 |---|---|---|---|---|---|
-| tt | -0.117 | -0.172 (147 nA) | 5.37 | 3.73 | MC_TT |
-| ss_cold | -0.176 | -0.195 (1 uA) | 5.46 | 4.06 | MC_SS_COLD |
-| ss_hot | +5.544 | +5.544 (10 nA) | 7.81 | 5.17 | MC_SS_HOT |
-| ff_cold | -0.018 | -0.168 (215 nA) | 3.47 | 2.51 | MC_FF_COLD |
-| ff_hot | +64.139 | +64.139 (10 nA) | 12.01 | 4.28 | MC_FF_HOT |
+| tt | -0.117 | -0.172 (147 nA) | 5.37 | 3.73 | 1.096 |
+| ss_cold | -0.176 | -0.195 (1 uA) | 5.46 | 4.06 | 1.398 |
+| ss_hot | +5.544 | +5.544 (10 nA) | 7.81 | 5.17 | 0.799 |
+| ff_cold | -0.018 | -0.168 (215 nA) | 3.47 | 2.51 | 1.411 |
+| ff_hot | +64.139 | +64.139 (10 nA) | 12.01 | 4.28 | 0.791 |
 
 SKY130, schematic with drawn junctions:
 
 | corner | weight at 10 nA | worst weight (at) | 10 -> 100 nA | 1 uA steps | MC sigma/mean |
 |---|---|---|---|---|---|
-| tt | -0.160 | -0.174 (1 uA) | 16.84 | 11.46 | SKY_TT |
-| ss_cold | -0.155 | -0.183 (1 uA) | 13.50 | 7.38 | SKY_SS_COLD |
-| ss_hot | -0.161 | -0.175 (1 uA) | 18.78 | 12.84 | SKY_SS_HOT |
-| ff_cold | -0.144 | -0.174 (1 uA) | 13.54 | 7.48 | SKY_FF_COLD |
-| ff_hot | -0.148 | -0.161 (1 uA) | 17.94 | 12.19 | SKY_FF_HOT |
+| tt | -0.160 | -0.174 (1 uA) | 16.84 | 11.46 | 0.828 |
+| ss_cold | -0.155 | -0.183 (1 uA) | 13.50 | 7.38 | 0.923 |
+| ss_hot | -0.161 | -0.175 (1 uA) | 18.78 | 12.84 | not run |
+| ff_cold | -0.144 | -0.174 (1 uA) | 13.54 | 7.48 | not run |
+| ff_hot | -0.148 | -0.161 (1 uA) | 17.94 | 12.19 | not run |
 
 On SKY130 the regulated 12:17 holds the weight row at every corner with only the ratio's own
 -0.17 % left, against +0.326 % for the passive 12:17 at 10 nA, ff_hot. On SG13G2 it holds the
@@ -128,7 +128,7 @@ charge it. The SKY130 settling rows are not met by this cell.
 | row | SG13G2 | SKY130 |
 |---|---|---|
 | twiddle_weight_err (+-1.5 %) | missed at ss_hot (+5.544 %) and ff_hot (+64.139 %) | met, worst -0.183 % (ss_cold) |
-| twiddle_mc_sigma (<= 2 %) | MC_ROW_SG | MC_ROW_SKY |
+| twiddle_mc_sigma (<= 2 %) | met, worst 1.411 % (ff_cold), just over the 1.4 % budget | met at tt (0.828 %) and ss_cold (0.923 %), not run at the other three corners |
 | twiddle_settle (<= 5 us) | missed at 4 corners, 5.37 to 12.01 us, met at ff_cold (3.47 us) | missed, 13.50 to 18.78 us |
 | twiddle_settle_1u (<= 5 us) | missed at ss_hot (5.17 us), met elsewhere | missed, 7.38 to 12.84 us |
 
