@@ -178,7 +178,7 @@ def build(run, compensation=COMPENSATION, keep=False):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corners", help="comma-separated corners of a scouting run, written to run/sky130/partial.txt")
-    parser.add_argument("--only", default="dc,steps,mc,loop")
+    parser.add_argument("--only", default="dc,steps,mcsplit,loop")
     parser.add_argument("--jobs", type=int, default=lc.JOBS, help="ngspice runs at once")
     parser.add_argument("--run", default=os.path.join(HERE, "run", "sky130"), help="scratch folder of the decks")
     parser.add_argument("--keep", action="store_true", help="add decks to RUN without clearing it")

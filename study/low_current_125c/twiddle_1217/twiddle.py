@@ -383,7 +383,7 @@ def main():
     parser.add_argument("--cascode", help="W/L in um of the MCI and MCO devices in place of the unit mirror's")
     parser.add_argument("--tail-scale", type=int, default=1, help="factor on the amplifier tail's m")
     parser.add_argument("--corners", help="comma-separated corners of a scouting run, written to RUN/partial.txt")
-    parser.add_argument("--only", default="dc,steps,mc,loop")
+    parser.add_argument("--only", default="dc,steps,mcsplit,loop")
     parser.add_argument("--jobs", type=int, default=lc.JOBS, help="ngspice runs at once")
     parser.add_argument("--run", default=os.path.join(HERE, "run", "sg13g2"), help="scratch folder of the decks")
     parser.add_argument("--keep", action="store_true", help="add decks to RUN without clearing it")

@@ -58,7 +58,9 @@ the library's drawn unit_nmirror, and ibias comes from a drawn unit_pmirror copy
 The figures below are from results.txt (SG13G2) and results_sky130.txt (SKY130), runs of
 2026-12-20 with ngspice-45, cells of regulated_input at commit dc89bc0. Weight errors are in %,
 settling in us, and the 1 uA column is the slowest of the three steps to and from 1 uA. The four
-branches agree to the printed digit at every corner, so one value stands for all four.
+branches agree to the printed digit at every corner, so one value stands for all four. A single
+deck of 40 benches with `.option seed=1` gave 0.980 % at tt for SG13G2, in a run stopped before
+the other corners.
 
 SG13G2:
 
@@ -100,7 +102,7 @@ amplifier's output range near VDD or from a finger that leaks far less at 125 C.
 
 ### Compensation with 65 gates on g
 
-The loop keeps 52 to 85 deg of phase margin from 10 nA to 2.41 uA at every corner except ff_hot at
+The loop keeps 52 to 86 deg of phase margin from 10 nA to 2.41 uA at every corner except ff_hot at
 10 nA, where the loop has no gain left (results.txt). The capacitor and the bias were therefore left
 as in lc_pmirror. We tried the alternatives at tt (scouting runs, 2026-12-20):
 
@@ -114,8 +116,8 @@ as in lc_pmirror. We tried the alternatives at tt (scouting runs, 2026-12-20):
 | cascodes 0.25/0.5 um | 5.38 | 18.6 |
 
 The 10 -> 100 nA step is paced by the input side. In the run with 0.25/0.5 um cascodes the
-driver's current into the twiddle was still 1.8 % short of its final value 4 us after the step, so
-no change inside the twiddle's amplifier brings that step under 5 us. Note also that every step
+driver's current into the twiddle was still 1.8 % short of its final value 4 us after the step,
+which is why none of the changes inside the twiddle brought that step under 5 us. Note also that every step
 leaves the 1 % band once more after entering it (one band exit), so the loop rings slightly.
 
 On SKY130 the phase margin at 10 nA is only 20 to 29 deg at tt, the hot corners and ff_cold, and
@@ -135,7 +137,7 @@ charge it. The SKY130 settling rows are not met by this cell.
 ### Running
 
 `make` (PDK_ROOT set) writes results.txt from the regulated input's cells and results_sky130.txt,
-each run taking about 30 min of two ngspice processes. A scouting run with --corners or --only
+each run taking about 20 min with two ngspice processes. A scouting run with --corners or --only
 writes run/KIT/partial.txt instead. The runs of 2026-12-20 were split (weight, steps and loop gain
 in one folder, Monte Carlo in another), and results.txt was then written with --collect from the
 decks' outputs and logs. A log that shows an ngspice error, or a transient operating point outside
