@@ -6,14 +6,14 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import ROOT
 
 FOLDER = ROOT / "study" / "low_current_125c" / "twiddle_1217"
 sys.path.insert(0, str(FOLDER))
 import sky130  # noqa: E402
 import twiddle  # noqa: E402
 
-CELLS = CASES / "lc_twiddle_1217" / "cells.spice"
+CELLS = ROOT / "study" / "low_current_125c" / "regulated_input" / "cells.spice"
 EXPECTED = {"MI": 17, "MCI": 17, **{f"{g}{b}": 12 for g in ("MO", "MCO") for b in range(1, 5)}}
 
 
