@@ -1010,9 +1010,9 @@ shared with other runs, so wall times are rough.
 | the bound run | `bound/` | `make` (run_bound.py on the decks of write_decks.py), about 26 min | section 1, `bound/results.txt` |
 | the drawn reference | `drawn/` | `python3 ../harness/lc.py`, 2 to 3 min | section 3, `drawn/results.txt` |
 | attempt 1 | `drain_equalised/` | `python3 record.py dc loop points steps start` and `python3 record.py report`, with the harness's benches and measures in smaller decks; Monte Carlo from the harness's own mc decks | section 4, `drain_equalised/results.txt` |
-| attempt 2 | `regulated_input/` | `python3 ../harness/lc.py` | section 5, `regulated_input/results.txt` |
+| attempt 2 | `regulated_input/` | `python3 ../harness/lc.py`, rerun with the harness that prints 'no op' for a Monte Carlo corner reached by the transient fallback, about 40 min | section 5, `regulated_input/results.txt` |
 | attempt 3 | `shifted_diode/` | `python3 ../harness/lc.py`, 23.5 min | section 6, `shifted_diode/results.txt` |
-| the 12:17 runs | `twiddle_1217/` | `make` | section 8, `twiddle_1217/results.txt` |
+| the 12:17 runs | `twiddle_1217/` | `twiddle.py` and `sky130.py` in split runs (weight, steps and loop gain, then Monte Carlo one deck a sample), collected with `--collect`; `make` runs the same decks whole | section 8, `twiddle_1217/results.txt` and `results_sky130.txt` |
 | the mismatch check | `tests/cases/sizing/mc_narrow_sg13g2.sp` | `pytest -s tests/test_sizing_mc.py` | section 2 |
 
 Scratch runs of each attempt (device sweeps, single corners, trial sizes) were not kept, and the
