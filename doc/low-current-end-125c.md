@@ -293,7 +293,11 @@ its ibias pin fed by its own copy of the drawn unit_pmirror_c, which takes an id
 
 A run stops, naming the deck and its log, on any ngspice line that contains "error", a missing output
 file, a value that is not a number, or a figure that cannot be measured. Only the settling and start-up
-figures may print as unmet ("not settled", "no start").
+figures may print as unmet ("not settled", "no start"). ngspice's transient operating-point fallback
+counts as an error too, because it gave unsettled currents on attempts 1 and 2; in a Monte Carlo deck
+it prints "no op" for that corner instead. The harness does not check that every node stays between
+the rails, so a latched operating point (attempt 3 found one with a pin at -5.6 V) is caught only by
+its figures.
 
 The drawn reference (`drawn/`) reproduces the topology study's candidate C. Its worst NMOS errors are
 +2.275, +3.657, +7.714, +1.907 and +65.801 %, and its worst PMOS errors +8.785 % (ss_hot) and
