@@ -6,10 +6,18 @@ ORDER := drawn drain_equalised regulated_input shifted_diode
 ATTEMPTS := $(foreach a,$(ORDER),$(if $(wildcard $(a)/attempt.toml),$(a)))
 export PDK_ROOT
 
-all: $(ATTEMPTS) $(if $(wildcard bound/Makefile),bound)
+all: $(ATTEMPTS) $(if $(wildcard bound/Makefile),bound) twiddle_1217
 
-$(ORDER): | pdk
+$(filter-out drain_equalised,$(ORDER)): | pdk
 	cd $@ && $(PY) ../harness/lc.py
+
+# The harness's one deck per corner did not finish on these cells, so their record is written by
+# record.py from the same benches in smaller decks.
+drain_equalised: | pdk
+	cd $@ && $(PY) record.py dc loop points steps start mc && $(PY) record.py report
+
+twiddle_1217: | pdk
+	$(MAKE) -C twiddle_1217
 
 bound:
 	$(MAKE) -C bound
@@ -24,4 +32,4 @@ pdk:
 clean:
 	rm -rf $(foreach a,$(ORDER),$(a)/run)
 
-.PHONY: all pdk clean bound $(ORDER)
+.PHONY: all pdk clean bound twiddle_1217 $(ORDER)
