@@ -22,6 +22,7 @@ LAYERS = {
     "Metal3": (30, 0),
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
+    "TEXT": (63, 0),
     "NWell": (31, 0),
     "HeatTrans": (51, 0),
     "prBoundary": (189, 0),
@@ -49,6 +50,7 @@ ROLES = {
     "m2": "Metal3",
     "m2_pin": "Metal3.pin",
     "m2_label": "Metal3.text",
+    "net_label": "TEXT",          # inner-net names; the kit's LVS deck makes every text on a metal's text layer a pin
     "boundary": "prBoundary",
 }
 

@@ -48,6 +48,7 @@ ROLES = {
     "m2": "met2",
     "m2_pin": "met2.pin",
     "m2_label": "met2.label",
+    "net_label": "met1.label",    # inner-net names, on first metal
     "boundary": "prbndry",
 }
 
