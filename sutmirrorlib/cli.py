@@ -6,6 +6,7 @@ from pathlib import Path
 
 from sutmirrorlib import describe, netlist
 from sutmirrorlib.blocks import mirror
+from sutmirrorlib.checks import layout as layout_check
 
 
 # a failed write leaves no half-written GDS or netlist behind
@@ -39,7 +40,16 @@ def main(argv=None):
     b.add_argument("--out", required=True)
     b.add_argument("--cells", nargs="*")
     b.add_argument("--description", help="build one description file instead of the library's cells")
+    c = sub.add_parser("check", help="read a drawn cell back and check its placement, dummies and rings")
+    c.add_argument("--kit", required=True)
+    c.add_argument("--gds", required=True)
+    c.add_argument("--cell", required=True)
+    c.add_argument("--description", help="description file instead of the library's own for the cell")
     a = ap.parse_args(argv)
+    if a.cmd == "check":
+        code, text = layout_check.run(a.kit, a.gds, a.cell, a.description)
+        print(text, file=sys.stderr if code == 2 else sys.stdout)
+        return code
     out = Path(a.out)
     try:
         if a.description:
