@@ -6,7 +6,7 @@ CONFIGS := $(foreach k,$(KITS),signoff/butterfly_$(k).toml)
 LVS_KIT_CELLS := unit_nmirror unit_pmirror
 LVS_KIT_DECK  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
-.PHONY: all build test pytest signoff pending study clean lvs-kit
+.PHONY: all build test pytest signoff pending study clean lvs-kit check
 
 all: build
 
@@ -29,11 +29,19 @@ signoff: build
 lvs-kit: build
 	$(PY) -m sutmirrorlib.lvskit --deck $(LVS_KIT_DECK) --build build/sg13g2 --out build/lvs-kit $(LVS_KIT_CELLS)
 
+# layout check of every built cell: centroids, end dummies, guard rings
+check: build
+	@fail=0; cells=$$($(PY) -c 'from sutmirrorlib import describe; print(*describe.cell_names())') || exit 2; \
+	for k in $(KITS); do for c in $$cells; do \
+		echo "== check $$k $$c"; \
+		$(PY) -m sutmirrorlib check --kit $$k --gds build/$$k/gds/$$c.gds --cell $$c || fail=1; \
+	done; done; exit $$fail
+
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
-test: pytest signoff lvs-kit pending
+test: pytest signoff lvs-kit check pending
 
 study:
 	$(MAKE) -C study/sky130_unit_mirror

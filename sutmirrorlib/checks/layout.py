@@ -42,6 +42,7 @@ class Segment:
     gate: str
     sides: tuple
     kind: str
+    doping: str
     device: object = None
     dummy: bool = False
 
@@ -82,6 +83,7 @@ class Ring:
     index: int
     polygon: kdb.Polygon
     kind: str
+    doping: str
     net: str
     contacts: int
     metal: bool
@@ -269,6 +271,16 @@ def kind_of(table, kit, pol, side):
     return None
 
 
+def doping(pol, side):
+    where = {"in": "inside the n well", "out": "outside the n well"}.get(side, "partly in the n well")
+    return f"{pol}+ {where}" if pol else f"of mixed implant {where}"
+
+
+def listed(items, shown=3):
+    text = ", ".join(items[:shown])
+    return text + (f" and {len(items) - shown} more" if len(items) > shown else "")
+
+
 def fmt(v):
     return f"{v:.3f}"
 
@@ -310,7 +322,7 @@ def check(kit_name, gds, cell_name, description=None):
     imp_n, imp_p, well = layers.role("imp_n"), layers.role("imp_p"), layers.role("well_n")
 
     # SEGMENTS
-    segments = []
+    segments, unmatched, wrong = [], [], {}
     for polygon in channels.each():
         region = kdb.Region(polygon)
         cx, cy, area = centroid(polygon)
@@ -323,12 +335,13 @@ def check(kit_name, gds, cell_name, description=None):
         if None in named:
             raise CheckError(f"unlabelled net at the segment at {where} um "
                              f"(gate, sides: {', '.join(n or '?' for n in named)})")
-        kind = kind_of(kit.DEVICES, kit, polarity(layers, region, imp_n, imp_p), well_side(region, well))
+        pol, side = polarity(layers, region, imp_n, imp_p), well_side(region, well)
         seg = Segment(x=layers.um(cx), y=layers.um(cy), area=area * layers.dbu ** 2,
-                      box=polygon.bbox(), gate=named[0], sides=tuple(named[1:]), kind=kind)
+                      box=polygon.bbox(), gate=named[0], sides=tuple(named[1:]),
+                      kind=kind_of(kit.DEVICES, kit, pol, side), doping=doping(pol, side))
         segments.append(seg)
         if len(seg.sides) != 2:
-            failures.append(f"segment at {where} um has diffusion on {len(seg.sides)} side(s)")
+            unmatched.append(f"{where} (diffusion on {len(seg.sides)} side(s))")
             continue
         if seg.gate == desc.rail and set(seg.sides) == {desc.rail}:
             seg.dummy = True
@@ -338,11 +351,13 @@ def check(kit_name, gds, cell_name, description=None):
                 seg.device = dev
                 break
         if seg.device is None:
-            failures.append(f"segment at {where} um (gate {seg.gate}, sides {seg.sides[0]} "
-                            f"and {seg.sides[1]}) matches no device")
+            unmatched.append(f"{where} (gate {seg.gate}, sides {seg.sides[0]} and {seg.sides[1]})")
         elif seg.kind != seg.device.kind:
-            failures.append(f"segment at {where} um is {seg.kind or 'of no known kind'}, "
-                            f"device {seg.device.name} is {seg.device.kind}")
+            wrong.setdefault((seg.device.name, seg.device.kind, seg.doping), []).append(where)
+    if unmatched:
+        failures.append(f"{len(unmatched)} segment(s) match no device: {listed(unmatched)}")
+    for (name, kind, dope), places in wrong.items():
+        failures.append(f"{len(places)} segment(s) of {name} ({kind}) are {dope}: {listed(places)}")
 
     # ROWS
     rows = []
@@ -365,7 +380,7 @@ def check(kit_name, gds, cell_name, description=None):
         pol, side = polarity(layers, region, imp_n, imp_p), well_side(region, well)
         contacts = layers.role("cont").interacting(region).count()
         rings.append(Ring(index=len(rings) + 1, polygon=polygon, kind=kind_of(kit.RINGS, kit, pol, side),
-                          net=nets.name(net) or "unnamed", contacts=contacts,
+                          doping=doping(pol, side), net=nets.name(net) or "no named net", contacts=contacts,
                           metal=net is not None and nets.reaches(net, "m1")))
     for row in rows:
         row_region = kdb.Region(row.polygon)
@@ -389,8 +404,8 @@ def check(kit_name, gds, cell_name, description=None):
         elif want is None:
             failures.append(f"ring: row {row.index} at {where} has neither n nor p implant")
         elif row.ring.kind != want:
-            failures.append(f"ring {row.ring.index} around row {row.index} is "
-                            f"{row.ring.kind or 'of no known kind'}, needs {want}")
+            failures.append(f"ring {row.ring.index} around row {row.index} is {row.ring.doping}, "
+                            f"needs {want}")
     for ring in rings:
         if not ring.rows:
             continue

@@ -1,0 +1,99 @@
+# Rows are listed bottom up. In a row, d is a dummy gate and a letter one segment of that group.
+# ring is ptap, ntap or none. Options: gap cuts the ring's tap open on its right side, implant
+# draws the ring's implant as the other kind's, contacts = false leaves the ring's contacts out,
+# supply names the ring's net, unlabelled names a net drawn without its text.
+
+[abba]
+description = "pair.toml"
+rows = ["dABBAd"]
+ring = "ptap"
+
+[aabb]
+description = "pair.toml"
+rows = ["dAABBd"]
+ring = "ptap"
+
+[past_half]
+description = "pair.toml"
+rows = ["dAABBBABAd"]
+ring = "ptap"
+
+[inside_half]
+description = "pair.toml"
+rows = ["dAABABBBAAd"]
+ring = "ptap"
+
+[worst_last]
+description = "trio.toml"
+rows = ["dABBACCd"]
+ring = "ptap"
+
+[worst_first]
+description = "trio.toml"
+rows = ["dACCABBd"]
+ring = "ptap"
+
+[stacked]
+description = "pair.toml"
+rows = ["dddd", "dAAd", "dBBd", "dddd"]
+ring = "ptap"
+
+[crossed]
+description = "pair.toml"
+rows = ["dddd", "dABd", "dBAd", "dddd"]
+ring = "ptap"
+
+[dummy_between]
+description = "pair.toml"
+rows = ["dABd", "dddd", "dBAd"]
+ring = "ptap"
+
+[no_end_dummy]
+description = "pair.toml"
+rows = ["dABBA"]
+ring = "ptap"
+
+[ring_gap]
+description = "pair.toml"
+rows = ["dABBAd"]
+ring = "ptap"
+gap = true
+
+[ring_implant]
+description = "pair.toml"
+rows = ["dABBAd"]
+ring = "ptap"
+implant = true
+
+[n_ring]
+description = "pair.toml"
+rows = ["dABBAd"]
+ring = "ntap"
+
+[no_ring]
+description = "pair.toml"
+rows = ["dABBAd"]
+ring = "none"
+
+[ring_net]
+description = "pair.toml"
+rows = ["dABBAd"]
+ring = "ptap"
+supply = "VDD"
+
+[ring_uncontacted]
+description = "pair.toml"
+rows = ["dABBAd"]
+ring = "ptap"
+contacts = false
+
+[pmos_abba]
+description = "ppair.toml"
+rows = ["dABBAd"]
+ring = "ntap"
+
+[unlabelled]
+description = "pair.toml"
+rows = ["dABBAd"]
+ring = "ptap"
+unlabelled = "out"

@@ -1,0 +1,41 @@
+cell = "pair"
+about = "two-group NMOS mirror, the layout check's test cell"
+ports = ["in", "out", "VSS"]
+rail = "VSS"
+
+[[device]]
+name = "MA"
+kind = "nmos"
+d = "in"
+g = "in"
+s = "VSS"
+b = "VSS"
+size = "unit"
+
+[[device]]
+name = "MB"
+kind = "nmos"
+d = "out"
+g = "in"
+s = "VSS"
+b = "VSS"
+size = "unit"
+
+[[group]]
+name = "A"
+chain = ["MA"]
+
+[[group]]
+name = "B"
+chain = ["MB"]
+
+# the case table sets the pattern
+[placement]
+pattern = "ABBA"
+dummies = 1
+
+[size.sky130]
+unit = { w = 0.5, l = 0.5 }
+
+[size.sg13g2]
+unit = { w = 0.5, l = 0.5 }
