@@ -83,6 +83,7 @@ def test_passes(kit, case, tmp_path, capsys):
     ("no_ring", "ring"),
     ("ring_net", "ring"),
     ("ring_uncontacted", "ring"),
+    ("short", "short"),
 ])
 def test_fails(kit, case, word, tmp_path, capsys):
     code, last = check_case(kit, case, tmp_path, capsys)

@@ -304,6 +304,8 @@ def check(kit_name, gds, cell_name, description=None):
     failures = []
     for text, point in nets.stray:
         failures.append(f"label {text!r} at {at(layers, point)} lies on no metal")
+    for names in sorted({", ".join(sorted(n)) for n in nets.names.values() if len(n) > 1}):
+        failures.append(f"short: one net carries the texts {names}")
 
     # DIFFUSION AND GATES
     gate = layers.role("gate")
@@ -318,7 +320,7 @@ def check(kit_name, gds, cell_name, description=None):
         diffusion = (active + taps) - gate
     channels = (gate & device_active).merged()
     if channels.is_empty():
-        raise CheckError(f"no gate over diffusion, nothing to check")
+        raise CheckError("no gate over diffusion, nothing to check")
     imp_n, imp_p, well = layers.role("imp_n"), layers.role("imp_p"), layers.role("well_n")
 
     # SEGMENTS
@@ -372,15 +374,16 @@ def check(kit_name, gds, cell_name, description=None):
 
     # RINGS
     rings = []
+    contacts = layers.role("cont")
     for polygon in taps.each():
         if polygon.holes() == 0:
             continue
         region = kdb.Region(polygon)
         net = nets.probe("diffusion", inner_point(polygon))
         pol, side = polarity(layers, region, imp_n, imp_p), well_side(region, well)
-        contacts = layers.role("cont").interacting(region).count()
         rings.append(Ring(index=len(rings) + 1, polygon=polygon, kind=kind_of(kit.RINGS, kit, pol, side),
-                          doping=doping(pol, side), net=nets.name(net) or "no named net", contacts=contacts,
+                          doping=doping(pol, side), net=nets.name(net) or "no named net",
+                          contacts=contacts.interacting(region).count(),
                           metal=net is not None and nets.reaches(net, "m1")))
     for row in rows:
         row_region = kdb.Region(row.polygon)

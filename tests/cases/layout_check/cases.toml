@@ -1,7 +1,8 @@
 # Rows are listed bottom up. In a row, d is a dummy gate and a letter one segment of that group.
 # ring is ptap, ntap or none. Options: gap cuts the ring's tap open on its right side, implant
 # draws the ring's implant as the other kind's, contacts = false leaves the ring's contacts out,
-# supply names the ring's net, unlabelled names a net drawn without its text.
+# supply names the ring's net, unlabelled names a net drawn without its text, and second_text
+# gives a net a second text, which shorts it to that net.
 
 [abba]
 description = "pair.toml"
@@ -97,3 +98,9 @@ description = "pair.toml"
 rows = ["dABBAd"]
 ring = "ptap"
 unlabelled = "out"
+
+[short]
+description = "pair.toml"
+rows = ["dABBAd"]
+ring = "ptap"
+second_text = { out = "in" }

@@ -42,16 +42,19 @@ def row_plan(desc, text):
 
 # Every strip and the gate bar get a first-metal riser with the net's text, and dummy pads are
 # joined to the rail strips beside them in local interconnect.
-def wire(d, desc, row, unlabelled):
+def wire(d, desc, row, spec):
     c = d.rule("cont_local_size")
     e = d.rule("m1_encl_ct_end")
     label = d.kit.ROLES["net_label"]
+    extra = spec.get("second_text", {})
 
     def riser(net, cx, cy):
         d.box("cont_local", cx - c // 2, cy - c // 2, cx + c // 2, cy + c // 2)
         d.box("m1", cx - c // 2 - e, cy - c // 2 - e, cx + c // 2 + e, cy + c // 2 + e)
-        if net != unlabelled:
+        if net != spec.get("unlabelled"):
             d.label(label, net, cx, cy)
+        if net in extra:
+            d.label(label, extra[net], cx, cy)
 
     for s in row.strips:
         riser(s.net, (s.x1 + s.x2) // 2, (row.y1 + row.y2) // 2)
@@ -98,7 +101,7 @@ def draw(kit_name, case, out):
     for row_text in spec["rows"]:
         strips, gates = row_plan(desc, row_text)
         row = draw_row(d, desc.kind, w, 0, y0, strips, gates)
-        wire(d, desc, row, spec.get("unlabelled"))
+        wire(d, desc, row, spec)
         rows.append(row)
         y0 = row.top + ROW_GAP + (row.y1 - row.bottom)
 

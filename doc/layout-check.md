@@ -1,0 +1,115 @@
+# Layout check
+
+Extraction carries neither a gradient nor a guard ring, so LVS passes a mirror whose halves sit side
+by side or whose ring has been dropped. The layout check closes that gap (the architecture, section
+4.2). It reads the drawn GDS back with klayout.db, rebuilds connectivity from the layout alone, and
+compares the drawn segments with the cell's description. It never reads the builder's own record of
+where it placed things.
+
+    python -m sutmirrorlib check --kit sky130 --gds build/sky130/gds/unit_nmirror.gds --cell unit_nmirror
+
+`make check` runs it on every built cell of every kit, and `make test` runs `check` after `lvs-kit`.
+
+## How it works
+
+We take every layer through its role in the kit table, never by a layer number. The check cuts the
+diffusion at every gate and connects diffusion and gate through contacts to local interconnect,
+first metal and second metal (on SG13G2 these roles are Metal1, Metal2 and Metal3). Net names come
+from texts: the first-metal label layer and the net-label layer name first metal, and the
+second-metal label layer names second metal. On SG13G2 a tap is Activ that no gate crosses. Implant
+and well tell n from p.
+
+Every gate over diffusion is one segment, with its gate net, the nets on its two sides, its centre
+and its area. A segment is matched to the description's device with the same gate net and the same
+pair of drain and source nets, in either order. A segment whose gate and both sides are on the rail
+is a dummy. Segments are grouped by gate net and drain net, because a group keyed by drain alone
+would merge devices whose drains are summed (the design review table, row R8).
+
+For each group we take the area-weighted centroid of its segments and compare it with every other
+group that shares its gate net or its source net. The source rule is what covers a matched pair,
+whose gates differ. The worst offset on each axis is reported with the group it comes from.
+
+The check also looks at the following:
+
+- Every row of diffusion with gates has a dummy as its first and last gate along x.
+- With more than one active row, a row of dummies lies only below the lowest or above the highest
+  active row of its region.
+- Every NMOS row lies in the hole of a closed p+ ring outside any well, every PMOS row in the hole
+  of a closed n+ ring inside the n well. Closed means that the merged tap is one polygon with a hole
+  holding the row.
+- A ring carries contacts, reaches first metal, and is on its supply net.
+
+## Limits
+
+| item | limit |
+|---|---|
+| centroid offset, x and y | 0.5 unit pitch, or the placement generator's least offset for the group counts if that is larger |
+| p+ ring (ptap) | net VSS |
+| n+ ring (ntap) | net VDD |
+
+Both are kept in one table at the top of `sutmirrorlib/checks/layout.py`. The generator's least
+offset is not on main yet, and a stand-in that returns zero is used until it is. Zero can only keep
+the limit at half a pitch.
+
+## Unit pitch
+
+The description gives the number of segments of each group, S in total. R is the number of active
+rows (rows holding a segment that is not a dummy), and the layout holds cols = ceil(S / R) columns.
+
+- pitch x is the span of the widest active row, from the left edge of its second gate to the right
+  edge of its second-last gate, divided by cols.
+- pitch y is the mean centre distance between neighbouring active rows. With one active row it is
+  the row's diffusion height, and y offsets are then zero by construction.
+
+Note that the span leaves out one rail strip of the cols that it covers, so a measured pitch is a
+little short of the segment pitch and offsets in pitches read slightly high. In the test cell of
+two single-finger groups drawn AABB, the offset is exactly two segment pitches but reads 2.094
+pitches on SKY130 and 2.114 on SG13G2. The tests compare this with a hand calculation from the
+kit's contact rules.
+
+## Output
+
+The check prints one table of groups, one of rows and one of rings, and ends with `CHECK PASS cell`
+or `CHECK FAIL cell:` followed by every failed item. A centroid miss names the word centroid, a ring
+miss ring, a missing end dummy or a misplaced dummy row dummy.
+
+| exit | meaning |
+|---|---|
+| 0 | every item passed |
+| 1 | at least one item failed |
+| 2 | the check could not run: missing, empty or garbled GDS, missing cell, unknown kit, bad description, a device net without a text, no gate to check, or no row to measure a pitch on |
+
+A device net without a text stops the check, because an unnamed net cannot be matched to the
+description.
+
+## Test cases
+
+The cases are drawn at test time by `tests/cases/layout_check/draw.py` from `cases.toml` beside it,
+with the library's own row and ring primitives, a first-metal riser and a text on every net. Among
+them are two arrangements near the limit on a single row (the last two columns are the offsets in
+unit pitches):
+
+| case | A | B | SKY130 | SG13G2 |
+|---|---|---|---|---|
+| past_half | 0, 1, 5, 7 | 2, 3, 4, 6 | 0.511 (fails) | 0.514 (fails) |
+| inside_half | 0, 1, 3, 7, 8 | 2, 4, 5, 6 | 0.459 (passes) | 0.461 (passes) |
+
+A and B give the segment positions of each group. These figures come from
+`python -m sutmirrorlib check` on the drawn cases, on 2026-12-20 at 09:14 UTC (system date), on the
+working tree at 3402768.
+
+## Library cells
+
+On the same date and commit, `make check` stops with exit 2 on all four built cells (unit_nmirror
+and unit_pmirror on both kits). The self-cascode nodes xi and xo carry no text yet, so the check
+cannot name them. The test of the library cells is kept as a strict expected failure with that
+reason until the cells label every net.
+
+## What it does not see
+
+- Opens and shorts that the texts hide. Two pieces that carry the same text count as one net, which
+  LVS judges instead.
+- Device size, finger count and gate length. These are left to LVS.
+- Devices drawn at any angle other than with the gates across x. Rows and end dummies are read along
+  x.
+- Spacing rules, well ties beyond the ring, and anything below the drawn layers. DRC covers these.
