@@ -14,8 +14,8 @@ LIMITS = {
 RING_NETS = {"ptap": "VSS", "ntap": "VDD"}
 TOLERANCE = 1e-9          # pitches, rounding of exact ties
 
-# The placement generator's least offset is not on main yet. Until it lands the stand-in lets no
-# count relax the half-pitch limit, which can only make the check stricter.
+# Without the placement generator the stand-in lets no count relax the half-pitch limit, which can
+# only make the check stricter.
 try:
     from sutmirrorlib.primitives.placement import least_offset
 except ModuleNotFoundError as e:
@@ -443,7 +443,7 @@ def check(kit_name, gds, cell_name, description=None):
     # UNIT PITCH
     total = sum(g.segments for g in desc.groups.values())
     if not active_rows:
-        raise CheckError(f"no row holds a device segment, no pitch to measure")
+        raise CheckError("no row holds a device segment, no pitch to measure")
     cols = math.ceil(total / len(active_rows))
     widest = max(active_rows, key=lambda r: r.polygon.bbox().width())
     if len(widest.segments) < 3:

@@ -22,12 +22,11 @@ GAP_HEIGHT = 1000
 
 
 def row_plan(desc, text):
-    first = desc.devices[desc.groups[next(ch for ch in text if ch != "d")].chain[0]] \
-        if text.strip("d") else next(iter(desc.devices.values()))
+    length = next(iter(desc.devices.values())).l
     strips, gates = [desc.rail], []
     for ch in text:
         if ch == "d":
-            gates.append(("DUMMY", first.l, desc.rail, "pad"))
+            gates.append(("DUMMY", length, desc.rail, "pad"))
             strips.append(desc.rail)
             continue
         half_g, half_s = [], []
@@ -131,8 +130,8 @@ def draw(kit_name, case, out):
         if spec.get("implant"):
             other = "ntap" if kind == "ptap" else "ptap"
             move_shapes(d, kit.RINGS[kind]["imp"], kit.RINGS[other]["imp"])
+            # A ring drawn without an implant layer gets the other kind's over its whole area.
             if kit.RINGS[kind]["imp"] is None:
-                # no implant layer to move: cover the ring with the other kind's instead
                 d.box(kit.RINGS[other]["imp"], ox1, oy1, ox2, oy2)
     if well and kind != "ntap":
         e = um(kit.RULES["nwell_encl_pdiff"][0])
