@@ -23,7 +23,7 @@ def _write_atomic(path, write):
 
 
 def build_cell(desc, out):
-    layout, cell, _, _ = mirror.build(desc)
+    layout, cell, _ = mirror.build(desc)
     text = netlist.subckt(desc)
     gds = out / "gds" / f"{desc.cell}.gds"
     sp = out / "spice" / f"{desc.cell}.spice"

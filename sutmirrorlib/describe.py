@@ -3,6 +3,7 @@ from pathlib import Path
 import tomllib
 
 from sutmirrorlib import kits
+from sutmirrorlib.primitives import placement
 
 CELL_DIR = Path(__file__).parent / "cells"
 
@@ -34,6 +35,7 @@ class Group:
     name: str
     chain: list         # device names from the rail up
     terminal: str = ""  # drain net of the chain's top device
+    units: int = 1
     segments: int = 0
 
 
@@ -47,8 +49,7 @@ class Description:
     feedthrough: list
     devices: dict = field(default_factory=dict)
     groups: dict = field(default_factory=dict)
-    pattern: str = ""
-    dummies: int = 1
+    rows: object = 1    # rows of the array, or "smallest": the count that gives the smallest cell
     source: str = ""
 
     @property
@@ -147,7 +148,10 @@ def parse(text, kit_name, source="<text>"):
     # top needs an odd nf for the half-segment to climb from the rail to the top device.
     for i, gr in enumerate(_need(raw, "group", where, list)):
         gw = f"{where} group {i + 1}"
-        g = Group(name=_need(gr, "name", gw, str), chain=list(_need(gr, "chain", gw, list)))
+        g = Group(name=_need(gr, "name", gw, str), chain=list(_need(gr, "chain", gw, list)),
+                  units=gr.get("units", 1))
+        if g.name in desc.groups:
+            raise DescriptionError(f"{gw}: group {g.name!r} named twice")
         prev = rail
         for j, dn in enumerate(g.chain):
             if dn not in desc.devices:
@@ -167,16 +171,22 @@ def parse(text, kit_name, source="<text>"):
     missing = [dn for dn in desc.devices if dn not in used]
     if missing or len(used) != len(set(used)):
         raise DescriptionError(f"{where}: every device is in exactly one group chain ({missing or 'repeat'})")
-    pl = _need(raw, "placement", where, dict)
-    desc.pattern = _need(pl, "pattern", f"{where} placement", str)
-    desc.dummies = int(pl.get("dummies", 1))
-    for ch in desc.pattern:
-        if ch not in desc.groups:
-            raise DescriptionError(f"{where}: pattern letter {ch!r} is no group")
+    pl = raw.get("placement", {})
+    if not isinstance(pl, dict):
+        raise DescriptionError(f"{where}: placement must be a table")
+    unknown = sorted(set(pl) - {"rows"})
+    if unknown:
+        raise DescriptionError(f"{where}: placement key(s) {unknown}; positions come from the generator, "
+                               "a description gives only rows")
+    desc.rows = pl.get("rows", 1)
+    if desc.rows != "smallest" and (not isinstance(desc.rows, int) or isinstance(desc.rows, bool) or desc.rows < 1):
+        raise DescriptionError(f"{where}: placement rows={desc.rows!r}; a count of 1 or more, or \"smallest\"")
+    try:
+        seg = placement.segments({g.name: g.units for g in desc.groups.values()})
+    except placement.PlacementError as e:
+        raise DescriptionError(f"{where}: {e}") from None
     for g in desc.groups.values():
-        g.segments = desc.pattern.count(g.name)
-        if g.segments < 2:
-            raise DescriptionError(f"{where}: group {g.name} has {g.segments} segment(s); at least two")
+        g.segments = seg[g.name]
         for dn in g.chain:
             desc.devices[dn].m = 2 * desc.devices[dn].nf * g.segments
     return desc

@@ -1,5 +1,5 @@
 from sutmirrorlib import mos
-from sutmirrorlib.blocks import mirror
+from sutmirrorlib.primitives import mirror
 
 AREA_UNIT = {"": "", "u": "p"}    # area suffix for each length suffix
 
@@ -15,11 +15,24 @@ def fmt(v, places=4):
 # dummy and the row's end strips go to the dummies, which the netlist leaves out. They sit at the
 # bulk potential and leak nothing. Perimeters include the gate edge (permod = 1 in the SKY130
 # models). Values are per finger in um and um2, and the line's m multiplies them.
-def junctions(kit, w, strips, gates, devices):
-    spans, _ = mos.row_spans(kit, 0, strips, gates)
+def junctions(kit, w, rows, devices):
     width = mos.um(w)
     sums = {name: {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0} for name in devices}
     fingers = dict.fromkeys(devices, 0)
+    for strips, gates in rows:
+        _row_junctions(kit, width, strips, gates, devices, sums, fingers)
+    dbu = kit.DBU
+    out = {}
+    for name, dev in devices.items():
+        if fingers[name] != dev.m:
+            raise ValueError(f"{name}: the array draws {fingers[name]} fingers, the description {dev.m}")
+        out[name] = {key: value * (dbu * dbu if key[0] == "a" else dbu) / dev.m
+                     for key, value in sums[name].items()}
+    return out
+
+
+def _row_junctions(kit, width, strips, gates, devices, sums, fingers):
+    spans, _ = mos.row_spans(kit, 0, strips, gates)
     for i, gate in enumerate(gates):
         dev = devices.get(gate[0])
         if dev is None:
@@ -36,14 +49,6 @@ def junctions(kit, w, strips, gates, devices):
             sharers = (j > 0) + (j < len(gates))
             sums[dev.name]["a" + side] += length * width / sharers
             sums[dev.name]["p" + side] += 2 * (length + width) / sharers
-    dbu = kit.DBU
-    out = {}
-    for name, dev in devices.items():
-        if fingers[name] != dev.m:
-            raise ValueError(f"{name}: the row draws {fingers[name]} fingers, the description {dev.m}")
-        out[name] = {key: value * (dbu * dbu if key[0] == "a" else dbu) / dev.m
-                     for key, value in sums[name].items()}
-    return out
 
 
 # w is the finger width and m the finger count; LVS multiplies by m only, never by nf
@@ -55,9 +60,9 @@ def subckt(desc):
     u = kit.NETLIST_UNIT
     found = {}
     if kit.NETLIST_JUNCTIONS:
-        strips, gates = mirror.row_plan(desc)
+        _, _, arr = mirror.draw(desc)
         w = next(iter(desc.devices.values())).w
-        found = junctions(kit, w, strips, gates, desc.devices)
+        found = junctions(kit, w, [(p.strips, p.gates) for p in arr.plans], desc.devices)
     for dev in desc.devices.values():
         kd = kit.DEVICES[dev.kind]
         line = (f"{kd['prefix']}{dev.name} {dev.d} {dev.g} {dev.s} {dev.b} {kd['model']} "

@@ -93,9 +93,30 @@ def test_missing_file(tmp_path):
         describe.load(tmp_path / "none.toml", "sky130")
 
 
-def test_one_segment_fails():
-    bad = GOOD.replace('pattern = "ABBA"', 'pattern = "AB"')
-    with pytest.raises(describe.DescriptionError, match="at least two"):
+def test_one_unit_draws_two_segments():
+    d = describe.parse(GOOD, "sky130")
+    assert [g.segments for g in d.groups.values()] == [2, 2]
+    assert d.devices["MIT"].m == 2 * d.devices["MIT"].nf * 2
+
+
+def test_positions_in_a_description_fail():
+    bad = GOOD.replace('rows = "smallest"', 'pattern = "ABBA"')
+    assert bad != GOOD
+    with pytest.raises(describe.DescriptionError, match="positions come from the generator"):
+        describe.parse(bad, "sky130")
+
+
+@pytest.mark.parametrize("rows", ["0", "1.5", '"most"'])
+def test_bad_rows_fail(rows):
+    bad = GOOD.replace('rows = "smallest"', f"rows = {rows}")
+    with pytest.raises(describe.DescriptionError, match="rows="):
+        describe.parse(bad, "sky130")
+
+
+def test_zero_units_fail():
+    bad = GOOD.replace('name = "A"\n', 'name = "A"\nunits = 0\n')
+    assert bad != GOOD
+    with pytest.raises(describe.DescriptionError, match="units"):
         describe.parse(bad, "sky130")
 
 

@@ -41,7 +41,7 @@ def test_junctions_against_drawn_strips(kind, w, l, fingers, tmp_path):
     dev = describe.Device(name="M1", kind=kind, d="D", g="G", s="S", b="B", size="x",
                           w=w, l=l, m=fingers)
     gates = [("M1", l, "G", "bar")] * fingers
-    got = netlist.junctions(sky130, w, mos_strips(fingers), gates, {"M1": dev})["M1"]
+    got = netlist.junctions(sky130, w, [(mos_strips(fingers), gates)], {"M1": dev})["M1"]
     print(f"{kind} {fingers} finger(s): writer {got}, drawn {hand}")
     assert got == pytest.approx(hand, abs=1e-9)
 
@@ -75,6 +75,6 @@ def test_row_disagreeing_with_device_fails():
                           w=1.0, l=0.5, m=2)
     gates = [("M1", 0.5, "G", "bar")] * 2
     with pytest.raises(ValueError, match="neither its drain nor its source"):
-        netlist.junctions(sky130, 1.0, ["S", "D", "X"], gates, {"M1": dev})
-    with pytest.raises(ValueError, match="the row draws 1 fingers, the description 2"):
-        netlist.junctions(sky130, 1.0, ["S", "D"], gates[:1], {"M1": dev})
+        netlist.junctions(sky130, 1.0, [(["S", "D", "X"], gates)], {"M1": dev})
+    with pytest.raises(ValueError, match="the array draws 1 fingers, the description 2"):
+        netlist.junctions(sky130, 1.0, [(["S", "D"], gates[:1])], {"M1": dev})

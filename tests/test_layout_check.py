@@ -60,18 +60,21 @@ def unit_pitch(kit_name, cols):
 
 # PASSING CASES
 @pytest.mark.parametrize("kit", KITS)
-@pytest.mark.parametrize("case", ["abba", "inside_half", "crossed", "pmos_abba"])
-def test_passes(kit, case, tmp_path, capsys):
+@pytest.mark.parametrize("case,cell", [("abba", "pair"), ("inside_limit", "pair_long"), ("crossed", "pair"),
+                                       ("pmos_abba", "ppair")])
+def test_passes(kit, case, cell, tmp_path, capsys):
     code, last = check_case(kit, case, tmp_path, capsys)
     assert code == 0, last
-    assert last == f"CHECK PASS {'ppair' if case == 'pmos_abba' else 'pair'}"
+    assert last == f"CHECK PASS {cell}"
 
 
 # FAILING CASES
 @pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("case,word", [
     ("aabb", "centroid"),
+    ("past_limit", "centroid"),
     ("past_half", "centroid"),
+    ("inside_half", "centroid"),
     ("worst_last", "centroid"),
     ("worst_first", "centroid"),
     ("stacked", "centroid"),
@@ -100,7 +103,7 @@ def test_abba_offset_is_zero(kit, tmp_path):
     for name in ("MA", "MB"):
         assert group(r, name).worst_x[0] == pytest.approx(0.0, abs=1e-9)
         assert group(r, name).worst_y[0] == pytest.approx(0.0, abs=1e-9)
-    assert r.limits == (0.5, 0.5)
+    assert r.limits == (0.01, 0.01)
 
 
 @pytest.mark.parametrize("kit", KITS)
@@ -126,8 +129,26 @@ def test_offset_near_half_a_pitch(kit, case, cols, offset, tmp_path):
     want = offset * p / unit_pitch(kit, cols)
     got = group(r, "MA").worst_x[0] / r.pitch[0]
     assert got == pytest.approx(want, rel=1e-9)
-    assert (got > 0.5) == (case == "past_half")
     assert abs(got - 0.5) < 0.05
+
+
+# A spacer of length x after the first of four segments of L = 20 um moves the other three by
+# x + s, so A sits (x + s)/2 from B, and the span grows by x + s.
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("case", ["past_limit", "inside_limit"])
+def test_offset_near_the_limit(kit, case, tmp_path):
+    r = result_of(kit, case, tmp_path)
+    spacer = cases.CASES[case]["spacer"][kit]
+    kit_table = kits.get(kit)
+    s = kit_table.RULES["cont_size"][0] + 2 * kit_table.RULES["cont_space_gate"][0]
+    p = 2 * 20.0 + 2 * s
+    shift = spacer + s
+    pitch = (4 * p - s + shift) / 4
+    got = group(r, "MA").worst_x[0] / r.pitch[0]
+    assert r.pitch[0] == pytest.approx(pitch, abs=1e-9)
+    assert got == pytest.approx(shift / 2 / pitch, rel=1e-9)
+    assert (got > 0.01) == (case == "past_limit")
+    assert abs(got - 0.01) < 0.002
 
 
 @pytest.mark.parametrize("kit", KITS)
@@ -191,22 +212,12 @@ def test_module_entry_exit_codes(tmp_path):
 
 
 # LIBRARY CELLS
-class UnlabelledNet(Exception):
-    pass
-
-
-# Only the missing inner-net texts are expected here: any other stop or failure fails the test.
-@pytest.mark.xfail(strict=True, raises=UnlabelledNet,
-                   reason="the unit mirrors draw no text on their inner nets (xi, xo) yet, "
-                   "so the check cannot name them and stops with exit 2")
 @pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("name", describe.cell_names())
 def test_library_cells(kit, name, tmp_path):
     desc = describe.load_cell(name, kit)
-    layout, _, _, _ = mirror.build(desc)
+    layout, _, _ = mirror.build(desc)
     gds = tmp_path / f"{name}.gds"
     layout.write(str(gds))
     code, text = layout_check.run(kit, gds, name)
-    if code == 2 and "unlabelled net" in text:
-        raise UnlabelledNet(text)
     assert code == 0, text

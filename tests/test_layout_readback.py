@@ -20,7 +20,7 @@ KITS = ("sky130", "sg13g2")
 @pytest.mark.parametrize("name", describe.cell_names())
 def test_gates_match_description(name, kit, tmp_path):
     desc = describe.load_cell(name, kit)
-    layout, cell, _, _ = mirror.build(desc)
+    layout, cell, _ = mirror.build(desc)
     path = tmp_path / f"{name}.gds"
     layout.write(str(path))
     back = kdb.Layout()
@@ -40,8 +40,8 @@ def test_gates_match_description(name, kit, tmp_path):
     want = Counter()
     for dev in desc.devices.values():
         want[(dev.w, dev.l)] += dev.m
-    first = desc.devices[desc.groups[desc.pattern[0]].chain[0]]
-    want[(first.w, first.l)] += 2 * desc.dummies
+    first = desc.devices[next(iter(desc.groups.values())).chain[0]]
+    want[(first.w, first.l)] += 2      # one dummy at each end of the one row
     assert found == want
     want_area = sum(w * l * n for (w, l), n in want.items())
     assert area == pytest.approx(want_area, rel=1e-9)
@@ -51,21 +51,25 @@ def test_gates_match_description(name, kit, tmp_path):
 def test_segments_per_device(kit):
     for name in describe.cell_names():
         desc = describe.load_cell(name, kit)
-        strips, gates = mirror.row_plan(desc)
-        assert [g[0] for g in gates[:desc.dummies]] == ["DUMMY"] * desc.dummies
-        assert [g[0] for g in gates[-desc.dummies:]] == ["DUMMY"] * desc.dummies
+        _, _, arr = mirror.build(desc)
         seen = {dn: 0 for dn in desc.devices}
-        pos = desc.dummies
-        for letter in desc.pattern:
-            chain = desc.groups[letter].chain
-            half = [dn for dn in chain for _ in range(desc.devices[dn].nf)]
-            seg = gates[pos:pos + 2 * len(half)]
-            assert [g[0] for g in seg] == half + half[::-1]
-            assert strips[pos] == desc.rail and strips[pos + len(seg)] == desc.rail
-            for dn in chain:
-                seen[dn] += 1
-            pos += len(seg)
-        assert pos == len(gates) - desc.dummies
+        for plan, row in zip(arr.plans, arr.arrangement.grid if len(arr.plans) == 1 else [None] + arr.arrangement.grid + [None]):
+            strips, gates = plan.strips, plan.gates
+            assert gates[0][0] == "DUMMY" and gates[-1][0] == "DUMMY"
+            if plan.dummy_row:
+                assert {g[0] for g in gates} == {"DUMMY"}
+                continue
+            pos = 1
+            for group in row:
+                chain = desc.groups[group].chain
+                half = [dn for dn in chain for _ in range(desc.devices[dn].nf)]
+                seg = gates[pos:pos + 2 * len(half)]
+                assert [g[0] for g in seg] == half + half[::-1]
+                assert strips[pos] == desc.rail and strips[pos + len(seg)] == desc.rail
+                for dn in chain:
+                    seen[dn] += 1
+                pos += len(seg)
+            assert pos == len(gates) - 1
         for dn, n in seen.items():
             assert n >= 2, f"{name}.{dn} sits in {n} segment(s)"
             assert desc.devices[dn].m == 2 * desc.devices[dn].nf * n
@@ -75,7 +79,7 @@ def test_segments_per_device(kit):
 @pytest.mark.parametrize("name", describe.cell_names())
 def test_every_drawn_layer_is_in_the_kit_table(name, kit):
     desc = describe.load_cell(name, kit)
-    layout, cell, _, _ = mirror.build(desc)
+    layout, cell, _ = mirror.build(desc)
     known = set(desc.kit.LAYERS.values())
     for li in layout.layer_indexes():
         info = layout.get_info(li)
@@ -102,7 +106,7 @@ def test_draw_mos_terminals():
 @pytest.mark.parametrize("name", describe.cell_names())
 def test_port_labels_on_pins(name, kit):
     desc = describe.load_cell(name, kit)
-    layout, cell, _, _ = mirror.build(desc)
+    layout, cell, _ = mirror.build(desc)
     roles = desc.kit.ROLES
     found = {}
     for metal in ("m1", "m2"):
@@ -111,10 +115,32 @@ def test_port_labels_on_pins(name, kit):
         drawn = kdb.Region(cell.begin_shapes_rec(layout.layer(*desc.kit.LAYERS[roles[metal]])))
         assert (pins - drawn).is_empty(), f"{metal} pin shape off its metal"
         for shape in cell.shapes(label).each():
+            if shape.text.string not in desc.ports:
+                continue        # an inner net's name, on SKY130's first-metal label layer
             point = shape.text.trans.disp
             assert pins.interacting(kdb.Region(kdb.Box(point, point).enlarged(1))).count() == 1
             found[shape.text.string] = metal
     assert sorted(found) == sorted(desc.ports)
+
+
+# every inner net carries its name on the net-label layer, over first metal, and no port does
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("name", describe.cell_names())
+def test_inner_net_labels(name, kit):
+    desc = describe.load_cell(name, kit)
+    layout, cell, _ = mirror.build(desc)
+    roles = desc.kit.ROLES
+    label = layout.layer(*desc.kit.LAYERS[roles["net_label"]])
+    metal = kdb.Region(cell.begin_shapes_rec(layout.layer(*desc.kit.LAYERS[roles["m1"]])))
+    inner = {}
+    for shape in cell.shapes(label).each():
+        point = shape.text.trans.disp
+        if shape.text.string in desc.ports:
+            continue
+        assert metal.interacting(kdb.Region(kdb.Box(point, point).enlarged(1))).count() == 1
+        inner[shape.text.string] = inner.get(shape.text.string, 0) + 1
+    want = sorted(n for n in desc.nets() if n not in desc.ports)
+    assert sorted(inner) == want and set(inner.values()) == {1}
 
 
 def test_draw_mos_sg13g2_and_minimum():

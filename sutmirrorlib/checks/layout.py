@@ -5,25 +5,15 @@ from pathlib import Path
 import klayout.db as kdb
 
 from sutmirrorlib import describe, kits
+from sutmirrorlib.primitives.placement import least_offset
 
 # LIMITS
 LIMITS = {
-    "centroid_x": 0.5,    # unit pitches, or the least offset the counts allow if that is larger
-    "centroid_y": 0.5,
+    "centroid_x": 0.01,   # unit pitches, added to the least offset the counts allow
+    "centroid_y": 0.01,
 }
 RING_NETS = {"ptap": "VSS", "ntap": "VDD"}
 TOLERANCE = 1e-9          # pitches, rounding of exact ties
-
-# Without the placement generator the stand-in lets no count relax the half-pitch limit, which can
-# only make the check stricter.
-try:
-    from sutmirrorlib.primitives.placement import least_offset
-except ModuleNotFoundError as e:
-    if e.name != "sutmirrorlib.primitives.placement":
-        raise
-
-    def least_offset(units, rows):
-        return (0.0, 0.0)
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 LABELS = (("m1_label", "m1"), ("m2_label", "m2"), ("net_label", "m1"))
@@ -477,10 +467,9 @@ def check(kit_name, gds, cell_name, description=None):
         g.x = sum(s.x * s.area for s in g.segments) / area
         g.y = sum(s.y * s.area for s in g.segments) / area
         drawn.append(g)
-    units = {name: getattr(gr, "units", None) or gr.segments for name, gr in desc.groups.items()}
-    least = least_offset(units, len(active_rows))
-    limit_x = max(LIMITS["centroid_x"], least[0])
-    limit_y = max(LIMITS["centroid_y"], least[1])
+    least = least_offset({name: gr.units for name, gr in desc.groups.items()}, len(active_rows))
+    limit_x = least[0] + LIMITS["centroid_x"]
+    limit_y = least[1] + LIMITS["centroid_y"]
     for g in drawn:
         for p in drawn:
             if p is g or not (p.gate == g.gate or p.sources & g.sources):

@@ -36,7 +36,7 @@ def junction(w, l):
     """ad, as, pd, ps of one finger inside a row, its strips shared with its neighbours."""
     device = describe.Device(name="M", kind="pmos", d="D", g="G", s="S", b="B", size="x", w=w, l=l, m=2)
     gates = [("DUMMY", l, "G", "bar"), ("M", l, "G", "bar"), ("M", l, "G", "bar"), ("DUMMY", l, "G", "bar")]
-    found = netlist.junctions(kit, w, ["S", "S", "D", "S", "S"], gates, {"M": device})["M"]
+    found = netlist.junctions(kit, w, [(["S", "S", "D", "S", "S"], gates)], {"M": device})["M"]
     return " ".join(f"{key}={netlist.fmt(found[key], 6)}" for key in ("ad", "as", "pd", "ps"))
 
 

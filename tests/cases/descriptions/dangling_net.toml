@@ -49,9 +49,6 @@ chain = ["MIB", "MIT"]
 name = "B"
 chain = ["MOB", "MOT"]
 
-[placement]
-pattern = "ABBA"
-dummies = 1
 
 [size.sky130]
 bottom = { w = 2.0, l = 4.0 }

@@ -1,4 +1,5 @@
-# Rows are listed bottom up. In a row, d is a dummy gate and a letter one segment of that group.
+# Rows are listed bottom up. In a row, d is a dummy gate, x a dummy gate of length spacer (um, a kit),
+# and a letter one segment of that group.
 # ring is ptap, ntap or none. Options: gap cuts the ring's tap open on its right side, implant
 # draws the ring's implant as the other kind's, contacts = false leaves the ring's contacts out,
 # supply names the ring's net, unlabelled names a net drawn without its text, and second_text
@@ -23,6 +24,20 @@ ring = "ptap"
 description = "pair.toml"
 rows = ["dAABABBBAAd"]
 ring = "ptap"
+
+# One spacer after the first segment moves the three segments right of it, so the offset of A
+# from B is half the spacer's length plus one strip: just past and just inside 1 % of a pitch.
+[past_limit]
+description = "pair_long.toml"
+rows = ["dAxBBAd"]
+ring = "ptap"
+spacer = { sky130 = 0.615, sg13g2 = 0.52 }
+
+[inside_limit]
+description = "pair_long.toml"
+rows = ["dAxBBAd"]
+ring = "ptap"
+spacer = { sky130 = 0.45, sg13g2 = 0.355 }
 
 [worst_last]
 description = "trio.toml"

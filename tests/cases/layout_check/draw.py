@@ -1,5 +1,4 @@
 import argparse
-import re
 import sys
 import tomllib
 from pathlib import Path
@@ -21,12 +20,12 @@ RING_GAP_Y = 450
 GAP_HEIGHT = 1000
 
 
-def row_plan(desc, text):
+def row_plan(desc, text, spacer=None):
     length = next(iter(desc.devices.values())).l
     strips, gates = [desc.rail], []
     for ch in text:
-        if ch == "d":
-            gates.append(("DUMMY", length, desc.rail, "pad"))
+        if ch in "dx":
+            gates.append(("DUMMY", length if ch == "d" else spacer, desc.rail, "pad"))
             strips.append(desc.rail)
             continue
         half_g, half_s = [], []
@@ -83,9 +82,11 @@ def draw(kit_name, case, out):
     kit = kits.get(kit_name)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    letters = "".join(spec["rows"]).replace("d", "")
+    letters = "".join(spec["rows"]).replace("d", "").replace("x", "")
     text = (HERE / spec["description"]).read_text()
-    text = re.sub(r'(?m)^pattern = ".*"$', f'pattern = "{letters}"', text)
+    for letter in sorted(set(letters)):
+        text = text.replace(f'[[group]]\nname = "{letter}"\n',
+                            f'[[group]]\nname = "{letter}"\nunits = {letters.count(letter)}\n')
     desc_path = out / f"{case}.toml"
     desc_path.write_text(text)
     desc = describe.load(desc_path, kit_name)
@@ -98,7 +99,7 @@ def draw(kit_name, case, out):
     rows = []
     y0 = 0
     for row_text in spec["rows"]:
-        strips, gates = row_plan(desc, row_text)
+        strips, gates = row_plan(desc, row_text, spec.get("spacer", {}).get(kit_name))
         row = draw_row(d, desc.kind, w, 0, y0, strips, gates)
         wire(d, desc, row, spec)
         rows.append(row)

@@ -29,10 +29,7 @@ chain = ["MA"]
 name = "B"
 chain = ["MB"]
 
-# the case table sets the pattern
-[placement]
-pattern = "ABBA"
-dummies = 1
+# the case table draws the rows
 
 [size.sky130]
 unit = { w = 0.5, l = 0.5 }

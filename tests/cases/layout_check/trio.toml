@@ -42,10 +42,7 @@ chain = ["MB"]
 name = "C"
 chain = ["MC"]
 
-# the case table sets the pattern
-[placement]
-pattern = "ABBACC"
-dummies = 1
+# the case table draws the rows
 
 [size.sky130]
 unit = { w = 0.5, l = 0.5 }
