@@ -1,0 +1,260 @@
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+sys.path.insert(0, ROOT)
+from sutmirrorlib import describe, mos, netlist  # noqa: E402
+from sutmirrorlib.blocks import mirror  # noqa: E402
+
+CELL = "unit_nmirror"
+ARRANGEMENTS = ("ABBA", "AABB")
+
+# MODELS AND CORNERS
+# name, model section, temperature (C), supply (V)
+CORNERS = {
+    "sky130": [("tt", "tt", 27, 1.8), ("ss_cold", "ss", -40, 1.6), ("ss_hot", "ss", 125, 1.6),
+               ("ff_cold", "ff", -40, 1.95), ("ff_hot", "ff", 125, 1.95)],
+    "sg13g2": [("tt", "mos_tt", 27, 1.2), ("ss_cold", "mos_ss", -40, 1.08), ("ss_hot", "mos_ss", 125, 1.08),
+               ("ff_cold", "mos_ff", -40, 1.32), ("ff_hot", "mos_ff", 125, 1.32)],
+}
+KIT_FILES = {
+    "sky130": ("sky130A/libs.tech/combined/sky130.lib.spice",),
+    "sg13g2": ("ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
+               "ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib",
+               "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"),
+}
+OPTIONS = ".options reltol=1e-6 abstol=1e-15 vntol=1e-9 gmin=1e-15"
+
+# BENCH POINTS
+# Input currents of the operating points. The two either side of 100 nA give the input's slope
+# dV(in)/d ln(Iin), which is n U_T in weak inversion.
+POINTS = {"95n": 95e-9, "100n": 100e-9, "105n": 105e-9, "1u": 1e-6}
+FIGURE_POINTS = ("100n", "1u")
+SLOPE_POINTS = ("95n", "105n")
+
+
+class GradientError(ValueError):
+    pass
+
+
+def load(kit, arrangement="ABBA"):
+    desc = describe.load_cell(CELL, kit)
+    if sorted(arrangement) != sorted(desc.pattern):
+        raise GradientError(f"{CELL}: arrangement {arrangement} does not hold the segments of {desc.pattern}")
+    desc.pattern = arrangement
+    return desc
+
+
+# FINGER POSITIONS
+# Every drawn finger that is not a dummy, as (device, x, y) in um at the centre of its gate. The
+# row is drawn at y = 0, so every gate centre sits at half the finger width.
+def fingers(desc):
+    strips, gates = mirror.row_plan(desc)
+    _, spans = mos.row_spans(desc.kit, 0, strips, gates)
+    dbu = desc.kit.DBU
+    width = next(iter(desc.devices.values())).w
+    out = []
+    for gate, (x1, x2) in zip(gates, spans):
+        if gate[0] == "DUMMY":
+            continue
+        out.append((gate[0], (x1 + x2) / 2 * dbu, width / 2))
+    return out
+
+
+def centre(points):
+    xs = [p[1] for p in points]
+    ys = [p[2] for p in points]
+    return (min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2
+
+
+def segment_pitch(desc):
+    found = fingers(desc)
+    per = len(found) // len(desc.pattern)
+    if per * len(desc.pattern) != len(found):
+        raise GradientError(f"{desc.cell}: {len(found)} fingers do not split into {len(desc.pattern)} segments")
+    starts = [found[k * per][1] for k in range(len(desc.pattern))]
+    steps = {round(b - a, 6) for a, b in zip(starts, starts[1:])}
+    if len(steps) != 1:
+        raise GradientError(f"{desc.cell}: segments are not evenly spaced ({sorted(steps)} um)")
+    return steps.pop()
+
+
+def input_group(desc):
+    gate_nets = {dev.g for dev in desc.devices.values()}
+    found = [g for g in desc.groups.values() if g.terminal in gate_nets]
+    if len(found) != 1:
+        raise GradientError(f"{desc.cell}: expected one diode-connected group, found {len(found)}")
+    return found[0]
+
+
+def centroids(desc):
+    """Mean finger position of each group, input group first."""
+    first = input_group(desc)
+    order = [first] + [g for g in desc.groups.values() if g is not first]
+    found = fingers(desc)
+    out = []
+    for group in order:
+        own = [f for f in found if f[0] in group.chain]
+        out.append((group.name, sum(f[1] for f in own) / len(own), sum(f[2] for f in own) / len(own)))
+    return out
+
+
+# FLATTENED CELL
+# One instance per finger at the drawn w and l. The threshold shift of a finger is its gate
+# voltage lowered by the same amount, through a DC source between the cell's gate net and the
+# finger's own gate, because neither kit's device subcircuit passes delvto on to the model.
+def shifts(desc, gx, gy):
+    """Threshold shift in V of every finger, gradients in mV/um from the array centre."""
+    found = fingers(desc)
+    cx, cy = centre(found)
+    return [(dev, x, y, 1e-3 * (gx * (x - cx) + gy * (y - cy))) for dev, x, y in found]
+
+
+def flat_subckt(desc, gx, gy, name):
+    kit = desc.kit
+    unit = kit.NETLIST_UNIT
+    area = netlist.AREA_UNIT[unit]
+    model = kit.DEVICES[desc.kind]
+    junctions = {}
+    if kit.NETLIST_JUNCTIONS:
+        strips, gates = mirror.row_plan(desc)
+        width = next(iter(desc.devices.values())).w
+        junctions = netlist.junctions(kit, width, strips, gates, desc.devices)
+    lines = [f".subckt {name} {' '.join(desc.ports)}"]
+    counts = dict.fromkeys(desc.devices, 0)
+    for dev_name, x, y, shift in shifts(desc, gx, gy):
+        dev = desc.devices[dev_name]
+        counts[dev_name] += 1
+        tag = f"{dev_name}_{counts[dev_name]}"
+        line = (f"{model['prefix']}{tag} {dev.d} g{tag} {dev.s} {dev.b} {model['model']} "
+                f"w={netlist.fmt(dev.w)}{unit} l={netlist.fmt(dev.l)}{unit} m=1")
+        if dev_name in junctions:
+            j = junctions[dev_name]
+            line += (f" ad={netlist.fmt(j['ad'], 6)}{area} as={netlist.fmt(j['as'], 6)}{area}"
+                     f" pd={netlist.fmt(j['pd'], 6)}{unit} ps={netlist.fmt(j['ps'], 6)}{unit}")
+        lines.append(f"V{tag} {dev.g} g{tag} {shift:.9e}   $ x = {x:.3f} um, y = {y:.3f} um")
+        lines.append(line)
+    for dev_name, dev in desc.devices.items():
+        if counts[dev_name] != dev.m:
+            raise GradientError(f"{name}: {counts[dev_name]} fingers of {dev_name}, the description has {dev.m}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+# DECK
+# variants: (tag, arrangement, gx, gy) with gradients in mV/um. A tag of "lib" takes the
+# library's own netlist of the cell unchanged, the reference for the flattened copies.
+def variant_tag(arrangement, direction, gradient):
+    if direction == "none":
+        return f"{arrangement.lower()}_none"
+    return f"{arrangement.lower()}_{direction}{gradient:g}".replace(".", "p")
+
+
+def study_variants(corner):
+    out = [("lib", "ABBA", 0.0, 0.0)]
+    steps = (0.1, 0.01) if corner == "tt" else (0.1,)
+    for arrangement in ARRANGEMENTS:
+        out.append((variant_tag(arrangement, "none", 0), arrangement, 0.0, 0.0))
+        for step in steps:
+            out.append((variant_tag(arrangement, "x", step), arrangement, step, 0.0))
+            out.append((variant_tag(arrangement, "y", step), arrangement, 0.0, step))
+    return out
+
+
+def deck(kit, corner, variants, includes, pdk_root):
+    found = {c[0]: c for c in CORNERS[kit]}
+    if corner not in found:
+        raise GradientError(f"{kit}: no corner {corner!r}")
+    _, section, temp, vdd = found[corner]
+    files = [os.path.join(pdk_root, f) for f in KIT_FILES[kit]]
+    lines = [f"* gradient study, {CELL} on {kit}, corner {corner} ({temp} C, {vdd} V)",
+             "* written by study/gradient/gradient.py; edit that script, not this deck",
+             f".lib {files[0]} {section}"]
+    if kit == "sg13g2":
+        lines.append(f".lib {files[1]} cap_typ")
+    lines += [f".include {path}" for path in includes]
+    lines += [OPTIONS, f".temp {temp}", f".param vdd={vdd}", "",
+              "Vdd VDD 0 {vdd}", "Vss VSS 0 0", f"Vctl ctl 0 {POINTS['100n']:g}", ""]
+    lib_cell = None
+    for tag, arrangement, gx, gy in variants:
+        if tag == "lib":
+            lib_cell = CELL
+            cell = CELL
+        else:
+            cell = f"grad_{tag}"
+            lines.append(flat_subckt(load(kit, arrangement), gx, gy, cell))
+        lines += [f"* {tag}: {arrangement}, {gx:g} mV/um along x, {gy:g} mV/um along y",
+                  f"Gref_{tag} pd_{tag} VSS ctl 0 1",
+                  f"Xdrv_{tag} pd_{tag} pdo_{tag} VDD VSS unit_pmirror",
+                  f"Vmi_{tag} pdo_{tag} nin_{tag} 0",
+                  f"Xdut_{tag} nin_{tag} nout_{tag} VDD VSS {cell}",
+                  f"Vmo_{tag} pl_{tag} nout_{tag} 0",
+                  f"Xload_{tag} pl_{tag} plo_{tag} VDD VSS unit_pmirror",
+                  f"Vpark_{tag} plo_{tag} VSS {{vdd/2}}", ""]
+    if lib_cell is None:
+        raise GradientError("the deck needs the library's own cell as its reference")
+    lines.append(".control")
+    if kit == "sg13g2":
+        lines.append(f"pre_osdi {files[2]}")
+    lines.append("set num_threads=1")
+    for point, current in POINTS.items():
+        lines += [f"* {point}", f"alter vctl dc={current:g}", "op"]
+        for tag, *_ in variants:
+            if point in FIGURE_POINTS:
+                lines += [f"let gerr = (i(vmo_{tag})/i(vmi_{tag}) - 1) * 100",
+                          f"let iin = i(vmi_{tag})",
+                          f'echo "gerr_{tag}_{point} = $&gerr"',
+                          f'echo "iin_{tag}_{point} = $&iin"']
+            if point in SLOPE_POINTS and tag.endswith("none"):
+                lines += [f"let vin = v(nin_{tag})",
+                          f"let iin = i(vmi_{tag})",
+                          f'echo "vin_{tag}_{point} = $&vin"',
+                          f'echo "iin_{tag}_{point} = $&iin"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# DELVTO PROBE
+# One bottom finger three times: plain, with delvto on its instance line, and behind a gate source
+# of the same value. The study's gate sources stand for delvto only while the second equals the first.
+PROBE_GATE = {"sky130": 0.5, "sg13g2": 0.3}       # V
+PROBE_SHIFT = 0.01                                 # V
+PROBE_FIGURES = ("id_plain", "id_delvto", "id_source")
+
+
+def probe_deck(kit, pdk_root):
+    desc = load(kit)
+    dev = desc.devices[input_group(desc).chain[0]]
+    unit = desc.kit.NETLIST_UNIT
+    model = desc.kit.DEVICES[desc.kind]
+    size = f"w={netlist.fmt(dev.w)}{unit} l={netlist.fmt(dev.l)}{unit}"
+    files = [os.path.join(pdk_root, f) for f in KIT_FILES[kit]]
+    section = CORNERS[kit][0][1]
+    lines = [f"* delvto probe, {model['model']} on {kit}",
+             "* written by study/gradient/gradient.py; edit that script, not this deck",
+             f".lib {files[0]} {section}", OPTIONS, ".temp 27",
+             f"Vg g 0 {PROBE_GATE[kit]}", "Vd d 0 0.5",
+             "Vplain d dplain 0", f"{model['prefix']}plain dplain g 0 0 {model['model']} {size}",
+             "Vdelvto d ddelvto 0", f"{model['prefix']}delvto ddelvto g 0 0 {model['model']} {size} delvto={PROBE_SHIFT}",
+             "Vsource d dsource 0", f"Vshift g gsource {PROBE_SHIFT}",
+             f"{model['prefix']}source dsource gsource 0 0 {model['model']} {size}",
+             ".control"]
+    if kit == "sg13g2":
+        lines.append(f"pre_osdi {files[2]}")
+    lines += ["set num_threads=1", "op"]
+    for name in PROBE_FIGURES:
+        lines += [f"let id = i(v{name[3:]})", f'echo "{name} = $&id"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def figure_names(variants):
+    names = []
+    for tag, *_ in variants:
+        for point in FIGURE_POINTS:
+            names += [f"gerr_{tag}_{point}", f"iin_{tag}_{point}"]
+        if tag.endswith("none"):
+            for point in SLOPE_POINTS:
+                names += [f"vin_{tag}_{point}", f"iin_{tag}_{point}"]
+    return names
