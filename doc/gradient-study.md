@@ -1,0 +1,175 @@
+# Gradient study of the unit NMOS mirror
+
+We put a linear threshold gradient on the unit NMOS mirror (unit_nmirror) of both kits and read its
+gain error. Every drawn finger gets its own threshold shift, the gradient times the distance of the
+finger's gate centre from the centre of the array. The cell is simulated as drawn today, common
+centroid (ABBA), and with its segments side by side (AABB). The gradient's share of the gain error is
+the error with the gradient minus the error without it.
+
+At 0.1 mV/um along the row, AABB loses 11 to 17 % of its output current at 100 nA on SKY130 and 16 to
+26 % on SG13G2. ABBA loses 0.3 to 1.4 %, which is the second-order remainder of the finger spread and
+drops a hundredfold when the gradient drops tenfold. A centroid offset of half a segment pitch costs
+about a quarter of the AABB figure: 3.8 % (SKY130) and 5.7 % (SG13G2) at 100 nA and tt. These
+figures are the reason for the layout check's centroid limit, and they show that half a pitch is a
+loose bound on these long segments (section 6).
+
+All figures come from the gradient run of section 7.
+
+## 1. Design
+
+- **Gradient.** The threshold of a finger at (x, y) rises by gx (x - xc) + gy (y - yc), with gx and gy
+  in mV/um and (xc, yc) the centre of the array, the midpoint between the outermost finger centres.
+  The study applies 0.1 mV/um along x, then along y, at every corner, and 0.01 mV/um at tt to show
+  how the share scales.
+- **Positions.** A finger sits at the centre of its drawn gate. The positions come from the cell's
+  row plan and row spans, the functions that draw the cell, so the study moves with the drawing.
+  Dummies are left out. For AABB the description's pattern is changed before the row is planned, and
+  the segments keep their finger counts.
+- **Flattened cell.** The mirror is written as one instance per finger (m = 1) at the drawn w and l.
+  On SKY130 each finger carries the junction areas and perimeters that the library's netlist gives per
+  finger. SG13G2 leaves them to the model, as the library's netlist does.
+- **Threshold shift.** Each finger's gate is fed through its own DC source from the cell's gate net,
+  the finger's gate lying the shift below that net. A threshold rise of dV on an NMOS is the same as
+  its gate lowered by dV. The model's delvto cannot be used on either kit (section 2). The deck is a
+  study deck and no signed-off block, so the ideal source is allowed there.
+- **Bench.** The bench is that of the NMOS gain testbench (benches/nmirror_dc.sp). The input is driven
+  by the library's unit PMOS mirror from an ideal reference, the output feeds the next cell's PMOS diode
+  (a second unit_pmirror, its output parked at VDD/2), and zero-volt sources measure the input and
+  output currents. The gain error is Iout/Iin - 1. The operating points are at 95 nA, 100 nA, 105 nA
+  and 1 uA, the two either side of 100 nA giving the input's slope for section 4.
+- **Decks.** One deck per kit and corner holds every variant, each on its own bench, with the
+  library's own netlist of the cell as a further bench. The run fails unless the flattened cell
+  without gradient matches the library's netlist to 0.001 % in both arrangements, at both currents.
+
+The cell is one row, so every finger lies at the same y, half the finger width. A gradient along y
+shifts no finger from the centre, and its share is zero on every line of the results. It is kept in
+the study for the two-dimensional arrangements to come.
+
+| kit | segment | segment pitch (um) | AABB centroid offset (um) | ABBA centroid offset (um) |
+|---|---|---|---|---|
+| SKY130 | 2 bottom fingers (1/15), 8 top (1/0.75) | 38.8 | 77.6 | 0 |
+| SG13G2 | 2 bottom fingers (0.3/15), 28 top (0.3/0.9) | 66.6 | 133.2 | 0 |
+
+The pitch is the distance between the first fingers of neighbouring segments. The bottom and top
+fingers of a segment are placed symmetrically about its centre, so each group's centroid is the mean
+of its segment centres.
+
+## 2. delvto on the kits' device subcircuits
+
+Neither device subcircuit passes delvto on to its model. Both set it themselves on the model line,
+and an instance parameter of that name is dropped without a warning.
+
+| kit | device | what the subcircuit does | probe, 10 mV on one bottom finger at tt |
+|---|---|---|---|
+| SKY130 | sky130_fd_pr__nfet_01v8 | delvto = swx_vth x geometry factors, swx_vth from the kit's own threshold switches | 5.40091 nA with and without delvto; 4.30847 nA behind a 10 mV gate source |
+| SG13G2 | sg13_lv_nmos | delvto=0 on the PSP instance (its mismatch section draws it from agauss); no delvto among the subcircuit's parameters | 54.4921 nA with and without delvto; 47.662 nA behind a 10 mV gate source |
+
+The probe decks are part of the run, and a test fails when a kit release starts to pass delvto on.
+
+## 3. Results
+
+Gain error (%) without gradient, and the share (%) of a gradient of 0.1 mV/um along x.
+
+| kit | corner | no gradient, 100 nA | no gradient, 1 uA | ABBA share, 100 nA | ABBA share, 1 uA | AABB share, 100 nA | AABB share, 1 uA |
+|---|---|---|---|---|---|---|---|
+| SKY130 | tt | +0.135 | +0.023 | -0.494 | -0.075 | -14.36 | -7.42 |
+| SKY130 | ss_cold | -0.081 | -0.488 | -0.636 | -0.101 | -16.41 | -8.33 |
+| SKY130 | ss_hot | +0.093 | -0.009 | -0.326 | -0.047 | -11.61 | -6.14 |
+| SKY130 | ff_cold | +0.185 | +0.074 | -0.674 | -0.112 | -16.77 | -8.78 |
+| SKY130 | ff_hot | +0.166 | +0.265 | -0.340 | -0.054 | -11.76 | -6.50 |
+| SG13G2 | tt | +1.223 | +0.349 | -0.886 | -0.136 | -21.05 | -9.17 |
+| SG13G2 | ss_cold | +1.900 | +0.092 | -1.360 | -0.246 | -24.86 | -10.91 |
+| SG13G2 | ss_hot | +1.407 | +0.156 | -0.494 | -0.075 | -16.10 | -6.86 |
+| SG13G2 | ff_cold | +1.223 | +0.458 | -1.342 | -0.213 | -25.56 | -11.34 |
+| SG13G2 | ff_hot | +5.812 | +0.442 | -0.400 | -0.072 | -16.10 | -7.10 |
+
+The share along y is below 0.0001 % on every line. The errors without gradient are the same for both
+arrangements, because the netlists differ only in the order of the fingers.
+
+At tt the smaller gradient shows the two orders apart:
+
+| kit | arrangement | share at 0.01 mV/um, 100 nA / 1 uA | share at 0.1 mV/um, 100 nA / 1 uA | ratio at 100 nA |
+|---|---|---|---|---|
+| SKY130 | ABBA | -0.0050 / -0.0007 | -0.494 / -0.075 | 99 |
+| SKY130 | AABB | -1.523 / -0.756 | -14.36 / -7.42 | 9.4 |
+| SG13G2 | ABBA | -0.0089 / -0.0014 | -0.886 / -0.136 | 100 |
+| SG13G2 | AABB | -2.262 / -0.939 | -21.05 / -9.17 | 9.3 |
+
+The AABB share follows the gradient, and falls a little short of tenfold at 0.1 mV/um because the
+current is exponential in the shift. The ABBA share follows the square of the gradient. Its input
+group sits at the ends of the row and its output group in the middle, so the input fingers are
+spread further. With the current convex in the threshold, the spread input conducts more at the same
+gate voltage, and the output gives a little less. The share is negative for that reason in every
+corner.
+
+The share is larger at 100 nA than at 1 uA because gm/Id is larger, and it is larger on SG13G2 because
+its segment is 1.7 times as long, which its lower gm/Id only partly offsets.
+
+## 4. Hand calculation
+
+In weak inversion a threshold difference dVT between the output and input groups moves the gain by
+about -dVT/(n U_T). For AABB at 0.1 mV/um, dVT = 0.1 mV/um x 2 x pitch. At 100 nA the devices are in
+moderate inversion, so n is taken from the device itself, as the slope n U_T = dV(in)/d ln(Iin) of the
+input between 95 nA and 105 nA without gradient. That gives n = 1.96 (SKY130) and 2.28 (SG13G2),
+above the weak-inversion range of 1.3 to 1.5.
+
+| kit | dVT (mV) | n U_T (mV) | by hand, first order | by hand, exp(-dVT/(n U_T)) - 1 | simulated share |
+|---|---|---|---|---|---|
+| SKY130 | 7.76 | 50.67 | -15.3 % | -14.2 % | -14.36 % |
+| SG13G2 | 13.32 | 58.85 | -22.6 % | -20.3 % | -21.05 % |
+
+The test holds the simulated share to the first-order figure within 35 %, which catches a factor of 2
+and a swapped sign. With n = 1.4 taken from the weak-inversion range, the hand figure would be -21.4 %
+on SKY130, 49 % above the simulation.
+
+## 5. Cost of a half-pitch offset
+
+Half a segment pitch is 19.4 um on SKY130 and 33.3 um on SG13G2. At 0.1 mV/um that is a threshold
+difference of 1.94 mV and 3.33 mV between the groups. Because the share is first order in the offset,
+the cost is 2.5 times the AABB share at 0.01 mV/um, taken from the tt run.
+
+| kit | half pitch (um) | dVT (mV) | by hand, 100 nA | simulated, 100 nA | simulated, 1 uA |
+|---|---|---|---|---|---|
+| SKY130 | 19.4 | 1.94 | -3.83 % | -3.81 % | -1.89 % |
+| SG13G2 | 33.3 | 3.33 | -5.66 % | -5.66 % | -2.35 % |
+
+## 6. Conclusion for the layout check
+
+The gradient share is the gradient times the centroid offset times gm/Id, to first order. The layout
+check's limit, a centroid offset of at most half a unit pitch on each axis unless the counts forbid
+it, holds this share to a quarter of what AABB shows, and a zero offset leaves only the second-order
+remainder of ABBA. The numbers support the limit as the loosest that should be allowed, and they show
+the following about it:
+
+- Where the counts allow a common centroid, the cell should have one. ABBA costs 0.3 to 1.4 % at
+  0.1 mV/um and 100 nA, against 3.8 to 5.7 % for half a pitch.
+- At 0.1 mV/um a half-pitch offset spends more than the 0.5 % allocation for the unit mirror's gain
+  error at 1 uA (SKY130 topology study: unit mirror and 12:17 twiddle, section 1) on its own, on both
+  kits. It stays within that allocation at 1 uA only below about 0.026 mV/um (SKY130) and 0.021 mV/um
+  (SG13G2), and at 100 nA below about 0.013 mV/um and 0.009 mV/um.
+- A limit in pitches grows with the segment. The segments here are long (38.8 um and 66.6 um) because
+  of the 15 um bottom devices, so half a pitch is 19 um and 33 um. A check that also bounds the offset
+  in um would be tighter on these cells.
+
+We have no measured gradient for either process, so the study cannot say whether half a pitch is
+enough in silicon. It gives the cost of each um of offset at 0.1 mV/um and 100 nA, 0.20 % on SKY130 and 0.17 % on
+SG13G2, and 0.10 % and 0.07 % at 1 uA.
+
+## 7. What was run and what was not
+
+- **Gradient run**, 2026-12-20 09:15 UTC, worktree commit d27cf28 (branch fix/gradient), ngspice-45,
+  command `make -C study/gradient`. It builds both kits' cells with `python -m sutmirrorlib build`,
+  writes and runs ten decks (two kits, five corners) and the two delvto probes, two ngspice processes
+  at a time, and writes study/gradient/results.txt. Every figure in sections 2 to 5 is copied from
+  that file or computed from it.
+- **Tests**, tests/test_gradient_study.py: finger counts and positions, the segment pitch by hand, the
+  centroid offsets, the shift's sign and centre, the flattened cell against the library's netlist,
+  the runner's failure on each ngspice error line, a failed exit, a missing or garbled figure, and the
+  tt decks of both kits with the hand calculation of section 4, the ABBA share under a tenth of
+  AABB's, the scaling with the gradient and the delvto probe. The other corners' decks differ only in
+  model section, temperature and supply, and are checked for error lines and missing figures by the
+  run itself.
+
+Not run: gradients on the driver and load cells, the 13-point range of 10 nA to 1 uA, a
+two-dimensional arrangement, the extracted layout, Monte Carlo mismatch together with the gradient,
+and the PMOS mirror.
