@@ -278,3 +278,14 @@ def test_delvto_is_not_passed_on(probes, kit):
 @pytest.mark.parametrize("ratio, taken", [(1 + 2e-5, True), (1 - 2e-5, True), (1 + 5e-6, False), (1 - 5e-6, False)])
 def test_delvto_verdict_limit(ratio, taken):
     assert run_gradient.delvto_taken({"id_plain": 1e-8, "id_delvto": 1e-8 * ratio}) == taken
+
+
+def test_deck_without_the_library_reference_fails():
+    variants = [v for v in gradient.study_variants("tt") if v[0] != "lib"]
+    with pytest.raises(gradient.GradientError, match="reference"):
+        gradient.deck("sky130", "tt", variants, [], "/pdk")
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(gradient.GradientError, match="no corner 'typical'"):
+        gradient.deck("sky130", "typical", gradient.study_variants("tt"), [], "/pdk")

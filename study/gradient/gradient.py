@@ -176,13 +176,13 @@ def deck(kit, corner, variants, includes, pdk_root):
     lines += [f".include {path}" for path in includes]
     lines += [OPTIONS, f".temp {temp}", f".param vdd={vdd}", "",
               "Vdd VDD 0 {vdd}", "Vss VSS 0 0", f"Vctl ctl 0 {POINTS['100n']:g}", ""]
-    lib_cell = None
+    if "lib" not in [v[0] for v in variants]:
+        raise GradientError("the deck needs the library's own cell as its reference")
+
+    # Every reference is a 1 S transconductor on v(ctl), so one alter sets every bench's current.
     for tag, arrangement, gx, gy in variants:
-        if tag == "lib":
-            lib_cell = CELL
-            cell = CELL
-        else:
-            cell = f"grad_{tag}"
+        cell = CELL if tag == "lib" else f"grad_{tag}"
+        if tag != "lib":
             lines.append(flat_subckt(load(kit, arrangement), gx, gy, cell))
         lines += [f"* {tag}: {arrangement}, {gx:g} mV/um along x, {gy:g} mV/um along y",
                   f"Gref_{tag} pd_{tag} VSS ctl 0 1",
@@ -192,8 +192,6 @@ def deck(kit, corner, variants, includes, pdk_root):
                   f"Vmo_{tag} pl_{tag} nout_{tag} 0",
                   f"Xload_{tag} pl_{tag} plo_{tag} VDD VSS unit_pmirror",
                   f"Vpark_{tag} plo_{tag} VSS {{vdd/2}}", ""]
-    if lib_cell is None:
-        raise GradientError("the deck needs the library's own cell as its reference")
     lines.append(".control")
     if kit == "sg13g2":
         lines.append(f"pre_osdi {files[2]}")
