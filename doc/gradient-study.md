@@ -152,12 +152,12 @@ the following about it:
   in um would be tighter on these cells.
 
 We have no measured gradient for either process, so the study cannot say whether half a pitch is
-enough in silicon. It gives the cost of each um of offset at 0.1 mV/um and 100 nA, 0.20 % on SKY130 and 0.17 % on
-SG13G2, and 0.10 % and 0.07 % at 1 uA.
+enough in silicon. It gives the cost of each um of offset at 0.1 mV/um and 100 nA, 0.20 % on SKY130
+and 0.17 % on SG13G2, and 0.10 % and 0.07 % at 1 uA.
 
 ## 7. What was run and what was not
 
-- **Gradient run**, 2026-12-20 09:15 UTC, worktree commit d27cf28 (branch fix/gradient), ngspice-45,
+- **Gradient run**, 2026-12-20 09:24 UTC, worktree commit 731de11 (branch fix/gradient), ngspice-45,
   command `make -C study/gradient`. It builds both kits' cells with `python -m sutmirrorlib build`,
   writes and runs ten decks (two kits, five corners) and the two delvto probes, two ngspice processes
   at a time, and writes study/gradient/results.txt. Every figure in sections 2 to 5 is copied from
