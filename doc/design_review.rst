@@ -5,7 +5,8 @@ Every finding of the design review of the architecture (first round, R1 to R12),
 the second review of the plan (S1 to S4), the sign-off fault found in the first slice (T1), the
 findings of the sizing step's probes (P1 to P4), the decision on the SG13G2 peer XOR's pin
 square (X1) and the five cases of the review of the architecture's section 2.4, on the low-current
-end at 125 C (L1 to L5), is listed here with the test or run that covers it. A row is covered only where the
+end at 125 C (L1 to L5), and the finding of the gradient study on the layout check's limit (G1),
+is listed here with the test or run that covers it. A row is covered only where the
 named file is in this repository and runs in CI or in a study's ``make``. Otherwise it says "open" and names the
 step of the build order (the architecture, section 6) that brings the cover.
 
@@ -93,14 +94,18 @@ the block; low where only cost, tooling or files are affected.
      - medium
      - Every fault entry has a build, tap_short lives in the layout path only, router_spacing cuts
        the drawn gap with a test, groups come from the description.
-     - open: faults with the primitives and the router (step 4) and with the blocks (step 5)
+     - open: router_spacing with the router (step 4), twiddle_16_units and tap_short with the
+       blocks (step 5); side_by_side and no_guard_ring rebuild the cells before ``make check``
+       (``tests/faults/side_by_side.patch``, ``tests/faults/no_guard_ring.patch``)
    * - R8
      - grouping by drain net merges the summed drains of the twiddle and the butterfly, and a
        one-device group can never meet 1 % of a pitch
      - medium
-     - Groups keyed by (gate net, drain net) from the layout, named in the description, two or more
-       segments each.
-     - open: layout check (step 4)
+     - Groups keyed by (gate net, drain net) from the layout's own connectivity and texts, matched
+       to the description's devices, two or more segments each (the placement generator gives every
+       group at least two).
+     - ``tests/test_layout_check.py`` with ``sutmirrorlib/checks/layout.py`` (the worst partner in
+       both orders, summed-source and self-cascode groups) and ``tests/test_placement.py``
    * - R9
      - the SG13_dev PCell draws no gate contact and adds HeatTrans, a label and pin shapes, so a
        plain XOR is never empty
@@ -284,3 +289,12 @@ the block; low where only cost, tooling or files are affected.
      - ``tests/test_sizing_mc.py`` (the model against a Monte Carlo of one-finger mirrors,
        ``tests/cases/sizing/mc_narrow_sg13g2.sp``) and ``tests/test_sizing_mismatch.py`` (the
        reader of both kits and a hand calculation of one unit)
+   * - G1
+     - a centroid limit of half a unit pitch (the first draft of the layout check) lets a unit
+       mirror lose 3.8 % (SKY130) and 5.7 % (SG13G2) of gain at 100 nA under a threshold gradient
+       of 0.1 mV/um, because its segments are 39 um and 67 um long
+     - medium
+     - The check holds 1 % of a unit pitch, the architecture's figure, added to the generator's
+       least offset where the counts forbid an exact common centroid; cases just past and just
+       inside 1 % on both kits.
+     - ``study/gradient/run_gradient.py`` (the gradient study) and ``tests/test_layout_check.py``

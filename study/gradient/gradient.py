@@ -4,8 +4,11 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, ROOT)
-from sutmirrorlib import describe, mos, netlist  # noqa: E402
-from sutmirrorlib.blocks import mirror  # noqa: E402
+import klayout.db as kdb  # noqa: E402
+
+from sutmirrorlib import describe, netlist  # noqa: E402
+from sutmirrorlib.mos import Drawer  # noqa: E402
+from sutmirrorlib.primitives import array, placement  # noqa: E402
 
 CELL = "unit_nmirror"
 ARRANGEMENTS = ("ABBA", "AABB")
@@ -40,26 +43,29 @@ class GradientError(ValueError):
 
 def load(kit, arrangement="ABBA"):
     desc = describe.load_cell(CELL, kit)
-    if sorted(arrangement) != sorted(desc.pattern):
-        raise GradientError(f"{CELL}: arrangement {arrangement} does not hold the segments of {desc.pattern}")
+    held = "".join(g.name * g.segments for g in desc.groups.values())
+    if sorted(arrangement) != sorted(held):
+        raise GradientError(f"{CELL}: arrangement {arrangement} does not hold the segments {held}")
     desc.pattern = arrangement
     return desc
 
 
+# The cell as the library's array primitive draws it, in the study's own one-row arrangement.
+def drawn(desc):
+    grid = [list(desc.pattern)]
+    offset = placement.largest_offset(grid)
+    layout = kdb.Layout()
+    layout.dbu = desc.kit.DBU
+    d = Drawer(desc.kit, layout, layout.create_cell(desc.cell))
+    ring = "ptap" if desc.kind == "nmos" else "ntap"
+    return array.draw(d, desc, placement.Arrangement(grid, offset, offset == (0.0, 0.0)), ring)
+
+
 # FINGER POSITIONS
-# Every drawn finger that is not a dummy, as (device, x, y) in um at the centre of its gate. The
-# row is drawn at y = 0, so every gate centre sits at half the finger width.
+# Every drawn finger that is not a dummy, as (device, x, y) in um at the centre of its gate, from
+# the array's placement record.
 def fingers(desc):
-    strips, gates = mirror.row_plan(desc)
-    _, spans = mos.row_spans(desc.kit, 0, strips, gates)
-    dbu = desc.kit.DBU
-    width = next(iter(desc.devices.values())).w
-    out = []
-    for gate, (x1, x2) in zip(gates, spans):
-        if gate[0] == "DUMMY":
-            continue
-        out.append((gate[0], (x1 + x2) / 2 * dbu, width / 2))
-    return out
+    return [(f.device, f.x, f.y) for f in drawn(desc).fingers if not f.dummy]
 
 
 def centre(points):
@@ -118,9 +124,8 @@ def flat_subckt(desc, gx, gy, name):
     model = kit.DEVICES[desc.kind]
     junctions = {}
     if kit.NETLIST_JUNCTIONS:
-        strips, gates = mirror.row_plan(desc)
         width = next(iter(desc.devices.values())).w
-        junctions = netlist.junctions(kit, width, strips, gates, desc.devices)
+        junctions = netlist.junctions(kit, width, [(p.strips, p.gates) for p in drawn(desc).plans], desc.devices)
     lines = [f".subckt {name} {' '.join(desc.ports)}"]
     counts = dict.fromkeys(desc.devices, 0)
     for dev_name, x, y, shift in shifts(desc, gx, gy):

@@ -10,8 +10,8 @@ At 0.1 mV/um along the row, AABB loses 11 to 17 % of its output current at 100 n
 26 % on SG13G2. ABBA loses 0.3 to 1.4 %, which is the second-order remainder of the finger spread and
 drops a hundredfold when the gradient drops tenfold. A centroid offset of half a segment pitch costs
 about a quarter of the AABB figure: 3.8 % (SKY130) and 5.7 % (SG13G2) at 100 nA and tt. These
-figures are the reason for the layout check's centroid limit, and they show that half a pitch is a
-loose bound on these long segments (section 6).
+figures are the reason why the layout check holds a centroid offset to 1 % of a unit pitch, not
+half a pitch (section 6).
 
 All figures come from the gradient run of section 7.
 
@@ -21,10 +21,11 @@ All figures come from the gradient run of section 7.
   in mV/um and (xc, yc) the centre of the array, the midpoint between the outermost finger centres.
   The study applies 0.1 mV/um along x, then along y, at every corner, and 0.01 mV/um at tt to show
   how the share scales.
-- **Positions.** A finger sits at the centre of its drawn gate. The positions come from the cell's
-  row plan and row spans, the functions that draw the cell, so the study moves with the drawing.
-  Dummies are left out. For AABB the description's pattern is changed before the row is planned, and
-  the segments keep their finger counts.
+- **Positions.** A finger sits at the centre of its drawn gate. The positions come from the placement
+  record of the library's array primitive (sutmirrorlib/primitives/array.py), which draws the cell,
+  so the study moves with the drawing. Dummies are left out. ABBA is the arrangement that the
+  placement generator gives the cell, and AABB is the same array drawn with the segments sorted, each
+  segment keeping its finger counts.
 - **Flattened cell.** The mirror is written as one instance per finger (m = 1) at the drawn w and l.
   On SKY130 each finger carries the junction areas and perimeters that the library's netlist gives per
   finger. SG13G2 leaves them to the model, as the library's netlist does.
@@ -135,25 +136,26 @@ the cost is 2.5 times the AABB share at 0.01 mV/um, taken from the tt run.
 
 ## 6. Conclusion for the layout check
 
-The gradient share is the gradient times the centroid offset times gm/Id, to first order. The layout
-check's limit, a centroid offset of at most half a unit pitch on each axis unless the counts forbid
-it, holds this share to a quarter of what AABB shows, and a zero offset leaves only the second-order
-remainder of ABBA. The numbers support the limit as the loosest that should be allowed, and they show
-the following about it:
+The gradient share is the gradient times the centroid offset times gm/Id, to first order. Half a
+unit pitch holds the share to a quarter of what AABB shows, which is still 3.8 to 5.7 % at 0.1 mV/um
+and 100 nA, and more than the 0.5 % allocation for the unit mirror's gain error at 1 uA (SKY130
+topology study: unit mirror and 12:17 twiddle, section 1) on both kits. Half a pitch stays within
+that allocation at 1 uA only below about 0.026 mV/um (SKY130) and 0.021 mV/um (SG13G2).
 
-- Where the counts allow a common centroid, the cell should have one. ABBA costs 0.3 to 1.4 % at
-  0.1 mV/um and 100 nA, against 3.8 to 5.7 % for half a pitch.
-- At 0.1 mV/um a half-pitch offset spends more than the 0.5 % allocation for the unit mirror's gain
-  error at 1 uA (SKY130 topology study: unit mirror and 12:17 twiddle, section 1) on its own, on both
-  kits. It stays within that allocation at 1 uA only below about 0.026 mV/um (SKY130) and 0.021 mV/um
-  (SG13G2), and at 100 nA below about 0.013 mV/um and 0.009 mV/um.
+The layout check therefore holds every group to 1 % of a unit pitch, the architecture's figure
+(section 4.2), added to the generator's least offset where the counts forbid an exact common
+centroid. At 0.1 mV/um, 1 % of a pitch is 0.39 um on SKY130 and 0.67 um on SG13G2, which costs about
+0.08 % and 0.11 % at 100 nA (a fiftieth of the half-pitch figures of section 5), below the second-order
+remainder of ABBA itself.
+
+- Where the counts allow a common centroid, the cell has one, and ABBA leaves 0.3 to 1.4 % at
+  0.1 mV/um and 100 nA, which falls a hundredfold when the gradient falls tenfold.
 - A limit in pitches grows with the segment. The segments here are long (38.8 um and 66.6 um) because
-  of the 15 um bottom devices, so half a pitch is 19 um and 33 um. A check that also bounds the offset
-  in um would be tighter on these cells.
+  of the 15 um bottom devices. At 1 % the limit is under 1 um on both kits.
 
-We have no measured gradient for either process, so the study cannot say whether half a pitch is
-enough in silicon. It gives the cost of each um of offset at 0.1 mV/um and 100 nA, 0.20 % on SKY130
-and 0.17 % on SG13G2, and 0.10 % and 0.07 % at 1 uA.
+We have no measured gradient for either process, so the study cannot say what the offset costs in
+silicon. It gives the cost of each um of offset at 0.1 mV/um and 100 nA, 0.20 % on SKY130 and 0.17 %
+on SG13G2, and 0.10 % and 0.07 % at 1 uA.
 
 ## 7. What was run and what was not
 

@@ -43,13 +43,19 @@ The check also looks at the following:
 
 | item | limit |
 |---|---|
-| centroid offset, x and y | 0.5 unit pitch, or the placement generator's least offset for the group counts if that is larger |
+| centroid offset, x and y | 1 % of a unit pitch, added to the placement generator's least offset for the group counts and the drawn number of rows |
 | p+ ring (ptap) | net VSS |
 | n+ ring (ntap) | net VDD |
 
-Both are kept in one table at the top of `sutmirrorlib/checks/layout.py`. The generator's least
-offset is not on main yet, and a stand-in that returns zero is used until it is. Zero can only keep
-the limit at half a pitch.
+Both are kept in one table at the top of `sutmirrorlib/checks/layout.py`. The 1 % is the
+architecture's figure (section 4.2). Where the counts allow an exact common centroid the generator's
+least offset is zero, and the 1 % only absorbs rounding to the drawing grid. Where they forbid it (two
+or more groups with an odd segment count), the least offset comes from
+`sutmirrorlib.primitives.placement.least_offset`, which places the odd groups' single segments on the
+central slots and never looks at the arrangement the generator returns, so a generator that draws
+side by side is still held to the least offset. The gradient study gives the reason for 1 % in
+numbers: at 0.1 mV/um, half a segment pitch costs 3.8 % (SKY130) and 5.7 % (SG13G2) of gain at
+100 nA, and 1 % of a pitch about a fiftieth of that.
 
 ## Unit pitch
 
@@ -85,25 +91,28 @@ description.
 ## Test cases
 
 The cases are drawn at test time by `tests/cases/layout_check/draw.py` from `cases.toml` beside it,
-with the library's own row and ring primitives, a first-metal riser and a text on every net. Among
-them are two arrangements near the limit on a single row (the last two columns are the offsets in
-unit pitches):
+with the library's own row and ring primitives, a first-metal riser and a text on every net. The
+cases near the limit use four segments of long units (L = 20 um) with one dummy gate of a chosen
+length after the first segment, which moves the other three and leaves A half that shift from B.
+Two older cases near half a pitch stay in as failing cases.
 
-| case | A | B | SKY130 | SG13G2 |
-|---|---|---|---|---|
-| past_half | 0, 1, 5, 7 | 2, 3, 4, 6 | 0.511 (fails) | 0.514 (fails) |
-| inside_half | 0, 1, 3, 7, 8 | 2, 4, 5, 6 | 0.459 (passes) | 0.461 (passes) |
+| case | rows | SKY130 | SG13G2 |
+|---|---|---|---|
+| past_limit | A, spacer, B, B, A | 0.0110 (fails) | 0.0110 (fails) |
+| inside_limit | A, spacer, B, B, A | 0.0090 (passes) | 0.0090 (passes) |
+| past_half | A at 0, 1, 5, 7 and B at 2, 3, 4, 6 | 0.511 (fails) | 0.514 (fails) |
+| inside_half | A at 0, 1, 3, 7, 8 and B at 2, 4, 5, 6 | 0.459 (fails) | 0.461 (fails) |
 
-A and B give the segment positions of each group. These figures come from
-`python -m sutmirrorlib check` on the drawn cases, on 2026-12-20 at 09:14 UTC (system date), on the
-working tree at 3402768.
+The last two columns are offsets in unit pitches. The spacer is 0.615 um and 0.45 um on SKY130, and
+0.52 um and 0.355 um on SG13G2. tests/test_layout_check.py holds each figure to its hand calculation
+from the kit's contact rules.
 
 ## Library cells
 
-On the same date and commit, `make check` stops with exit 2 on all four built cells (unit_nmirror
-and unit_pmirror on both kits). The self-cascode nodes xi and xo carry no text yet, so the check
-cannot name them. The test of the library cells is kept as a strict expected failure with that
-reason until the cells label every net.
+`make check` passes on the four built cells (unit_nmirror and unit_pmirror on both kits), each in
+one row with every group's centroid at the array's centre (offset 0.000) and its end dummies and
+ring in place. The same cells drawn in two rows (AB over BA, with a dummy row above and below) pass
+as well (the note "Primitives and the unit mirrors rebuilt from them").
 
 ## What it does not see
 
