@@ -3,7 +3,7 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 KITS   := sky130 sg13g2
 CONFIGS := $(foreach k,$(KITS),signoff/butterfly_$(k).toml)
-LVS_KIT_CELLS := unit_nmirror unit_pmirror
+LVS_KIT_CELLS := unit_nmirror unit_pmirror pair_nmos
 LVS_KIT_DECK  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
 .PHONY: all build test pytest signoff pending study clean lvs-kit check

@@ -6,6 +6,7 @@ from sutmirrorlib import kits
 from sutmirrorlib.primitives import placement
 
 CELL_DIR = Path(__file__).parent / "cells"
+PRIMITIVES = ("mirror", "pair")
 
 
 class DescriptionError(ValueError):
@@ -49,6 +50,7 @@ class Description:
     feedthrough: list
     devices: dict = field(default_factory=dict)
     groups: dict = field(default_factory=dict)
+    primitive: str = "mirror"   # "mirror" (m:n, one gate net) or "pair" (two gates, one source)
     rows: object = 1    # rows of the array, or "smallest": the count that gives the smallest cell
     source: str = ""
 
@@ -95,7 +97,10 @@ def parse(text, kit_name, source="<text>"):
         raise DescriptionError(f"{where}: no [size.{kit.NAME}] table")
     sizes = sizes_all[kit.NAME]
     desc = Description(cell=cell, about=raw.get("about", ""), kit=kit, ports=list(ports),
-                       rail=rail, feedthrough=list(feed), source=source)
+                       rail=rail, feedthrough=list(feed), source=source,
+                       primitive=raw.get("primitive", "mirror"))
+    if desc.primitive not in PRIMITIVES:
+        raise DescriptionError(f"{where}: primitive {desc.primitive!r} is not one of {list(PRIMITIVES)}")
     for i, dv in enumerate(_need(raw, "device", where, list)):
         dw = f"{where} device {i + 1}"
         name = _need(dv, "name", dw, str)

@@ -63,7 +63,7 @@ class Gate:
     net: str
     x1: int
     x2: int
-    contact: str            # "bar" or "pad"
+    contact: str            # "bar", "under" or "pad"
 
 
 @dataclass
@@ -186,7 +186,8 @@ def draw_core(d, kind, w, x0, y0, strips, gates):
 
 
 # GATE CONTACTS
-# Active gates meet in one contacted poly bar above the row; dummies each get a pad below.
+# Active gates meet in one contacted poly bar above the row; dummies each get a pad below. Gates
+# marked "under" are left for a second bar below the row, which the array draws.
 def draw_gate_contacts(d, row):
     y0, W = row.y1, row.w
     c = d.rule("cont_size")
@@ -200,7 +201,11 @@ def draw_gate_contacts(d, row):
     npc = d.rule("npc_encl_polycont") if "npc_encl_polycont" in d.kit.RULES else 0
 
     act = [g for g in row.gates if g.contact == "bar"]
-    bar_y1 = y0 + W + snap(max(endcap, pcd - pee) + 70)
+    lift = 70
+    if any(g.contact == "under" for g in row.gates):
+        # gates of a second net stop at their end cap, so the bar clears them by the poly spacing
+        lift = max(lift, endcap + d.rule("poly_space") - max(endcap, pcd - pee))
+    bar_y1 = y0 + W + snap(max(endcap, pcd - pee) + lift)
     bar_c1 = bar_y1 + pee
     bar_c2 = bar_c1 + c
     bar_y2 = bar_c2 + pee
@@ -223,7 +228,7 @@ def draw_gate_contacts(d, row):
     pad_c2 = y0 - pcd
     pad_c1 = pad_c2 - c
     for g in row.gates:
-        if g.contact == "bar":
+        if g.contact != "pad":
             continue
         gx1, gx2 = g.x1, g.x2
         cx1 = snap((gx1 + gx2) // 2 - c // 2)

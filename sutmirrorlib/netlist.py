@@ -1,5 +1,5 @@
 from sutmirrorlib import mos
-from sutmirrorlib.primitives import mirror
+from sutmirrorlib.blocks import mirror
 
 AREA_UNIT = {"": "", "u": "p"}    # area suffix for each length suffix
 
@@ -12,8 +12,8 @@ def fmt(v, places=4):
 # JUNCTIONS
 # A strip between two gates is split evenly between them and an end strip belongs to its one gate,
 # as the row shares them and as Magic's extraction splits them. The half of a rail strip beside a
-# dummy and the row's end strips go to the dummies, which the netlist leaves out. They sit at the
-# bulk potential and leak nothing. Perimeters include the gate edge (permod = 1 in the SKY130
+# dummy and the row's end strips go to the dummies, which carry no junction values: a dummy on the
+# bulk is left out of the netlist and leaks nothing, and one tied to another net is written bare. Perimeters include the gate edge (permod = 1 in the SKY130
 # models). Values are per finger in um and um2, and the line's m multiplies them.
 def junctions(kit, w, rows, devices):
     width = mos.um(w)
@@ -59,9 +59,9 @@ def subckt(desc):
              f".subckt {desc.cell} {' '.join(desc.ports)}"]
     u = kit.NETLIST_UNIT
     found = {}
+    _, _, arr = mirror.build(desc)
+    w = next(iter(desc.devices.values())).w
     if kit.NETLIST_JUNCTIONS:
-        _, _, arr = mirror.draw(desc)
-        w = next(iter(desc.devices.values())).w
         found = junctions(kit, w, [(p.strips, p.gates) for p in arr.plans], desc.devices)
     for dev in desc.devices.values():
         kd = kit.DEVICES[dev.kind]
@@ -73,5 +73,19 @@ def subckt(desc):
             line += (f" ad={fmt(j['ad'], 6)}{a} as={fmt(j['as'], 6)}{a}"
                      f" pd={fmt(j['pd'], 6)}{p} ps={fmt(j['ps'], 6)}{p}")
         lines.append(line)
+
+    # DUMMIES
+    # A dummy whose gate and diffusion sit on the bulk is no device to either LVS. One tied to
+    # another net (a pair's common source) is kept by the kit's KLayout deck, so it is written.
+    bulk = next(iter(desc.devices.values())).b
+    tied = {}
+    for f in arr.fingers:
+        if f.dummy and f.gate != bulk:
+            tied.setdefault((f.gate, f.l), 0)
+            tied[(f.gate, f.l)] += 1
+    kd = kit.DEVICES[desc.kind]
+    for k, ((net, length), count) in enumerate(sorted(tied.items())):
+        lines.append(f"{kd['prefix']}DUMMY{k} {net} {net} {net} {bulk} {kd['model']} "
+                     f"w={fmt(w)}{u} l={fmt(length)}{u} m={count}")
     lines.append(f".ends {desc.cell}")
     return "\n".join(lines) + "\n"

@@ -140,7 +140,7 @@ def test_inner_net_labels(name, kit):
         assert metal.interacting(kdb.Region(kdb.Box(point, point).enlarged(1))).count() == 1
         inner[shape.text.string] = inner.get(shape.text.string, 0) + 1
     want = sorted(n for n in desc.nets() if n not in desc.ports)
-    assert sorted(inner) == want and set(inner.values()) == {1}
+    assert sorted(inner) == want and all(count == 1 for count in inner.values())
 
 
 def test_draw_mos_sg13g2_and_minimum():

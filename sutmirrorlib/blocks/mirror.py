@@ -1,5 +1,7 @@
-from sutmirrorlib.primitives import mirror
+from sutmirrorlib.primitives import mirror, pair
+
+PRIMITIVES = {"mirror": mirror.draw, "pair": pair.draw}
 
 
 def build(desc):
-    return mirror.draw(desc)
+    return PRIMITIVES[desc.primitive](desc)

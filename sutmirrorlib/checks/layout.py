@@ -335,7 +335,10 @@ def check(kit_name, gds, cell_name, description=None):
         if len(seg.sides) != 2:
             unmatched.append(f"{where} (diffusion on {len(seg.sides)} side(s))")
             continue
-        if seg.gate == desc.rail and set(seg.sides) == {desc.rail}:
+        # a dummy sits wholly on the rail, or wholly on the supply of its own ring (a pair's
+        # dummy rows, whose rail is the common source)
+        supply = RING_NETS["ptap" if seg.kind == "nmos" else "ntap"]
+        if seg.gate in (desc.rail, supply) and set(seg.sides) == {seg.gate}:
             seg.dummy = True
             continue
         for dev in desc.devices.values():

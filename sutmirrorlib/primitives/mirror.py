@@ -5,8 +5,20 @@ from sutmirrorlib.primitives import array
 from sutmirrorlib.primitives.array import RAIL_GAP, RAIL_PITCH, RAIL_WIDTH
 
 
+RING_SUPPLY = {"ptap": "VSS", "ntap": "VDD"}
+
+
 # m:n mirror: every group a chain on the one gate net, any number of outputs, one unit device
 def draw(desc, rows=None):
+    gates = {dev.g for dev in desc.devices.values()}
+    if len(gates) != 1:
+        raise array.ArrayError(f"{desc.cell}: a mirror's devices share one gate net, found {sorted(gates)}")
+    return cell(desc, rows)
+
+
+# A cell of one array in its ring, rows as the description asks or the count that gives the
+# smallest cell.
+def cell(desc, rows=None):
     rows = desc.rows if rows is None else rows
     if rows != "smallest":
         return _draw(desc, rows)
@@ -27,15 +39,13 @@ def draw(desc, rows=None):
 
 def _draw(desc, rows):
     kit = desc.kit
-    gates = {dev.g for dev in desc.devices.values()}
-    if len(gates) != 1:
-        raise array.ArrayError(f"{desc.cell}: a mirror's devices share one gate net, found {sorted(gates)}")
     layout = kdb.Layout()
     layout.dbu = kit.DBU
     cell = layout.create_cell(desc.cell)
     d = Drawer(kit, layout, cell)
     ring_kind = "ptap" if desc.kind == "nmos" else "ntap"
-    arr = array.draw(d, desc, array.arrangement_of(desc, rows), ring_kind)
+    ring_net = RING_SUPPLY[ring_kind]
+    arr = array.draw(d, desc, array.arrangement_of(desc, rows), ring_kind, ring_net)
     ring = arr.ring
     ox1, oy1, ox2, oy2 = ring.outer
 
@@ -54,7 +64,7 @@ def _draw(desc, rows):
         for n, by in arr.bus_y[i].items():
             bus_row.setdefault(n, by)
     for p in desc.ports:
-        if p == desc.rail:
+        if p == ring_net:
             x, y, lay = (ox1 + ox2) // 2, oy1 + ring.width // 2, "m1"
             d.box("m1_pin", ox1, oy1, ox2, oy1 + ring.width)
         elif p in extra:
