@@ -49,6 +49,7 @@ study:
 	$(MAKE) -C study/topology_sky130
 	$(MAKE) -C study/topology_sg13g2
 	$(MAKE) -C study/low_current_125c
+	$(MAKE) -C study/gradient
 
 clean:
 	rm -rf build
