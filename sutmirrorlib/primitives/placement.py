@@ -62,14 +62,17 @@ def centroids(grid):
     return {name: (s[0] / s[2], s[1] / s[2]) for name, s in sums.items()}
 
 
-def largest_offset(grid):
-    cents = list(centroids(grid).values())
+def spread(points):
     dx = dy = 0.0
-    for i, (xi, yi) in enumerate(cents):
-        for xj, yj in cents[i + 1:]:
+    for i, (xi, yi) in enumerate(points):
+        for xj, yj in points[i + 1:]:
             dx = max(dx, abs(xi - xj))
             dy = max(dy, abs(yi - yj))
     return dx, dy
+
+
+def largest_offset(grid):
+    return spread(list(centroids(grid).values()))
 
 
 # CENTRAL SLOTS
@@ -99,14 +102,7 @@ def _singles_offset(rows, cols, seg, assignment):
     for name, slot in assignment.items():
         r, c = divmod(slot, cols)
         shift[name] = ((c - cx) / seg[name], (r - cy) / seg[name])
-    names = [nm for nm in seg if nm is not None]
-    moved = [shift.get(nm, (0.0, 0.0)) for nm in names]
-    dx = dy = 0.0
-    for i, (xi, yi) in enumerate(moved):
-        for xj, yj in moved[i + 1:]:
-            dx = max(dx, abs(xi - xj))
-            dy = max(dy, abs(yi - yj))
-    return dx, dy
+    return spread([shift.get(nm, (0.0, 0.0)) for nm in seg if nm is not None])
 
 
 def _place_singles(rows, cols, seg):
