@@ -5,8 +5,8 @@ Every finding of the design review of the architecture (first round, R1 to R12),
 the second review of the plan (S1 to S4), the sign-off fault found in the first slice (T1), the
 findings of the sizing step's probes (P1 to P4), the decision on the SG13G2 peer XOR's pin
 square (X1) and the five cases of the review of the architecture's section 2.4, on the low-current
-end at 125 C (L1 to L5), and the finding of the gradient study on the layout check's limit (G1),
-is listed here with the test or run that covers it. A row is covered only where the
+end at 125 C (L1 to L5), the finding of the gradient study on the layout check's limit (G1) and the findings
+of the array primitives (A1 to A3), is listed here with the test or run that covers it. A row is covered only where the
 named file is in this repository and runs in CI or in a study's ``make``. Otherwise it says "open" and names the
 step of the build order (the architecture, section 6) that brings the cover.
 
@@ -298,3 +298,27 @@ the block; low where only cost, tooling or files are affected.
        least offset where the counts forbid an exact common centroid; cases just past and just
        inside 1 % on both kits.
      - ``study/gradient/run_gradient.py`` (the gradient study) and ``tests/test_layout_check.py``
+   * - A1
+     - the array spaced its rows by each row's own bus count, so the unit mirrors drawn in four rows
+       (A, B, B, A) put the groups' centroids 0.03 to 0.08 of a pitch apart in y although the
+       arrangement is exact
+     - medium
+     - Active rows are spaced evenly, each as deep and as tall as the largest, with as many bus
+       tracks; the layout check found the miss and passes every row count now.
+     - ``tests/test_array.py`` (one to four rows of every cell through the layout check, even row
+       spacing)
+   * - A2
+     - the kit's KLayout LVS keeps a dummy whose gate and diffusion sit on a net other than the
+       bulk (a pair's end dummies on its common source), so pair_nmos did not match there
+     - low
+     - Such dummies are written to the netlist as devices; a dummy on the bulk is still left out.
+     - ``tests/test_array.py`` (the pair's netlist in one and two rows) and ``sutmirrorlib/lvskit.py``
+       (``make lvs-kit`` on pair_nmos)
+   * - A3
+     - the kit's KLayout LVS makes every text on a metal's own text layer a pin, so naming the
+       self-cascode nodes there fails it with two unmatched pins a cell
+     - low
+     - Inner nets are named on a text layer of their own (TEXT 63/0 on SG13G2, which the kit's
+       deck does not connect, and met1.label on SKY130); the layout check reads it.
+     - ``tests/test_layout_readback.py`` (every inner net named once over first metal) and
+       ``sutmirrorlib/lvskit.py`` (``make lvs-kit``)

@@ -21,9 +21,10 @@ and well tell n from p.
 
 Every gate over diffusion is one segment, with its gate net, the nets on its two sides, its centre
 and its area. A segment is matched to the description's device with the same gate net and the same
-pair of drain and source nets, in either order. A segment whose gate and both sides are on the rail
-is a dummy. Segments are grouped by gate net and drain net, because a group keyed by drain alone
-would merge devices whose drains are summed (the design review table, row R8).
+pair of drain and source nets, in either order. A segment whose gate and both sides are on the
+rail, or all on the supply of its own ring (a pair's dummy rows), is a dummy. Segments are grouped
+by gate net and drain net, because a group keyed by drain alone would merge devices whose drains
+are summed (the design review table, row R8).
 
 For each group we take the area-weighted centroid of its segments and compare it with every other
 group that shares its gate net or its source net. The source rule is what covers a matched pair,
@@ -109,10 +110,11 @@ from the kit's contact rules.
 
 ## Library cells
 
-`make check` passes on the four built cells (unit_nmirror and unit_pmirror on both kits), each in
-one row with every group's centroid at the array's centre (offset 0.000) and its end dummies and
-ring in place. The same cells drawn in two rows (AB over BA, with a dummy row above and below) pass
-as well (the note "Primitives and the unit mirrors rebuilt from them").
+`make check` passes on the six built cells (unit_nmirror, unit_pmirror and pair_nmos on both kits),
+each in one row with every group's centroid at the array's centre (offset 0.000) and its end
+dummies and ring in place. The same cells drawn in two to four rows, with a dummy row above and
+below, pass as well (tests/test_array.py, and the note "Primitives and the unit mirrors rebuilt from
+them").
 
 ## What it does not see
 
