@@ -85,3 +85,10 @@ kind = "nmos"
 w = 0.3
 l = 0.9
 fingers = 28
+
+# pair_nmos: one segment of the matched pair
+[[case]]
+kind = "nmos"
+w = 2.0
+l = 1.0
+fingers = 2
