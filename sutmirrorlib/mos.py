@@ -202,9 +202,12 @@ def draw_gate_contacts(d, row):
 
     act = [g for g in row.gates if g.contact == "bar"]
     lift = 70
-    if any(g.contact == "under" for g in row.gates):
-        # gates of a second net stop at their end cap, so the bar clears them by the poly spacing
-        lift = max(lift, endcap + d.rule("poly_space") - max(endcap, pcd - pee))
+    if act:
+        bx1, bx2 = min(g.x1 for g in act), max(g.x2 for g in act)
+        if any(g.contact != "bar" and g.x1 < bx2 and bx1 < g.x2 for g in row.gates):
+            # gates under the bar's span that it does not join (dummy slots, a pair's second
+            # input) stop at their end cap, so the bar clears them by the poly spacing
+            lift = max(lift, endcap + d.rule("poly_space") - max(endcap, pcd - pee))
     bar_y1 = y0 + W + snap(max(endcap, pcd - pee) + lift)
     bar_c1 = bar_y1 + pee
     bar_c2 = bar_c1 + c

@@ -1,7 +1,9 @@
 from collections import Counter
 
+import klayout.db as kdb
 import pytest
 
+from conftest import CASES
 from sutmirrorlib import describe, netlist
 from sutmirrorlib.blocks import mirror as blocks
 from sutmirrorlib.checks import layout as layout_check
@@ -33,6 +35,26 @@ def test_rows_pass_the_layout_check(kit, name, rows, tmp_path):
     assert len(arr.plans) == (1 if rows == 1 else rows + 2)
 
 
+# The twiddle's unit ratio with four branches: 65 segments, one odd group, in one, three and five
+# rows (three rows leave a dummy slot and 0.029 of a pitch that the counts cannot avoid).
+MN = CASES / "descriptions" / "mirror_17_12x4.toml"
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("rows, offset", [(1, 0.0), (3, 0.5 / 17), (5, 0.0)])
+def test_m_to_n_mirror_rows(kit, rows, offset, tmp_path):
+    desc = describe.load(MN, kit)
+    desc.rows = rows
+    layout, _, arr = blocks.build(desc)
+    assert arr.arrangement.offset[0] == pytest.approx(offset, abs=1e-12)
+    gds = tmp_path / "mn.gds"
+    layout.write(str(gds))
+    code, text = layout_check.run(kit, gds, desc.cell, str(MN))
+    assert code == 0, text
+    counts = Counter(f.device for f in arr.fingers if not f.dummy)
+    assert counts == {"MI": 34, "M1": 24, "M2": 24, "M3": 24, "M4": 24}
+
+
 @pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("name", CELLS)
 @pytest.mark.parametrize("rows", [1, 2, 3])
@@ -55,6 +77,27 @@ def test_active_rows_evenly_spaced(kit, name):
     centres = sorted({f.y for f in arr.fingers if not arr.plans[f.row].dummy_row})
     steps = {round(b - a, 6) for a, b in zip(centres, centres[1:])}
     assert len(centres) == 4 and len(steps) == 1
+
+
+# Every row above the first has a tap line under it, so that all diffusion lies within the kits'
+# latch-up reach of a tap (15 um on SKY130, LU.2 and LU.3; 20 um on SG13G2, LU.a).
+@pytest.mark.parametrize("kit, reach", [("sky130", 15.0), ("sg13g2", 20.0)])
+def test_tap_lines_within_reach(kit, reach):
+    desc = describe.load(MN, kit)
+    desc.rows = 5
+    layout, cell, arr = blocks.build(desc)
+    table = desc.kit
+    taps = kdb.Region(cell.begin_shapes_rec(layout.find_layer(*table.LAYERS[table.ROLES["tap"]])))
+    if table.ROLES["tap"] == table.ROLES["active"]:
+        taps = taps.not_interacting(kdb.Region(cell.begin_shapes_rec(
+            layout.find_layer(*table.LAYERS[table.ROLES["gate"]]))))
+    assert taps.merged().count() == 1          # the ring and its tap lines are one piece
+    covered = taps.sized(int(reach / layout.dbu))
+    for row in arr.rows:
+        assert (kdb.Region(kdb.Box(row.x1, row.y1, row.x2, row.y2)) - covered).is_empty()
+    # a single row of the same cell has no tap line and does not need one
+    desc.rows = 1
+    assert len(blocks.build(desc)[2].rows) == 1
 
 
 # The unit mirrors are smaller in one row on both kits (the note on the primitives).

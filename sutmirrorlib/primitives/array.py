@@ -4,7 +4,7 @@ import klayout.db as kdb
 
 from sutmirrorlib.mos import Drawer, ceil_grid, draw_row, snap
 from sutmirrorlib.primitives import placement
-from sutmirrorlib.primitives.ring import draw_ring
+from sutmirrorlib.primitives.ring import draw_ring, draw_tap_line, tap_line_height
 
 # LAYOUT MARGINS (nm)
 # Room above the kit's rules, not rules themselves.
@@ -12,10 +12,9 @@ BUS_EXTRA_SPACE = 200   # added to the second-metal spacing between buses
 BUS_ABOVE_BAR = 300     # first bus above the gate bar
 RING_GAP_X = 600        # row end to the ring's inner edge, or to the first strap
 STRAP_GAP = 600         # last strap to the ring's inner edge
-RING_GAP_BELOW = 450    # dummy pads to the ring's inner edge, or to the rail line below
+RING_GAP_BELOW = 450    # dummy pads to the ring's inner edge, or to the tap line below
 RING_GAP_ABOVE = 400    # last bus to the ring's inner edge
-ROW_GAP = 400           # a row's last bus (or a dummy row's top) to the next rail line
-RAIL_LINE = 300         # height of the rail line under each row above the first
+ROW_GAP = 400           # a row's last bus (or a dummy row's top) to the next tap line
 RAIL_GAP = 400          # ring (or its well) to a feed-through rail
 RAIL_WIDTH = 500
 RAIL_PITCH = 900
@@ -176,8 +175,8 @@ def _check_pads(d, plan):
 
 # DRAWING
 # Rows are stacked from the bottom, each with its dummy pads, diffusion, gate bars and second-metal
-# buses. Rail strips on the ring's supply run down into the ring (first row) or into a rail line in
-# the local conductor that reaches the ring's sides; every other strip rises in first metal to its
+# buses. Rail strips on the ring's supply run down into the ring (first row) or into the tap line
+# under their row, which reaches the ring's sides; every other strip rises in first metal to its
 # bus. A bus net found in several rows, and a gate net with no strip in its row (a pair's inputs),
 # gets a first-metal strap left of the rows.
 def draw(d, desc, arrangement, ring_kind, ring_net=None):
@@ -237,12 +236,11 @@ def draw(d, desc, arrangement, ring_kind, ring_net=None):
     height = max(extents[i][1] for i in active)
     buses = max(len(row_nets[i]) for i in active)
     y = 0
-    rail_lines = {}
+    tap_lines = {}
     for i, plan in enumerate(plans):
-        tied = ring_net in plan.strips
-        if i > 0 and tied:
-            rail_lines[i] = y
-            y += RAIL_LINE
+        if i > 0:
+            tap_lines[i] = y
+            y += tap_line_height(d)
         below = -extents[i][0] if plan.dummy_row else depth
         y0 = snap(y + (RING_GAP_BELOW if i > 0 else 0) + below)
         row = _draw_row(d, kind, w, left, y0, plan.strips, plan.gates)
@@ -260,9 +258,9 @@ def draw(d, desc, arrangement, ring_kind, ring_net=None):
     out.ring = ring = draw_ring(d, ring_kind, ix1, iy1, ix2, iy2)
     ox1, oy1, ox2, oy2 = ring.outer
 
-    # rail lines to the ring's sides
-    for ly in rail_lines.values():
-        d.box("local", ix1, ly, ix2, ly + RAIL_LINE)
+    # a tap line under every row above the first, joined to the ring's sides
+    for ly in tap_lines.values():
+        draw_tap_line(d, ring_kind, ix1, ix2, ly)
 
     def landing(cx, cy):
         # Where the local conductor is narrower than the via onto it (Metal1 under Via1 on
@@ -276,7 +274,7 @@ def draw(d, desc, arrangement, ring_kind, ring_net=None):
     widths = {}
     strap_points = {n: [] for n in straps}
     for i, (plan, row) in enumerate(zip(plans, out.rows)):
-        floor = iy1 if i == 0 else rail_lines.get(i)
+        floor = iy1 if i == 0 else tap_lines.get(i)
         bars = row_bars.get(i, {})
         for s in row.strips:
             cx = (s.x1 + s.x2) // 2

@@ -71,3 +71,22 @@ def draw_ring(d, kind, ix1, iy1, ix2, iy2):
         e = d.rule("nwell_encl_ntap")
         d.box(spec["well"], ox1 - e, oy1 - e, ox2 + e, oy2 + e)
     return Ring(kind=kind, outer=(ox1, oy1, ox2, oy2), inner=(ix1, iy1, ix2, iy2), width=w)
+
+
+def tap_line_height(d):
+    return d.rule("cont_size") + 2 * d.rule("tap_encl_cont")
+
+
+# Tap line across a ring, from its inner edge on one side to the other, so that no diffusion of a
+# tall array lies beyond the kit's latch-up reach from a tap. Returns its height.
+def draw_tap_line(d, kind, x1, x2, y1):
+    te = d.rule("tap_encl_cont")
+    w = tap_line_height(d)
+    imp = d.rule("imp_encl_diff")
+    d.box("tap", x1, y1, x2, y1 + w)
+    d.box("local", x1, y1, x2, y1 + w)
+    d.box(d.kit.RINGS[kind]["imp"], x1 - imp, y1 - imp, x2 + imp, y1 + w + imp)
+    # contacts stop a contact space short of the ring's own side columns
+    gap = d.rule("cont_space")
+    _contacts_along(d, x1 + te + gap, x2 - te - gap, y1 + te, True)
+    return w
