@@ -58,10 +58,17 @@ inner node, bottom, rail), so neighbouring segments share a rail strip.
   0.08 pitches in y.
 - The first gate net of a row meets in a poly bar above it, a second one (a pair's other input) in a
   bar below the dummy pads.
-- Strips on the ring's supply run down into the ring, or into a rail line in the local conductor
-  that reaches the ring's sides. Every other strip rises in first metal to its net's bus in second
-  metal above the row. A net with buses in several rows, and a gate net whose row holds no strip of
-  that net, gets a first-metal strap left of the rows.
+- Every row above the first has a tap line under it, of the ring's own kind and joined to its
+  sides, so that no diffusion lies beyond the kits' latch-up reach from a tap (15 um on SKY130, rules
+  LU.2 and LU.3; 20 um on SG13G2, LU.a). Without them a PMOS 17:12:12:12:12 in five rows failed LU.3
+  on SKY130 in 17 places.
+- Strips on the ring's supply run down into the ring (first row) or into the tap line under their
+  row. Every other strip rises in first metal to its net's bus in second metal above the row. A net
+  with buses in several rows, and a gate net whose row holds no strip of that net, gets a
+  first-metal strap left of the rows.
+- A gate bar that spans gates it does not join (a dummy slot, a pair's other input) is lifted to
+  clear their end caps by the poly spacing. Without the lift a dummy slot under the bar failed poly.2
+  (SKY130) and Gat.b (SG13G2).
 - Dummies sit on the rail. A pair's rail is its common source, and its dummy rows sit on the ring's
   supply.
 - Every net carries its name: ports on their pin and label layers, inner nets (such as the
@@ -97,22 +104,27 @@ every layer (klayout.db, layer by layer XOR against the build of 5af7644), and o
 inner nets are new. Gate area per device is as sized.
 
 Cell area (um2) by rows. The one-row figures come from the signoff runs below, the others from
-`signoff run --only drc,lvs` on a scratch copy of the tree of 1e8795b with the cells built at that
-row count (2026-12-20), where every cell passed DRC and LVS on both kits.
+`signoff run --only drc,lvs` on a scratch copy of the tree of 2b56096 with the cells built at that
+row count (2026-12-20), where every cell passed DRC and LVS on both kits and the layout check.
+mirror_17_12x4 is a test case of the m:n primitive (tests/cases/descriptions/), a PMOS mirror in the
+twiddle's unit ratio with four branches, listed for the scratch runs only.
 
-| kit | cell | 1 row (before and after) | 2 rows | 3 rows | 4 rows |
-|---|---|---|---|---|---|
-| SKY130 | unit_nmirror | 1340 | 2121.6 | 2523.5 | 2052.7 |
-| SKY130 | unit_pmirror | 539.94 | 1146.5 | 1347.8 | 1202.2 |
-| SKY130 | pair_nmos | 149.81 | 333.09 | 367.82 | |
-| SG13G2 | unit_nmirror | 1821.7 | 2572.4 | 3036.7 | 2277.3 |
-| SG13G2 | unit_pmirror | 375.24 | 593.97 | 683.05 | 564.26 |
-| SG13G2 | pair_nmos | 151.51 | 335.29 | 368.34 | |
+| kit | cell | 1 row | 2 rows | 3 rows | 4 rows | 5 rows |
+|---|---|---|---|---|---|---|
+| SKY130 | unit_nmirror | 1340 | 2159.2 | 2573 | 2093.9 | |
+| SKY130 | unit_pmirror | 539.94 | 1156.2 | 1360.3 | 1213.6 | |
+| SKY130 | pair_nmos | 149.81 | 342.79 | 385.57 | | |
+| SKY130 | mirror_17_12x4 | 2413.9 | | 3006.3 | | 2752.9 |
+| SG13G2 | unit_nmirror | 1821.7 | 2572.4 | 3036.7 | 2277.3 | |
+| SG13G2 | unit_pmirror | 375.24 | 593.97 | 683.05 | 564.26 | |
+| SG13G2 | pair_nmos | 151.51 | 340.76 | 380.74 | | |
+| SG13G2 | mirror_17_12x4 | 2277.4 | | 2700.7 | | 2479.8 |
 
 Two rows cost more than they save, because each row keeps its own end dummies (15 um long on the
 NMOS mirrors) and bus tracks, and the dummy rows above and below are as long as the active rows.
-The layout check passes every one of these drawings (tests/test_array.py draws one to four rows of
-every cell and runs it).
+The same holds for the 65 segments of mirror_17_12x4, whose one row is about 300 um long. The
+layout check passes every one of these drawings (tests/test_array.py draws one to four rows of
+every cell, and one, three and five rows of mirror_17_12x4, and runs it).
 
 Sign-off figures after extraction, worst over the five corners, with the corner:
 
@@ -144,4 +156,5 @@ move because the extracted netlists now carry the inner nets' names.
   end SIGNOFF OPEN. `make lvs-kit` matches all three SG13G2 cells, and `make check` passes all six
   cells.
 
-Not run: extraction and benches of the two- to four-row drawings, and any bench of pair_nmos.
+Not run: extraction and benches of the drawings in more than one row, and any bench of pair_nmos
+or mirror_17_12x4.
