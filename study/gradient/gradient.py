@@ -11,7 +11,8 @@ from sutmirrorlib.mos import Drawer  # noqa: E402
 from sutmirrorlib.primitives import array, placement  # noqa: E402
 
 CELL = "unit_nmirror"
-ARRANGEMENTS = ("ABBA", "AABB")
+# Rows from the bottom, split by a slash. AB/BA is the generator's own two-row arrangement.
+ARRANGEMENTS = ("ABBA", "AABB", "AB/BA", "AA/BB")
 
 # MODELS AND CORNERS
 # name, model section, temperature (C), supply (V)
@@ -44,28 +45,43 @@ class GradientError(ValueError):
 def load(kit, arrangement="ABBA"):
     desc = describe.load_cell(CELL, kit)
     held = "".join(g.name * g.segments for g in desc.groups.values())
-    if sorted(arrangement) != sorted(held):
+    if sorted(arrangement.replace("/", "")) != sorted(held):
         raise GradientError(f"{CELL}: arrangement {arrangement} does not hold the segments {held}")
+    if len({len(row) for row in arrangement.split("/")}) != 1:
+        raise GradientError(f"{CELL}: arrangement {arrangement} has rows of unequal length")
     desc.pattern = arrangement
     return desc
 
 
-# The cell as the library's array primitive draws it, in the study's own one-row arrangement.
+def grid(desc):
+    return [list(row) for row in desc.pattern.split("/")]
+
+
+def tag_of(arrangement):
+    return arrangement.lower().replace("/", "_")
+
+
+# The cell as the library's array primitive draws it, in the study's own arrangement. With more
+# than one row the array adds a dummy row below and above.
 def drawn(desc):
-    grid = [list(desc.pattern)]
-    offset = placement.largest_offset(grid)
+    grid_rows = grid(desc)
+    offset = placement.largest_offset(grid_rows)
     layout = kdb.Layout()
     layout.dbu = desc.kit.DBU
     d = Drawer(desc.kit, layout, layout.create_cell(desc.cell))
     ring = "ptap" if desc.kind == "nmos" else "ntap"
-    return array.draw(d, desc, placement.Arrangement(grid, offset, offset == (0.0, 0.0)), ring)
+    return array.draw(d, desc, placement.Arrangement(grid_rows, offset, offset == (0.0, 0.0)), ring)
 
 
 # FINGER POSITIONS
 # Every drawn finger that is not a dummy, as (device, x, y) in um at the centre of its gate, from
 # the array's placement record.
+def record(desc):
+    return [f for f in drawn(desc).fingers if not f.dummy]
+
+
 def fingers(desc):
-    return [(f.device, f.x, f.y) for f in drawn(desc).fingers if not f.dummy]
+    return [(f.device, f.x, f.y) for f in record(desc)]
 
 
 def centre(points):
@@ -74,15 +90,44 @@ def centre(points):
     return (min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2
 
 
+# Distance between the first fingers of neighbouring segments in a row, the same in every row.
 def segment_pitch(desc):
-    found = fingers(desc)
-    per = len(found) // len(desc.pattern)
-    if per * len(desc.pattern) != len(found):
-        raise GradientError(f"{desc.cell}: {len(found)} fingers do not split into {len(desc.pattern)} segments")
-    starts = [found[k * per][1] for k in range(len(desc.pattern))]
-    steps = {round(b - a, 6) for a, b in zip(starts, starts[1:])}
+    found = record(desc)
+    starts = {}
+    for f in found:
+        slot = (f.row, f.column)
+        starts[slot] = min(starts.get(slot, f.x), f.x)
+    slots = len(desc.pattern.replace("/", ""))
+    if len(starts) != slots:
+        raise GradientError(f"{desc.cell}: {len(found)} fingers do not split into {slots} segments")
+    steps = set()
+    for row in {r for r, _ in starts}:
+        xs = sorted(x for (r, _), x in starts.items() if r == row)
+        steps |= {round(b - a, 6) for a, b in zip(xs, xs[1:])}
+    if not steps:
+        raise GradientError(f"{desc.cell}: no row of {desc.pattern} holds two segments")
     if len(steps) != 1:
         raise GradientError(f"{desc.cell}: segments are not evenly spaced ({sorted(steps)} um)")
+    return steps.pop()
+
+
+def row_centres(desc):
+    """Centre y in um of every active row, from the bottom."""
+    rows = {}
+    for f in record(desc):
+        rows.setdefault(f.row, set()).add(round(f.y, 6))
+    if any(len(ys) != 1 for ys in rows.values()):
+        raise GradientError(f"{desc.cell}: the fingers of a row do not share one y")
+    return [rows[r].pop() for r in sorted(rows)]
+
+
+def row_pitch(desc):
+    centres = row_centres(desc)
+    if len(centres) < 2:
+        raise GradientError(f"{desc.cell}: {desc.pattern} is one row, it has no row pitch")
+    steps = {round(b - a, 6) for a, b in zip(centres, centres[1:])}
+    if len(steps) != 1:
+        raise GradientError(f"{desc.cell}: rows are not evenly spaced ({sorted(steps)} um)")
     return steps.pop()
 
 
@@ -152,8 +197,8 @@ def flat_subckt(desc, gx, gy, name):
 # library's own netlist of the cell unchanged, the reference for the flattened copies.
 def variant_tag(arrangement, direction, gradient):
     if direction == "none":
-        return f"{arrangement.lower()}_none"
-    return f"{arrangement.lower()}_{direction}{gradient:g}".replace(".", "p")
+        return f"{tag_of(arrangement)}_none"
+    return f"{tag_of(arrangement)}_{direction}{gradient:g}".replace(".", "p")
 
 
 def study_variants(corner):

@@ -116,7 +116,7 @@ def shares(kit, corner, variants, found):
     """Rows (kit, corner, arrangement, gradient, error and share at each point)."""
     for point in gradient.FIGURE_POINTS:
         for arrangement in gradient.ARRANGEMENTS:
-            flat = found[f"gerr_{arrangement.lower()}_none_{point}"]
+            flat = found[f"gerr_{gradient.tag_of(arrangement)}_none_{point}"]
             lib = found[f"gerr_lib_{point}"]
             if abs(flat - lib) > SAME_CELL:
                 raise StudyError(f"{kit} {corner} {point}: the flattened {arrangement} cell without gradient "
@@ -125,7 +125,7 @@ def shares(kit, corner, variants, found):
     for tag, arrangement, gx, gy in variants:
         if tag == "lib":
             continue
-        base = f"{arrangement.lower()}_none"
+        base = f"{gradient.tag_of(arrangement)}_none"
         if gx:
             label = f"x {gx:g}"
         elif gy:
@@ -142,7 +142,7 @@ def shares(kit, corner, variants, found):
 
 def slope_mv(found, arrangement="ABBA"):
     """n U_T in mV from the input's voltage at 95 nA and 105 nA, no gradient."""
-    tag = f"{arrangement.lower()}_none"
+    tag = f"{gradient.tag_of(arrangement)}_none"
     low, high = gradient.SLOPE_POINTS
     dv = found[f"vin_{tag}_{high}"] - found[f"vin_{tag}_{low}"]
     ratio = found[f"iin_{tag}_{high}"] / found[f"iin_{tag}_{low}"]
@@ -151,14 +151,27 @@ def slope_mv(found, arrangement="ABBA"):
     return 1e3 * dv / math.log(ratio)
 
 
-def hand_share(kit, slope, gx, temp=27.0):
-    """Gain share in % of the centroid offset of the AABB row, by hand, first order and exponential."""
-    desc = gradient.load(kit, "AABB")
-    (_, x_in, _), (_, x_out, _) = gradient.centroids(desc)
-    dvt = gx * (x_out - x_in)                                       # mV, output above input
+# HAND CALCULATION
+# The gain moves by about -dVT/(n U_T), dVT being the gradient times the centroid offset of the
+# output group from the input group, n U_T the input's slope in the library's own arrangement.
+HAND_POINTS = (("AABB", "x"), ("AA/BB", "y"))
+HAND_STEP = 0.1                # mV/um
+
+
+def hand_share(kit, slope, step, arrangement="AABB", axis="x", temp=27.0):
+    """Gain share in % of the centroid offset, by hand, first order and exponential."""
+    desc = gradient.load(kit, arrangement)
+    (_, x_in, y_in), (_, x_out, y_out) = gradient.centroids(desc)
+    if axis == "x":
+        offset, pitch = x_out - x_in, gradient.segment_pitch(desc)
+    elif axis == "y":
+        offset, pitch = y_out - y_in, gradient.row_pitch(desc)
+    else:
+        raise StudyError(f"no axis {axis!r}")
+    dvt = step * offset                                            # mV, output above input
     ut = 1e3 * K_OVER_Q * (temp + 273.15)
-    return {"pitch_um": gradient.segment_pitch(desc), "offset_um": x_out - x_in, "dvt_mv": dvt,
-            "n": slope / ut, "first_order_pct": -100 * dvt / slope,
+    return {"arrangement": arrangement, "axis": axis, "pitch_um": pitch, "offset_um": offset,
+            "dvt_mv": dvt, "n": slope / ut, "first_order_pct": -100 * dvt / slope,
             "exponential_pct": 100 * (math.exp(-dvt / slope) - 1)}
 
 
@@ -185,22 +198,44 @@ def table(rows):
     return lines
 
 
+def geometry():
+    lines = ["", "# segment and row pitch from the array's placement record, centroid offset output - input"]
+    for kit in gradient.CORNERS:
+        for arrangement in gradient.ARRANGEMENTS:
+            desc = gradient.load(kit, arrangement)
+            centres = gradient.row_centres(desc)
+            (_, x_in, y_in), (_, x_out, y_out) = gradient.centroids(desc)
+            rows = ", ".join(f"{y:.3f}" for y in centres)
+            line = (f"{kit} {arrangement}: segment pitch {gradient.segment_pitch(desc):.3f} um, "
+                    f"row centres {rows} um")
+            if len(centres) > 1:
+                line += f", row pitch {gradient.row_pitch(desc):.3f} um"
+            dx, dy = (round(v, 6) + 0.0 for v in (x_out - x_in, y_out - y_in))
+            lines.append(line + f", offset x {dx:.3f} um, y {dy:.3f} um")
+    return lines
+
+
 def write_results(path, rows, hand, probes, version, stamp):
     lines = ["# written by study/gradient/run_gradient.py (make -C study/gradient); do not edit",
              f"# run {stamp}, worktree commit {commit()}, {version}",
              "# gain error Iout/Iin - 1 in %, share = error with the gradient - error without",
              "# gradient in mV/um of threshold along x or y, from the array centre", ""]
     lines += table(rows)
-    lines += ["", "# hand calculation, tt, 100 nA, AABB, 0.1 mV/um along x",
-              "# n U_T = dV(in)/d ln(Iin) between 95 nA and 105 nA, no gradient"]
-    for kit, h in hand.items():
-        sim = next(r["share_100n"] for r in rows
-                   if r["kit"] == kit and r["corner"] == "tt" and r["arrangement"] == "AABB"
-                   and r["gradient"] == "x 0.1")
-        lines += [f"{kit}: segment pitch {h['pitch_um']:.3f} um, centroid offset {h['offset_um']:.3f} um, "
-                  f"dVT {h['dvt_mv']:.4f} mV, n U_T {h['slope_mv']:.3f} mV (n {h['n']:.3f})",
-                  f"{kit}: share by hand {h['first_order_pct']:+.3f} % (first order), "
-                  f"{h['exponential_pct']:+.3f} % (exponential), simulated {sim:+.4f} %"]
+    lines += geometry()
+    lines += ["", f"# hand calculation, tt, 100 nA, {HAND_STEP:g} mV/um",
+              "# n U_T = dV(in)/d ln(Iin) between 95 nA and 105 nA, ABBA, no gradient"]
+    for kit, points in hand.items():
+        for h in points:
+            label = f"{h['axis']} {HAND_STEP:g}"
+            sim = next(r["share_100n"] for r in rows
+                       if r["kit"] == kit and r["corner"] == "tt" and r["arrangement"] == h["arrangement"]
+                       and r["gradient"] == label)
+            name = "segment" if h["axis"] == "x" else "row"
+            lines += [f"{kit} {h['arrangement']} along {h['axis']}: {name} pitch {h['pitch_um']:.3f} um, "
+                      f"centroid offset {h['offset_um']:.3f} um, dVT {h['dvt_mv']:.4f} mV, "
+                      f"n U_T {h['slope_mv']:.3f} mV (n {h['n']:.3f})",
+                      f"{kit} {h['arrangement']} along {h['axis']}: share by hand {h['first_order_pct']:+.3f} % "
+                      f"(first order), {h['exponential_pct']:+.3f} % (exponential), simulated {sim:+.4f} %"]
     lines += ["", f"# delvto probe, one bottom finger at tt, {gradient.PROBE_SHIFT * 1e3:g} mV"]
     for kit, found in probes.items():
         verdict = "taken" if delvto_taken(found) else "ignored"
@@ -232,7 +267,8 @@ def main():
         rows += shares(kit, corner, variants, found)
         if corner == "tt":
             slope = slope_mv(found)
-            hand[kit] = {**hand_share(kit, slope, 0.1), "slope_mv": slope}
+            hand[kit] = [{**hand_share(kit, slope, HAND_STEP, arrangement, axis), "slope_mv": slope}
+                         for arrangement, axis in HAND_POINTS]
     write_results(args.out, rows, hand, probes, version, stamp)
     print(f"wrote {args.out}")
 
