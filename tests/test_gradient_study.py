@@ -1,8 +1,8 @@
-import os
 import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from types import SimpleNamespace
 
 import pytest
 
@@ -11,8 +11,11 @@ from conftest import ROOT
 sys.path.insert(0, str(ROOT / "study" / "gradient"))
 import gradient  # noqa: E402
 import run_gradient  # noqa: E402
+from sutmirrorlib.checks import layout as layout_check  # noqa: E402
+from sutmirrorlib.primitives import array, mirror  # noqa: E402
 
 KITS = ("sky130", "sg13g2")
+TWO_ROWS = ("AB/BA", "AA/BB")
 
 
 # FINGER POSITIONS
@@ -25,8 +28,8 @@ def test_every_finger_once_and_no_dummy(kit, arrangement):
     for name, dev in desc.devices.items():
         assert sum(1 for f in found if f[0] == name) == dev.m
     assert "DUMMY" not in {f[0] for f in found}
-    xs = [f[1] for f in found]
-    assert xs == sorted(xs) and len(set(xs)) == len(xs)
+    places = [(f[2], f[1]) for f in found]
+    assert places == sorted(places) and len(set(places)) == len(places)
 
 
 @pytest.mark.parametrize("kit", KITS)
@@ -57,10 +60,104 @@ def test_centroid_offsets(kit):
     assert xb - xa == pytest.approx(2 * gradient.segment_pitch(aabb), abs=1e-6)
 
 
-@pytest.mark.parametrize("arrangement", ["AAAB", "ABBB", "AB", "ABBAX"])
+@pytest.mark.parametrize("arrangement", ["AAAB", "ABBB", "AB", "ABBAX", "AB/AB/A", "A/B"])
 def test_other_arrangements_fail(arrangement):
     with pytest.raises(gradient.GradientError, match="does not hold"):
         gradient.load("sky130", arrangement)
+
+
+@pytest.mark.parametrize("arrangement", ["ABB/A", "A/BBA", "AABB/", "/AABB"])
+def test_unequal_rows_fail(arrangement):
+    with pytest.raises(gradient.GradientError, match="unequal length"):
+        gradient.load("sky130", arrangement)
+
+
+# TWO ROWS
+# AB/BA must be the generator's own two-row arrangement of the cell.
+def test_ab_ba_is_the_generator_arrangement():
+    desc = gradient.load("sky130", "AB/BA")
+    assert gradient.grid(desc) == array.arrangement_of(desc, 2).grid
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("arrangement, rows", [("AB/BA", {"A": (1, 2), "B": (1, 2)}),
+                                               ("AA/BB", {"A": (1,), "B": (2,)})])
+def test_two_row_finger_counts(kit, arrangement, rows):
+    desc = gradient.load(kit, arrangement)
+    found = gradient.record(desc)
+    for group in desc.groups.values():
+        own = [f for f in found if f.group == group.name]
+        assert {f.device for f in own} == set(group.chain)
+        for row in rows[group.name]:
+            for name in group.chain:
+                count = sum(1 for f in own if f.row == row and f.device == name)
+                assert count == desc.devices[name].m // len(rows[group.name])
+    # a dummy row below and above the two active rows
+    assert {f.row for f in gradient.drawn(desc).fingers if f.dummy and f.group is None} >= {0, 3}
+
+
+# The layout check reads the row pitch back from the drawn GDS, apart from the placement record.
+@pytest.mark.parametrize("kit", KITS)
+def test_row_pitch_against_the_layout_check(kit, tmp_path):
+    desc = gradient.load(kit, "AB/BA")
+    layout, _, _ = mirror.draw(desc, 2)
+    gds = tmp_path / f"{gradient.CELL}.gds"
+    layout.write(str(gds))
+    result = layout_check.check(kit, gds, gradient.CELL)
+    assert result.passed
+    assert gradient.row_pitch(desc) == pytest.approx(result.pitch[1], abs=1e-3)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_row_centres(kit):
+    ab_ba = gradient.load(kit, "AB/BA")
+    aa_bb = gradient.load(kit, "AA/BB")
+    low, high = gradient.row_centres(aa_bb)
+    assert gradient.row_centres(ab_ba)[0] == low
+    assert gradient.row_pitch(aa_bb) == pytest.approx(high - low, abs=1e-6)
+    # AB/BA carries all four drain buses in each row, AA/BB three at most
+    assert gradient.row_pitch(ab_ba) > gradient.row_pitch(aa_bb) > 0
+    assert gradient.segment_pitch(ab_ba) == gradient.segment_pitch(gradient.load(kit, "ABBA"))
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_two_row_centroid_offsets(kit):
+    (a, xa, ya), (b, xb, yb) = gradient.centroids(gradient.load(kit, "AB/BA"))
+    assert (a, b) == ("A", "B")
+    assert xb - xa == pytest.approx(0, abs=1e-9) and yb - ya == pytest.approx(0, abs=1e-9)
+    aa_bb = gradient.load(kit, "AA/BB")
+    (_, xa, ya), (_, xb, yb) = gradient.centroids(aa_bb)
+    assert xb - xa == pytest.approx(0, abs=1e-9)
+    assert yb - ya == pytest.approx(gradient.row_pitch(aa_bb), abs=1e-6) and yb > ya
+
+
+@pytest.mark.parametrize("arrangement", ["ABBA", "AABB"])
+def test_one_row_has_no_row_pitch(arrangement):
+    with pytest.raises(gradient.GradientError, match="one row"):
+        gradient.row_pitch(gradient.load("sky130", arrangement))
+
+
+def fake_record(rows):
+    return lambda desc: [SimpleNamespace(device="MIB", group="A", x=float(k), y=y, row=row, column=k)
+                         for row, ys in enumerate(rows) for k, y in enumerate(ys)]
+
+
+@pytest.mark.parametrize("centres", [(1.0, 6.0, 12.0), (1.0, 7.0, 12.0)])
+def test_uneven_rows_fail(monkeypatch, centres):
+    monkeypatch.setattr(gradient, "record", fake_record([(y, y) for y in centres]))
+    with pytest.raises(gradient.GradientError, match="not evenly spaced"):
+        gradient.row_pitch(gradient.load("sky130", "AB/BA"))
+
+
+def test_row_without_one_y_fails(monkeypatch):
+    monkeypatch.setattr(gradient, "record", fake_record([(1.0, 1.0), (6.0, 6.001)]))
+    with pytest.raises(gradient.GradientError, match="one y"):
+        gradient.row_centres(gradient.load("sky130", "AB/BA"))
+
+
+def test_row_of_one_segment_has_no_segment_pitch():
+    with pytest.raises(gradient.GradientError, match="holds two segments"):
+        gradient.segment_pitch(gradient.load("sky130", "A/B/B/A"))
 
 
 def test_wrong_kit_fails():
@@ -82,6 +179,17 @@ def test_shift_from_the_array_centre(kit):
     assert sum(f[3] for f in found) == pytest.approx(0, abs=1e-12)
     # one row, so the y gradient moves no finger from the centre
     assert all(f[3] == 0 for f in gradient.shifts(desc, 0.0, 0.1))
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_shift_along_y_in_two_rows(kit):
+    desc = gradient.load(kit, "AA/BB")
+    half = gradient.row_pitch(desc) / 2
+    found = gradient.shifts(desc, 0.0, 0.1)
+    low = min(f[2] for f in found)
+    for dev, x, y, shift in found:
+        assert shift == pytest.approx(1e-4 * (half if y > low else -half), rel=1e-9)
+    assert sum(f[3] for f in found) == pytest.approx(0, abs=1e-12)
 
 
 def instance_lines(text, cell):
@@ -154,20 +262,21 @@ def test_clean_output_gives_every_figure():
     assert set(found) == set(names)
 
 
-def fake_figures(corner, flat_offset):
+def fake_figures(corner, flat_offset, arrangement="ABBA"):
     variants = gradient.study_variants(corner)
     found = {name: 0.5 for name in gradient.figure_names(variants)}
     for point in gradient.FIGURE_POINTS:
-        found[f"gerr_abba_none_{point}"] = 0.5 + flat_offset
+        found[f"gerr_{gradient.tag_of(arrangement)}_none_{point}"] = 0.5 + flat_offset
     return variants, found
 
 
+@pytest.mark.parametrize("arrangement", gradient.ARRANGEMENTS)
 @pytest.mark.parametrize("offset, ok", [(0.9e-3, True), (-0.9e-3, True), (1.1e-3, False), (-1.1e-3, False)])
-def test_flattened_cell_against_the_library(offset, ok):
-    variants, found = fake_figures("ss_hot", offset)
+def test_flattened_cell_against_the_library(offset, ok, arrangement):
+    variants, found = fake_figures("ss_hot", offset, arrangement)
     if ok:
         rows = run_gradient.shares("sky130", "ss_hot", variants, found)
-        assert len(rows) == 6
+        assert len(rows) == 12
     else:
         with pytest.raises(run_gradient.StudyError, match="library's netlist"):
             run_gradient.shares("sky130", "ss_hot", variants, found)
@@ -176,7 +285,7 @@ def test_flattened_cell_against_the_library(offset, ok):
 def test_share_is_the_difference_to_no_gradient():
     variants, found = fake_figures("tt", 0.0)
     found["gerr_aabb_x0p1_100n"] = -14.0
-    for tag in ("lib", "abba_none", "aabb_none"):
+    for tag in ["lib"] + [f"{gradient.tag_of(a)}_none" for a in gradient.ARRANGEMENTS]:
         found[f"gerr_{tag}_100n"] = 0.25
     rows = run_gradient.shares("sky130", "tt", variants, found)
     row = next(r for r in rows if r["arrangement"] == "AABB" and r["gradient"] == "x 0.1")
@@ -189,6 +298,16 @@ def test_input_slope_must_rise(low, high):
              "iin_abba_none_95n": 95e-9, "iin_abba_none_105n": 105e-9}
     with pytest.raises(run_gradient.StudyError, match="does not rise"):
         run_gradient.slope_mv(found)
+
+
+def test_hand_share_on_an_unknown_axis_fails():
+    with pytest.raises(run_gradient.StudyError, match="no axis 'z'"):
+        run_gradient.hand_share("sky130", 50.0, 0.1, "AA/BB", "z")
+
+
+def test_hand_share_along_y_of_one_row_fails():
+    with pytest.raises(gradient.GradientError, match="one row"):
+        run_gradient.hand_share("sky130", 50.0, 0.1, "AABB", "y")
 
 
 def test_missing_cells_fail(tmp_path):
@@ -214,7 +333,7 @@ def tt_runs(tmp_path_factory):
 
 def share(runs, kit, tag, point="100n"):
     found = runs[kit][1]
-    base = tag.split("_")[0] + "_none"
+    base = tag.rsplit("_", 1)[0] + "_none"
     return found[f"gerr_{tag}_{point}"] - found[f"gerr_{base}_{point}"]
 
 
@@ -222,7 +341,7 @@ def share(runs, kit, tag, point="100n"):
 def test_tt_deck_runs_clean(tt_runs, kit):
     variants, found = tt_runs[kit]
     rows = run_gradient.shares(kit, "tt", variants, found)
-    assert len(rows) == 10
+    assert len(rows) == 20
     assert found["iin_lib_100n"] == pytest.approx(100e-9, rel=0.02)
     assert found["iin_lib_1u"] == pytest.approx(1e-6, rel=0.02)
 
@@ -236,6 +355,33 @@ def test_aabb_share_against_hand_calculation(tt_runs, kit):
     assert 1.2 < hand["n"] < 2.6
     simulated = share(tt_runs, kit, "aabb_x0p1")
     assert simulated == pytest.approx(hand["first_order_pct"], rel=0.35)
+
+
+# -dVT / (n U_T) with dVT = 0.1 mV/um x the centre distance of the two active rows
+@pytest.mark.parametrize("kit", KITS)
+def test_aa_bb_y_share_against_hand_calculation(tt_runs, kit):
+    slope = run_gradient.slope_mv(tt_runs[kit][1])
+    hand = run_gradient.hand_share(kit, slope, 0.1, "AA/BB", "y")
+    low, high = gradient.row_centres(gradient.load(kit, "AA/BB"))
+    assert hand["dvt_mv"] == pytest.approx(0.1 * (high - low), rel=1e-9)
+    simulated = share(tt_runs, kit, "aa_bb_y0p1")
+    assert simulated == pytest.approx(hand["first_order_pct"], rel=0.35)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_ab_ba_y_share_under_a_tenth_of_aa_bb(tt_runs, kit):
+    for point in gradient.FIGURE_POINTS:
+        assert abs(share(tt_runs, kit, "ab_ba_y0p1", point)) < 0.1 * abs(share(tt_runs, kit, "aa_bb_y0p1", point))
+
+
+# Each group of a two-row arrangement holds the same columns, so along x only the operating
+# points of the two groups differ.
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("arrangement", TWO_ROWS)
+def test_two_row_x_share_under_a_tenth_of_abba(tt_runs, kit, arrangement):
+    tag = gradient.variant_tag(arrangement, "x", 0.1)
+    for point in gradient.FIGURE_POINTS:
+        assert abs(share(tt_runs, kit, tag, point)) < 0.1 * abs(share(tt_runs, kit, "abba_x0p1", point))
 
 
 @pytest.mark.parametrize("kit", KITS)
