@@ -74,8 +74,8 @@ def drawn(desc):
 
 
 # FINGER POSITIONS
-# Every drawn finger that is not a dummy, as (device, x, y) in um at the centre of its gate, from
-# the array's placement record.
+# Every drawn finger that is not a dummy, from the array's placement record, at the centre of its
+# gate in um.
 def record(desc):
     return [f for f in drawn(desc).fingers if not f.dummy]
 
