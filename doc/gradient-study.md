@@ -14,8 +14,8 @@ about a quarter of the AABB figure: 3.8 % (SKY130) and 5.7 % (SG13G2) at 100 nA 
 figures are the reason why the layout check holds a centroid offset to 1 % of a unit pitch, not
 half a pitch (section 6).
 
-In two rows, AA/BB loses 0.78 to 1.15 % at 100 nA along y on SKY130 and 0.52 to 0.86 % on SG13G2,
-its groups being one row pitch apart (4.97 um and 4.09 um). A um of offset costs the same along y
+In two rows, AA/BB loses 0.80 to 1.18 % at 100 nA along y on SKY130 and 0.52 to 0.86 % on SG13G2,
+its groups being one row pitch apart (5.08 um and 4.09 um). A um of offset costs the same along y
 as along x. AB/BA shows no share along y above 0.0001 %, and along x its share stays below 0.023 %.
 
 All figures come from the gradient run of section 7.
@@ -61,7 +61,7 @@ and its share in ABBA and AABB is zero. In two rows the fingers of a row share t
 
 | kit | segment | segment pitch (um) | row pitch, AB/BA (um) | row pitch, AA/BB (um) | AABB offset along x (um) | AA/BB offset along y (um) |
 |---|---|---|---|---|---|---|
-| SKY130 | 2 bottom fingers (1/15), 8 top (1/0.75) | 38.8 | 5.57 | 4.97 | 77.6 | 4.97 |
+| SKY130 | 2 bottom fingers (1/15), 8 top (1/0.75) | 38.8 | 5.68 | 5.08 | 77.6 | 5.08 |
 | SG13G2 | 2 bottom fingers (0.3/15), 28 top (0.3/0.9) | 66.6 | 4.70 | 4.09 | 133.2 | 4.09 |
 
 The segment pitch is the distance between the first fingers of neighbouring segments in a row, the
@@ -132,18 +132,18 @@ figures along x, because each group holds the same columns in both.
 
 | kit | corner | AA/BB along y, 100 nA | AA/BB along y, 1 uA | AB/BA along y, 100 nA | AB/BA along y, 1 uA | both along x, 100 nA | both along x, 1 uA |
 |---|---|---|---|---|---|---|---|
-| SKY130 | tt | -0.978 | -0.485 | +0.0000 | +0.0000 | +0.0002 | +0.0000 |
-| SKY130 | ss_cold | -1.126 | -0.546 | +0.0000 | +0.0000 | -0.0001 | +0.0001 |
-| SKY130 | ss_hot | -0.782 | -0.400 | +0.0000 | +0.0000 | +0.0001 | +0.0000 |
-| SKY130 | ff_cold | -1.153 | -0.576 | +0.0000 | +0.0000 | +0.0003 | +0.0000 |
-| SKY130 | ff_hot | -0.793 | -0.423 | +0.0000 | +0.0000 | +0.0001 | +0.0000 |
+| SKY130 | tt | -0.999 | -0.495 | +0.0000 | +0.0000 | +0.0002 | +0.0000 |
+| SKY130 | ss_cold | -1.151 | -0.558 | +0.0000 | +0.0000 | -0.0001 | +0.0001 |
+| SKY130 | ss_hot | -0.799 | -0.408 | +0.0000 | +0.0000 | +0.0001 | +0.0000 |
+| SKY130 | ff_cold | -1.178 | -0.589 | +0.0000 | +0.0000 | +0.0003 | +0.0000 |
+| SKY130 | ff_hot | -0.811 | -0.432 | +0.0000 | +0.0000 | +0.0001 | +0.0000 |
 | SG13G2 | tt | -0.698 | -0.289 | +0.0000 | +0.0000 | +0.0023 | +0.0001 |
 | SG13G2 | ss_cold | -0.836 | -0.346 | +0.0000 | +0.0000 | -0.0010 | -0.0001 |
 | SG13G2 | ss_hot | -0.524 | -0.215 | +0.0000 | +0.0000 | +0.0024 | +0.0000 |
 | SG13G2 | ff_cold | -0.863 | -0.360 | +0.0000 | +0.0000 | +0.0038 | +0.0004 |
 | SG13G2 | ff_hot | -0.525 | -0.222 | +0.0001 | +0.0000 | +0.0224 | +0.0009 |
 
-The AA/BB share along y follows the gradient. At tt and 0.01 mV/um it is -0.0981 % (SKY130) and
+The AA/BB share along y follows the gradient. At tt and 0.01 mV/um it is -0.1003 % (SKY130) and
 -0.0700 % (SG13G2) at 100 nA, a tenth of the 0.1 mV/um figure to within 0.5 %. Per um of offset it
 is 0.197 %/um and 0.171 %/um at tt and 100 nA, the same as AABB along x at the smaller gradient
 (0.196 %/um and 0.170 %/um).
@@ -169,7 +169,7 @@ placement record. The same n U_T is used for both, taken from ABBA.
 |---|---|---|---|---|---|---|---|
 | SKY130 | AABB, x | 77.6 | 7.76 | 50.67 | -15.3 % | -14.2 % | -14.36 % |
 | SG13G2 | AABB, x | 133.2 | 13.32 | 58.85 | -22.6 % | -20.3 % | -21.05 % |
-| SKY130 | AA/BB, y | 4.97 | 0.497 | 50.67 | -0.981 % | -0.976 % | -0.978 % |
+| SKY130 | AA/BB, y | 5.08 | 0.508 | 50.67 | -1.003 % | -0.998 % | -0.999 % |
 | SG13G2 | AA/BB, y | 4.09 | 0.409 | 58.85 | -0.695 % | -0.693 % | -0.698 % |
 
 The row offset is small, so the first-order and exponential figures agree, and the simulation lies
@@ -198,11 +198,11 @@ gives the cost of 1 % and of half a row pitch at 0.1 mV/um.
 
 | kit | row pitch (um) | 1 % of it (um) | 1 %, 100 nA | 1 %, 1 uA | half of it, 100 nA | half of it, 1 uA |
 |---|---|---|---|---|---|---|
-| SKY130 | 5.57 | 0.056 | -0.011 % | -0.005 % | -0.55 % | -0.27 % |
+| SKY130 | 5.68 | 0.057 | -0.011 % | -0.006 % | -0.56 % | -0.28 % |
 | SG13G2 | 4.70 | 0.047 | -0.008 % | -0.003 % | -0.40 % | -0.17 % |
 
-By hand, 1 % of the SKY130 row pitch is a threshold difference of 0.0056 mV at 0.1 mV/um, and
-0.0056 mV / 50.67 mV gives the same 0.011 %.
+By hand, 1 % of the SKY130 row pitch is a threshold difference of 0.0057 mV at 0.1 mV/um, and
+0.0057 mV / 50.67 mV gives the same 0.011 %.
 
 ## 6. Conclusion for the layout check
 
@@ -226,8 +226,8 @@ remainder of ABBA itself.
 
 The y axis agrees. A um of offset costs the same along y as along x (section 3), and the row pitch
 is 7 (SKY130) and 14 (SG13G2) times shorter than the segment pitch. A limit of 1 % of a row pitch
-(0.056 um and 0.047 um) therefore costs about 0.01 % at 100 nA, and even half a row pitch would stay within the
-0.5 % allocation at 1 uA (0.27 % and 0.17 %). Along y the limit is tighter than the gradient needs.
+(0.057 um and 0.047 um) therefore costs about 0.01 % at 100 nA, and even half a row pitch would
+stay within the 0.5 % allocation at 1 uA (0.28 % and 0.17 %). Along y the limit is tighter than the gradient needs.
 
 We have no measured gradient for either process, so the study cannot say what the offset costs in
 silicon. It gives the cost of each um of offset at 0.1 mV/um and 100 nA, along either axis, 0.20 %
@@ -235,12 +235,15 @@ on SKY130 and 0.17 % on SG13G2, and 0.10 % and 0.07 % at 1 uA.
 
 ## 7. What was run and what was not
 
-- **Gradient run**, 2026-12-20 09:44 UTC, worktree commit c3b6e5c (branch fix/gradient2d), ngspice-45,
-  command `make -C study/gradient PY=$PWD/.venv/bin/python` from the worktree. It builds both kits'
-  cells with `python -m sutmirrorlib build`, writes and runs ten decks (two kits, five corners, each
-  deck holding the four arrangements) and the two delvto probes, two ngspice processes at a time,
-  and writes study/gradient/results.txt. Every figure in sections 1 to 6 is copied from that file or
-  computed from it. The one-row figures match the previous results file to the fourth decimal.
+- **Gradient run**, 2026-12-20 09:52 UTC, commit ade9d4d, ngspice-45, command
+  `make -C study/gradient -B PY=$PWD/.venv/bin/python`. It builds both kits' cells with
+  `python -m sutmirrorlib build`, writes and runs ten decks (two kits, five corners, each deck holding
+  the four arrangements) and the two delvto probes, two ngspice processes at a time, and writes
+  study/gradient/results.txt. Every figure in sections 1 to 6 is copied from that file or computed
+  from it. The one-row figures match the earlier results files to the fourth decimal. The SKY130
+  two-row figures moved from an earlier run of the same study (09:44 UTC, c3b6e5c) because the
+  array now draws a tap line under its upper row, taller than the rail line it replaced (row pitch
+  5.57 um before, 5.68 um now); the SG13G2 ones did not move.
 - **Tests**, tests/test_gradient_study.py: finger counts and positions in all four arrangements, the
   segment pitch by hand, the two-row finger counts per group and row, the row centres, the AB/BA row
   pitch against the layout check's reading of the drawn GDS, the centroid offsets on both axes, the
@@ -250,8 +253,7 @@ on SKY130 and 0.17 % on SG13G2, and 0.10 % and 0.07 % at 1 uA.
   of section 4, the ABBA share under a tenth of AABB's, the AB/BA share along y under a tenth of
   AA/BB's, the two-row shares along x under a tenth of ABBA's, the scaling with the gradient and the
   delvto probe. The other corners' decks differ only in model section, temperature and supply, and
-  are checked for error lines and missing figures by the run itself. 110 tests passed at commit
-  c3b6e5c.
+  are checked for error lines and missing figures by the run itself. 110 tests passed at ade9d4d.
 
 Not run: gradients on the driver and load cells, the 13-point range of 10 nA to 1 uA, three or more
 rows, a gradient at an angle to the axes (under which the two groups of AB/BA no longer see the same
