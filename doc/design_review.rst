@@ -6,7 +6,7 @@ the second review of the plan (S1 to S4), the sign-off fault found in the first 
 findings of the sizing step's probes (P1 to P4), the decision on the SG13G2 peer XOR's pin
 square (X1) and the five cases of the review of the architecture's section 2.4, on the low-current
 end at 125 C (L1 to L5), the finding of the gradient study on the layout check's limit (G1) and the findings
-of the array primitives (A1 to A3), is listed here with the test or run that covers it. A row is covered only where the
+of the array primitives (A1 to A5), is listed here with the test or run that covers it. A row is covered only where the
 named file is in this repository and runs in CI or in a study's ``make``. Otherwise it says "open" and names the
 step of the build order (the architecture, section 6) that brings the cover.
 
@@ -322,3 +322,17 @@ the block; low where only cost, tooling or files are affected.
        deck does not connect, and met1.label on SKY130); the layout check reads it.
      - ``tests/test_layout_readback.py`` (every inner net named once over first metal) and
        ``sutmirrorlib/lvskit.py`` (``make lvs-kit``)
+   * - A4
+     - a tall array holds diffusion beyond the kits' latch-up reach from a tap: a PMOS
+       17:12:12:12:12 in five rows failed LU.3 (15 um) on SKY130 in 17 places
+     - medium
+     - A tap line of the ring's kind under every row above the first, joined to the ring's sides.
+     - ``tests/test_array.py`` (all diffusion of the five-row case within 15 um and 20 um of a tap,
+       and the case without its tap lines fails that test)
+   * - A5
+     - a gate bar that spans a dummy slot or a pair's other input passes 95 nm above their end
+       caps, under the poly spacing (poly.2, Gat.b), in a three-row 17:12:12:12:12
+     - medium
+     - The bar is lifted by the poly spacing wherever it spans gates it does not join.
+     - ``tests/test_array.py`` (the bar's clearance over every gate it spans without joining, in the
+       three-row case and the pair)

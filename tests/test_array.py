@@ -172,3 +172,24 @@ def test_unknown_primitive_fails():
     text = (describe.CELL_DIR / "pair_nmos.toml").read_text().replace('primitive = "pair"', 'primitive = "quad"')
     with pytest.raises(describe.DescriptionError, match="primitive 'quad'"):
         describe.parse(text, "sky130")
+
+
+# A bar clears the end caps of the gates it spans but does not join by the kit's poly spacing.
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("source, rows, spans", [("mn", 3, True), ("pair_nmos", 1, True), ("pair_nmos", 2, False)])
+def test_bar_clears_gates_it_does_not_join(kit, source, rows, spans):
+    desc = describe.load(MN, kit) if source == "mn" else describe.load_cell(source, kit)
+    desc.rows = rows
+    _, _, arr = blocks.build(desc)
+    table = desc.kit
+    space = round(table.RULES["poly_space"][0] * 1000)
+    endcap = round(table.RULES["poly_endcap"][0] * 1000)
+    spanned = 0
+    for row in arr.rows:
+        if row.bar is None:
+            continue
+        for g in row.gates:
+            if g.contact != "bar" and g.x1 < row.bar.right and row.bar.left < g.x2:
+                spanned += 1
+                assert row.bar.bottom - (row.y2 + endcap) >= space
+    assert (spanned > 0) == spans        # in AB over BA no bar spans the other input

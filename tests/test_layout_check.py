@@ -61,7 +61,7 @@ def unit_pitch(kit_name, cols):
 # PASSING CASES
 @pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("case,cell", [("abba", "pair"), ("inside_limit", "pair_long"), ("crossed", "pair"),
-                                       ("pmos_abba", "ppair")])
+                                       ("pmos_abba", "ppair"), ("dummy_rows_on_supply", "pair")])
 def test_passes(kit, case, cell, tmp_path, capsys):
     code, last = check_case(kit, case, tmp_path, capsys)
     assert code == 0, last
@@ -79,6 +79,7 @@ def test_passes(kit, case, cell, tmp_path, capsys):
     ("worst_first", "centroid"),
     ("stacked", "centroid"),
     ("no_end_dummy", "dummy"),
+    ("dummy_rows_on_other_net", "match no device"),
     ("dummy_between", "dummy"),
     ("ring_gap", "ring"),
     ("ring_implant", "ring"),

@@ -8,7 +8,7 @@ TABLE = ROOT / "doc" / "design_review.rst"
 COLUMNS = ["id", "failing case", "severity", "fix, or reason for none", "covered by"]
 SEVERITIES = {"high", "medium", "low"}
 IDS = ([f"R{i}" for i in range(1, 13)] + [f"S{i}" for i in range(1, 5)]
-       + ["T1", "P1", "P2", "P3", "P4", "X1"] + [f"L{i}" for i in range(1, 6)] + ["G1", "A1", "A2", "A3"])
+       + ["T1", "P1", "P2", "P3", "P4", "X1"] + [f"L{i}" for i in range(1, 6)] + ["G1", "A1", "A2", "A3", "A4", "A5"])
 
 
 class TableError(ValueError):

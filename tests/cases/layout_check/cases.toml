@@ -1,5 +1,5 @@
 # Rows are listed bottom up. In a row, d is a dummy gate, x a dummy gate of length spacer (um, a kit),
-# and a letter one segment of that group.
+# v a dummy gate in a row of them all tied to the net tie, and a letter one segment of that group.
 # ring is ptap, ntap or none. Options: gap cuts the ring's tap open on its right side, implant
 # draws the ring's implant as the other kind's, contacts = false leaves the ring's contacts out,
 # supply names the ring's net, unlabelled names a net drawn without its text, and second_text
@@ -58,6 +58,19 @@ ring = "ptap"
 description = "pair.toml"
 rows = ["dddd", "dABd", "dBAd", "dddd"]
 ring = "ptap"
+
+# dummy rows tied wholly to the ring's supply pass, tied to another net they are no dummies
+[dummy_rows_on_supply]
+description = "pair.toml"
+rows = ["vvvv", "dABd", "dBAd", "vvvv"]
+ring = "ptap"
+tie = "VSS"
+
+[dummy_rows_on_other_net]
+description = "pair.toml"
+rows = ["vvvv", "dABd", "dBAd", "vvvv"]
+ring = "ptap"
+tie = "VDD"
 
 [dummy_between]
 description = "pair.toml"

@@ -20,13 +20,16 @@ RING_GAP_Y = 450
 GAP_HEIGHT = 1000
 
 
-def row_plan(desc, text, spacer=None):
+def row_plan(desc, text, spacer=None, tie=None):
     length = next(iter(desc.devices.values())).l
-    strips, gates = [desc.rail], []
+    if "v" in text and set(text) != {"v"}:
+        raise ValueError(f"row {text!r}: a row of v dummies holds nothing else")
+    base = tie if "v" in text else desc.rail
+    strips, gates = [base], []
     for ch in text:
-        if ch in "dx":
-            gates.append(("DUMMY", length if ch == "d" else spacer, desc.rail, "pad"))
-            strips.append(desc.rail)
+        if ch in "dxv":
+            gates.append(("DUMMY", spacer if ch == "x" else length, base, "pad"))
+            strips.append(base)
             continue
         half_g, half_s = [], []
         for dev in (desc.devices[n] for n in desc.groups[ch].chain):
@@ -99,7 +102,7 @@ def draw(kit_name, case, out):
     rows = []
     y0 = 0
     for row_text in spec["rows"]:
-        strips, gates = row_plan(desc, row_text, spec.get("spacer", {}).get(kit_name))
+        strips, gates = row_plan(desc, row_text, spec.get("spacer", {}).get(kit_name), spec.get("tie"))
         row = draw_row(d, desc.kind, w, 0, y0, strips, gates)
         wire(d, desc, row, spec)
         rows.append(row)
