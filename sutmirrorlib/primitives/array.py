@@ -30,7 +30,7 @@ class ArrayError(ValueError):
 class RowPlan:
     dummy_row: bool
     strips: list
-    gates: list             # (device, L, gate net, "bar" or "pad")
+    gates: list             # (device, L, gate net, "bar", "under" or "pad")
     slots: list             # per gate: (column, group), column -1 or cols for the end dummies
 
 
@@ -56,8 +56,9 @@ class Array:
     rows: list = field(default_factory=list)     # mos.Row of each drawn row
     fingers: list = field(default_factory=list)
     ring: object = None
-    bus_y: dict = field(default_factory=dict)    # net: y of its bus in every active row
+    bus_y: dict = field(default_factory=dict)    # active row: {net: y of its bus}
     bus_height: int = 0
+    riser_at: dict = field(default_factory=dict)  # net: a point on its first metal, for its text
 
 
 # SEGMENT PLAN
