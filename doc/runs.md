@@ -52,6 +52,8 @@ The whole CI script (`taskset -c 0,1 bash .ci/run`) was run on a clean clone wit
 | 7e632c0 | 4 min 53 s on 2026-12-20 (both configurations and `make lvs-kit`; pytest 255 passed and 15 listed misses in 188.72 s; two fit runs of the sizing tables ran on four other cores meanwhile) |
 | 15b35b1 | 9 min 4 s on 2026-12-20 (both configurations with the driven step benches and `make lvs-kit`; pytest 339 passed and 8 listed misses in 311.84 s; the machine was otherwise idle) |
 | 40e4384 | 11 min 3 s on 2026-12-20 (both configurations and `make lvs-kit`; pytest 513 passed and 9 listed misses in 411.31 s, with the low-current study's harness, bound, attempt and mismatch tests; the machine was otherwise idle) |
+| 2a86f19 | 8 min 6 s on 2026-12-20, not pinned (three cells with pair_nmos, the two planted faults of the layout check in both configurations, `make lvs-kit` on three cells and `make check`; pytest 757 passed and 9 listed misses in 364.82 s) |
+| 73aa810 | 9 min 34 s on 2026-12-20, pinned to 2 cores (the same, with the array's tap lines and the two-row gradient study; pytest 826 passed and 9 listed misses in 373.75 s) |
 
 Up to 1e87aef, pytest took 10 to 12 s and the virtual environment with its packages under 30 s, and
 the remainder is more than the 157 s of the sign-off run timed alone; it was not split further. From
