@@ -202,6 +202,22 @@ def test_cannot_run(fault, tmp_path, capsys):
     assert "CHECK PASS" not in text and text.startswith("CHECK ERROR")
 
 
+# a crash inside the check, and counts the generator refuses, stop it with exit 2
+@pytest.mark.parametrize("where, error", [
+    ("check", RuntimeError("boom")),
+    ("least_offset", layout_check.PlacementError("4 rows for 3 segments")),
+])
+def test_crash_is_exit_2(where, error, tmp_path, monkeypatch):
+    gds, desc, cell = drawn("sky130", "abba", tmp_path)
+
+    def fail(*args, **kwargs):
+        raise error
+
+    monkeypatch.setattr(layout_check, where, fail)
+    code, text = layout_check.run("sky130", gds, cell, desc)
+    assert code == 2 and text.startswith("CHECK ERROR") and "CHECK PASS" not in text
+
+
 def test_module_entry_exit_codes(tmp_path):
     gds, desc, cell = drawn("sky130", "aabb", tmp_path)
     args = [sys.executable, "-m", "sutmirrorlib", "check", "--kit", "sky130", "--cell", cell,

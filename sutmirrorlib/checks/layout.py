@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from sutmirrorlib import describe, kits
-from sutmirrorlib.primitives.placement import least_offset
+from sutmirrorlib.primitives.placement import PlacementError, least_offset
 
 # LIMITS
 LIMITS = {
@@ -470,7 +470,10 @@ def check(kit_name, gds, cell_name, description=None):
         g.x = sum(s.x * s.area for s in g.segments) / area
         g.y = sum(s.y * s.area for s in g.segments) / area
         drawn.append(g)
-    least = least_offset({name: gr.units for name, gr in desc.groups.items()}, len(active_rows))
+    try:
+        least = least_offset({name: gr.units for name, gr in desc.groups.items()}, len(active_rows))
+    except PlacementError as e:
+        raise CheckError(f"no least offset for {len(active_rows)} active rows: {e}") from None
     limit_x = least[0] + LIMITS["centroid_x"]
     limit_y = least[1] + LIMITS["centroid_y"]
     for g in drawn:
@@ -554,9 +557,12 @@ def report(result):
     return "\n".join(out)
 
 
+# A crash is reported as a check that could not run (exit 2), never as a failed item or a pass.
 def run(kit_name, gds, cell_name, description=None):
     try:
         result = check(kit_name, gds, cell_name, description)
     except CheckError as e:
         return 2, f"CHECK ERROR {cell_name}: {e}"
+    except Exception as e:
+        return 2, f"CHECK ERROR {cell_name}: the check crashed ({type(e).__name__}: {e})"
     return (0 if result.passed else 1), report(result)

@@ -84,7 +84,7 @@ miss ring, a missing end dummy or a misplaced dummy row dummy.
 |---|---|
 | 0 | every item passed |
 | 1 | at least one item failed |
-| 2 | the check could not run: missing, empty or garbled GDS, missing cell, unknown kit, bad description, a device net without a text, no gate to check, or no row to measure a pitch on |
+| 2 | the check could not run: missing, empty or garbled GDS, missing cell, unknown kit, bad description, a device net without a text, no gate to check, no row to measure a pitch on, counts the placement generator refuses, or a crash |
 
 A device net without a text stops the check, because an unnamed net cannot be matched to the
 description.
