@@ -105,8 +105,9 @@ Two older cases near half a pitch stay in as failing cases.
 | inside_half | A at 0, 1, 3, 7, 8 and B at 2, 4, 5, 6 | 0.459 (fails) | 0.461 (fails) |
 
 The last two columns are offsets in unit pitches. The spacer is 0.615 um and 0.45 um on SKY130, and
-0.52 um and 0.355 um on SG13G2. tests/test_layout_check.py holds each figure to its hand calculation
-from the kit's contact rules.
+0.52 um and 0.355 um on SG13G2. The figures are the check's own readings, which
+tests/test_layout_check.py holds to their hand calculations from the kit's contact rules (that test
+passed in the CI runs of 73aa810 and 91c9c86 on 2026-12-20).
 
 ## Library cells
 
